@@ -1,0 +1,41 @@
+# Tavbuf build and runs
+
+PYTHON ?= python3
+CONFIG := signoff/tavbuf.toml
+BENCHES := sp noise wake idle startup
+export TMPDIR ?= /tmp
+
+.PHONY: all test typical headroom sizing wake-cases signoff clean
+
+all: seq-cosim seq-netlist
+
+include mk/logic.mk
+
+# tests
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# benches at typical
+typical: all
+	@for bench in $(BENCHES); do \
+	  echo "running $$bench at tt"; \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^row ' || exit 1; \
+	done
+
+# design reports
+headroom:
+	$(PYTHON) -m tavbuf.headroom
+
+sizing:
+	$(PYTHON) -m tavbuf.sizing
+
+# sign-off
+signoff: all
+	@for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,30 @@
+* Tavbuf bias reference
+
+.subckt tavbuf_bias pbias amp_on amp_on_b vdd vss
+
+* header
+xmhb vdd_b amp_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ reference rail, leaks little at L = 0.18
+
+* constant-gm loop
+xmpa ngate pgate vdd_b vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ low gate drive leaves the loop headroom at 1.62 V
+xmpb pgate pgate vdd_b vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ diode, matched to MPA
+xmna ngate ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58 $ diode, weak inversion
+xmnb pgate ngate nsrc vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ four units of MNA
+xrb nsrc vss sky130_fd_pr__res_generic_po w=1 l=39.170 $ sets gm of MNA, same poly as RDD1
+
+* output branch
+xmnc pbias ngate vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=12.32 ps=12.32 $ copies the loop current
+xmpd pbias pbias vdd_b vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ diode, same finger as MP1
+
+* start-up
+xmsu start vss vdd_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1 $ weak pull-up
+xmsd start ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=10.58 ps=10.58 $ overpowers MSU once running
+xmst pgate start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ kicks the loop
+
+* power-down clamps
+xmpoff pbias amp_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ holds MP1 off
+xmpgoff pgate amp_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ holds the loop off
+xmnoff ngate amp_on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ empties the diode
+xmsoff start amp_on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ holds start low
+
+.ends tavbuf_bias

@@ -1,0 +1,24 @@
+* Tavbuf gate drivers
+
+.subckt tavbuf_ctrl amp_on_in charge_in mute_in amp_on amp_on_b charge charge_b mute mute_b vdd vss
+
+* Drive the headers
+* Two inv_16 in parallel give about 200 ohms, a 2 ns edge on the 3 pF of MH1 and MH2.
+xamp_pre amp_on_in vss vss vdd vdd amp_on_pre sky130_fd_sc_hd__buf_8
+xamp_b1 amp_on_pre vss vss vdd vdd amp_on_b sky130_fd_sc_hd__inv_16
+xamp_b2 amp_on_pre vss vss vdd vdd amp_on_b sky130_fd_sc_hd__inv_16
+
+* Drive the footers and bias enable
+xamp_out amp_on_in vss vss vdd vdd amp_on sky130_fd_sc_hd__buf_16
+
+* Drive the fast-charge switches
+xcharge_out charge_in vss vss vdd vdd charge sky130_fd_sc_hd__buf_8
+xcharge_pre charge_in vss vss vdd vdd charge_pre sky130_fd_sc_hd__buf_2
+xcharge_b charge_pre vss vss vdd vdd charge_b sky130_fd_sc_hd__inv_8
+
+* Drive the mute switch
+xmute_out mute_in vss vss vdd vdd mute sky130_fd_sc_hd__buf_8
+xmute_pre mute_in vss vss vdd vdd mute_pre sky130_fd_sc_hd__buf_2
+xmute_b mute_pre vss vss vdd vdd mute_b sky130_fd_sc_hd__inv_8
+
+.ends

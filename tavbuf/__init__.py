@@ -1,0 +1,1 @@
+"""Tavbuf sizing and measurement"""

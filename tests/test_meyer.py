@@ -1,0 +1,116 @@
+"""Meyer equations against hand-solved networks"""
+
+import math
+
+import numpy as np
+import pytest
+
+from tavbuf import measure, meyer
+
+# Hand-solved network at k = 1 (tap at M3's gate)
+#   RS1 || RF2 = 12.5 || 50 = 10, Gm1 = 0.1 / (1 + 0.1 * 10) = 0.05, beta_V = 12.5 / 62.5 = 0.2
+#   R'_L1 = RDD1 = 200, so Gm1 R'_L1 = 10
+#   R_x = RB2 || RF1 = 50, gm2 R_x = 2, a_F = 2/3, A_x = 20/3
+#   Gm3 = 0.1 / (1 + 0.1 * 10) = 0.05
+#   R'_L = 62.5 || 250 || 50 = 25, A = 20/3 * 0.05 * 25 = 25/3, T = 5/3
+#   R_in = 100 / (1 + (20/3) / (8/3)) = 100 / 3.5 = 28.571
+#   w1: R'_1 = 50 || 100 = 33.33, R_gs1 = (33.33 + 10) / 2 = 21.667, Cgs1 = 1 pF, tau1 = 21.667 ps
+#   w2: R_g = 25 || 100 || 100 = 16.667, R_gs3 = (16.667 + 10) / 2 = 13.333, Cgs3 = 1.625 pF,
+#       tau2 = 21.667 ps, so the stage poles are equal at 1 / 21.667 ps = 4.6154e10 rad/s
+#   w0 = sqrt(8/3) * 4.6154e10 = 7.5368e10 rad/s, Q = sqrt(8/3) / 2 = 0.8165
+GATE_TAP = meyer.Network(gm1=0.1, gm2=0.04, gm3=0.1, rdd1=200.0, rs1=12.5, rf2=50.0,
+                         rf1=100.0, rb2=100.0, rs2=10.0, rdd2=250.0,
+                         cgs1=1e-12, cgs3=1.625e-12, tap="gate")
+GATE_EXPECTED = {"t": 5.0 / 3.0, "omega0": 7.5368e10, "q": 0.8165, "r_in": 100.0 / 3.5}
+
+# Hand-solved network at the paper's tap (M3's source), equations (4) to (20)
+#   RF1 + RS2 = 72, RS2 || RF1 = 12 || 60 = 10, Gm2 = 0.1 / 2 = 0.05, Gm1 = 0.05, R'_L1 = 200
+#   A_I0 = 72 * 0.05 * 200 * 0.05 = 36, K = 25 / 72, A_I0 K = 12.5, T = 12.5 * 0.2 = 2.5
+#   beta_I = 12 / 72, A_I0 beta_I = 6, R_in (6) = 72 * 3.5 / 7 = 36
+#   w1: R'_1 = 50 || 72 = 29.508, R_gs1 = (29.508 + 10) / 2 = 19.754, Cgs1 = 1 pF
+#   w2: R_c = RF1, R_c || RS2 = 10, R_eq = 1 / gm2 = 10, R_gs = (10 + 10) / (1 + 0.1 * 10) = 10,
+#       Cgs3 = 1.9754 pF, so both taus are 19.754 ps and the poles 5.0623e10 rad/s
+#   w0 = sqrt(3.5) * 5.0623e10 = 9.4707e10 rad/s, Q = sqrt(3.5) / 2 = 0.9354
+SOURCE_TAP = meyer.Network(gm1=0.1, gm2=0.1, gm3=0.1, rdd1=200.0, rs1=12.5, rf2=50.0,
+                           rf1=60.0, rs2=12.0, rdd2=250.0,
+                           cgs1=1e-12, cgs3=1.9754e-12, tap="source")
+SOURCE_EXPECTED = {"t": 2.5, "omega0": 9.4707e10, "q": 0.9354, "r_in": 36.0}
+
+
+def figures(network):
+    response = meyer.analyse(network)
+    return {"t": response.loop_gain, "omega0": response.omega0, "q": response.q,
+            "r_in": response.input_resistance}
+
+
+def matches(network, expected):
+    found = figures(network)
+    return all(math.isclose(found[name], value, rel_tol=2e-3) for name, value in expected.items())
+
+
+@pytest.mark.parametrize("network, expected", [(GATE_TAP, GATE_EXPECTED), (SOURCE_TAP, SOURCE_EXPECTED)],
+                         ids=["gate_tap", "source_tap"])
+def test_hand_solved_network(network, expected):
+    found = figures(network)
+    for name, value in expected.items():
+        assert found[name] == pytest.approx(value, rel=2e-3), name
+
+
+@pytest.mark.parametrize("network, expected", [(GATE_TAP, GATE_EXPECTED), (SOURCE_TAP, SOURCE_EXPECTED)],
+                         ids=["gate_tap", "source_tap"])
+def test_exchanged_feedback_resistors_fail(network, expected):
+    assert not matches(network.exchanged(), expected)
+
+
+def test_gate_tap_input_resistance_against_nodal_solution():
+    # Solve the same network's nodes at DC: in, M1 source, d1, x, M3 source, out
+    n = GATE_TAP
+    g = np.zeros((6, 6))
+
+    def resistor(a, b, r):
+        for i, j in ((a, a), (b, b)):
+            if i is not None:
+                g[i, j] += 1.0 / r
+        if a is not None and b is not None:
+            g[a, b] -= 1.0 / r
+            g[b, a] -= 1.0 / r
+
+    def transconductor(sink, source, gate, gm):
+        for node, sign in ((sink, 1.0), (source, -1.0)):
+            if node is not None:
+                g[node, gate] += sign * gm
+                g[node, source] -= sign * gm
+
+    resistor(0, None, n.rs); resistor(0, 3, n.rf1); resistor(1, None, n.rs1); resistor(1, 5, n.rf2)
+    resistor(2, None, n.rdd1); resistor(3, None, n.rb2); resistor(4, None, n.rs2)
+    resistor(5, None, n.rdd2); resistor(5, None, n.rl)
+    transconductor(2, 1, 0, n.gm1); transconductor(None, 3, 2, n.gm2); transconductor(5, 4, 3, n.gm3)
+    drive = np.zeros(6)
+    drive[0] = 1.0 / n.rs
+    v_in = np.linalg.solve(g, drive)[0]
+    exact = v_in / ((1.0 - v_in) / n.rs)
+    # Allow for RF1's loading of x, which the closed form takes to ground
+    assert meyer.analyse(n).input_resistance == pytest.approx(exact, rel=0.05)
+
+
+def test_three_equal_poles_peaking():
+    # H = (1 + T) / ((1 + s)^3 + T) with s normalised to the pole.
+    # |den|^2 = u^3 + 3u^2 + (9 - 6(1 + T)) u + (1 + T)^2 with u = w^2,
+    # least at (u + 1)^2 = 2T. For T = 2, u = 1 and |den|^2 = 1 + 3 - 9 + 9 = 4,
+    # so the peak is 3 / 2 = 3.522 dB above DC, at the pole frequency.
+    pole = 2.0 * math.pi * 1e9
+    frequency = np.logspace(6, 11, 20001)
+    s = 2j * math.pi * frequency
+    response = meyer.closed_loop_response(s, 1.0, 2.0, (pole, pole, pole))
+    peak = measure.peaking(frequency, response, low=1e6, reference=1e6)
+    assert peak == pytest.approx(20.0 * math.log10(1.5), abs=0.01)
+    assert frequency[np.argmax(np.abs(response))] == pytest.approx(1e9, rel=0.01)
+
+
+def test_two_poles_reduce_to_equation_13():
+    # Equal poles at T = 1 give Q = 0.707 and a flat magnitude with w0 = sqrt(2) w1
+    pole = 2.0 * math.pi * 1e9
+    assert meyer.quality_factor(pole, pole, 1.0) == pytest.approx(1.0 / math.sqrt(2.0))
+    s = 1j * math.sqrt(2.0) * pole
+    response = meyer.closed_loop_response(np.array([s]), 1.0, 1.0, (pole, pole, math.inf))
+    assert abs(response[0]) == pytest.approx(1.0 / math.sqrt(2.0), rel=1e-9)
