@@ -6,6 +6,7 @@ BENCHES := sp noise wake idle startup
 export TMPDIR ?= /tmp
 
 .PHONY: all test typical headroom sizing wake-cases signoff clean
+WAKE_CASES := wake_empty wake_keeper_high wake_keeper_low wake_clock_stop wake_reenable
 
 all: seq-cosim seq-netlist
 
@@ -28,6 +29,17 @@ headroom:
 
 sizing:
 	$(PYTHON) -m tavbuf.sizing
+
+# wake cases at typical, run side by side
+wake-cases: all
+	@mkdir -p build/cases
+	@for case in $(WAKE_CASES); do \
+	  echo "starting $$case at tt"; \
+	  signoff sim benches/cases/cases.toml $$case --corner tt --samples 0 \
+	    > build/cases/$$case.txt 2>&1 & \
+	done; wait
+	@for case in $(WAKE_CASES); do grep "^$$case tt" build/cases/$$case.txt || \
+	  { echo "$$case failed, see build/cases/$$case.txt"; exit 1; }; done
 
 # sign-off
 signoff: all

@@ -206,7 +206,10 @@ class Network:
     """Small-signal values of one Tavbuf core at one operating point.
 
     tap is "gate" for k = 1 (Tavbuf) or "source" for the paper's tap at M3's
-    source. ro1 is the stage-1 drain's output resistance (M1 and MP1).
+    source. ro1 is the stage-1 drain's output resistance (M1 and MP1), ro2
+    and ro3 those of M2 and M3 alone. rpu is the input pull-up with its switch,
+    to AC ground. Resistances include any footer in series. rh1 is the
+    stage-1 supply header, shared by RDD1, MP1 (gm gmp1) and M2's drain.
     """
 
     gm1: float
@@ -219,8 +222,14 @@ class Network:
     rs2: float
     rdd2: float
     rb2: float = math.inf
+    rpu: float = math.inf
+    gmb1: float = 0.0
     gmb3: float = 0.0
     ro1: float = math.inf
+    ro2: float = math.inf
+    ro3: float = math.inf
+    rh1: float = 0.0
+    gmp1: float = 0.0
     rs: float = 50.0
     rl: float = 50.0
     cgs1: float = 0.0
@@ -233,6 +242,8 @@ class Network:
     c_tap: float = 0.0
     c_out: float = 0.0
     c_in: float = 0.0
+    c_source1: float = 0.0
+    c_source3: float = 0.0
     tap: str = "gate"
 
     def exchanged(self):
@@ -254,6 +265,8 @@ class Response:
     omega2: float
     omega3: float
     omega_in: float
+    network: Network = None
+    omega_drain1: float = math.inf
 
     @property
     def omega0(self):
@@ -264,11 +277,44 @@ class Response:
         return quality_factor(self.omega1, self.omega2, self.loop_gain)
 
     def s21(self, frequency):
-        """Three-pole closed-loop S21 with the input pole, complex."""
+        """Three-pole closed-loop S21 with the input pole, complex.
+
+        This is (29) with the output node as a third pole: the paper's source
+        divider at DC and its open-circuit time constants.
+        """
         s = 2j * np.pi * np.asarray(frequency, dtype=float)
         return closed_loop_response(s, self.s21_dc, self.loop_gain,
                                     (self.omega1, self.omega2, self.omega3),
                                     self.omega_in)
+
+    def s21_closed_input(self, frequency):
+        """S21 with the input node solved inside both loops, complex.
+
+        At k = 1 the shunt loop closes through the source resistance, with a
+        loop gain near A_x RS / (RS + RF1). As A_x falls past the stage-1
+        pole the input resistance rises and the source divider gives back
+        gain, so (29) with the open-loop first pole of (21) underestimates
+        the bandwidth by half. Here the stage-1 pole is the drain node alone,
+        and M1's gate capacitances load the input with the loops closed.
+        """
+        n = self.network
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        stage1 = 1.0 + s / self.omega_drain1
+        tap = 1.0 + s / self.omega2 if math.isfinite(self.omega2) else 1.0
+        output = 1.0 + s / self.omega3 if math.isfinite(self.omega3) else 1.0
+        loop = self.loop_gain / (stage1 * tap * output)
+        tap_gain = self.current_loop_gain / (stage1 * tap) / (1.0 + loop)
+        drain_gain = self.current_loop_gain / self.follower_gain / stage1 / (1.0 + loop)
+        source = parallel(n.rs1, n.rf2)
+        gate_source = 1.0 / ((1.0 + (n.gm1 + n.gmb1) * source) * (1.0 + loop))
+
+        # Sum the currents leaving the input node per volt
+        admittance = (1.0 / n.rs + s * n.c_in + s * n.cgs1 * gate_source
+                      + s * n.cgd1 * (1.0 + drain_gain) + (1.0 + tap_gain) / n.rf1)
+        if math.isfinite(n.rpu):
+            admittance = admittance + 1.0 / n.rpu
+        divider = 1.0 / (n.rs * admittance)
+        return 2.0 * divider * self.voltage_gain / (stage1 * tap * output) / (1.0 + loop)
 
 
 def closed_loop_response(s, dc_gain, t, loop_poles, outside_pole=math.inf):
@@ -288,19 +334,43 @@ def closed_loop_response(s, dc_gain, t, loop_poles, outside_pole=math.inf):
 
 def follower_gain(network):
     """a_F of M2 into node x, loaded by RB2 and RF1."""
-    load = parallel(network.rb2, network.rf1)
+    load = parallel(network.rb2, network.rf1, network.ro2)
     return network.gm2 * load / (1.0 + network.gm2 * load)
+
+
+def output_device_resistance(network):
+    """M3's drain resistance, raised by its degeneration RS2."""
+    n = network
+    return n.ro3 * (1.0 + (n.gm3 + n.gmb3) * n.rs2) + n.rs2
+
+
+def stage1_load(network, follower):
+    """R'_L1 with the shared stage-1 header, the (R_dd1 || R_O1) of (4).
+
+    M2's drain current returns through the header RH1, and the header's
+    voltage moves MP1's source, which feeds (1 + gmp1 R'_L1) RH1 of it into
+    the drain. With m = 1 + gmp1 R'_L1 and R_x = RB2 || RF1 || ro2,
+        R'_L1,eff = (R'_L1 + m RH1) / (1 + m RH1 a_F / R_x).
+    """
+    n = network
+    load = parallel(n.rdd1, n.ro1)
+    lift = 1.0 + n.gmp1 * load
+    tap_load = parallel(n.rb2, n.rf1, n.ro2)
+    return (load + lift * n.rh1) / (1.0 + lift * n.rh1 * follower / tap_load)
 
 
 def analyse(network):
     """Loop gains, port resistances, S21 and poles of a network."""
     n = network
     beta_i, beta_v = feedback_factors(n.rf1, n.rs2, n.rs1, n.rf2)
-    load1 = parallel(n.rdd1, n.ro1)
-    load = parallel(n.rf2 + n.rs1, n.rdd2, n.rl)
-    load_open = parallel(n.rf2 + n.rs1, n.rdd2)
-    gm1_effective = degenerated_gm(n.gm1, parallel(n.rs1, n.rf2))
     follower = follower_gain(n)
+    load1 = stage1_load(n, follower)
+    drain3 = output_device_resistance(n)
+    load = parallel(n.rf2 + n.rs1, n.rdd2, n.rl, drain3)
+    load_open = parallel(n.rf2 + n.rs1, n.rdd2, drain3)
+    gm1_effective = n.gm1 / (1.0 + (n.gm1 + n.gmb1) * parallel(n.rs1, n.rf2))
+    follower = follower_gain(n)
+    source = parallel(n.rs, n.rpu)
 
     if n.tap == "gate":
         # Derive as in the module notes
@@ -308,8 +378,8 @@ def analyse(network):
         current_loop = gm1_effective * load1 * follower
         voltage_gain = current_loop * gm3_effective * load
         t = voltage_gain * beta_v
-        r_in = n.rf1 / (1.0 + current_loop / (1.0 + t))
-        alpha = n.rs / (n.rs + n.rf1)
+        r_in = parallel(n.rf1 / (1.0 + current_loop / (1.0 + t)), n.rpu)
+        alpha = source / (source + n.rf1)
         t_out = current_loop * gm3_effective * load_open * beta_v / (1.0 + alpha * current_loop)
         r_out = load_open / (1.0 + t_out)
     elif n.tap == "source":
@@ -320,7 +390,7 @@ def analyse(network):
         ratio = resistance_ratio(n.rf1, n.rs2, n.rf2, n.rs1, n.rdd2, n.rl)
         voltage_gain = current_gain * ratio
         t = loop_gain(current_gain, ratio, beta_v)
-        r_in = input_resistance(n.rf1, n.rs2, current_gain, beta_i, t)
+        r_in = parallel(input_resistance(n.rf1, n.rs2, current_gain, beta_i, t), n.rpu)
         voltage_gain_open = current_gain * load_open / (n.rf1 + n.rs2)
         r_out = output_resistance(n.rf2, n.rs1, n.rdd2, voltage_gain_open, beta_v)
     else:
@@ -333,7 +403,7 @@ def analyse(network):
     drain_capacitance = (n.c_drain1 + n.cgd2 + n.cgs2 * (1.0 - follower))
     input_rs2 = n.rs2 if n.tap == "source" else 0.0
     has_stage1 = n.cgs1 or n.cgd1 or drain_capacitance
-    omega1 = (first_pole(n.cgs1, n.cgd1, n.gm1, n.rs, n.rf1, input_rs2, n.rs1, n.rf2,
+    omega1 = (first_pole(n.cgs1, n.cgd1, n.gm1, source, n.rf1, input_rs2, n.rs1, n.rf2,
                          load1, drain_capacitance) if has_stage1 else math.inf)
     omega2 = tap_pole(n) if (n.cgs3 or n.cgd3 or n.c_tap) else math.inf
 
@@ -341,8 +411,11 @@ def analyse(network):
     omega3 = 1.0 / (load * n.c_out) if n.c_out > 0 else math.inf
     omega_in = 1.0 / (parallel(n.rs, r_in) * n.c_in) if n.c_in > 0 else math.inf
 
+    # Take the stage-1 drain node alone for the loop-closed input
+    omega_drain1 = 1.0 / (load1 * (drain_capacitance + n.cgd1)) if (drain_capacitance + n.cgd1) else math.inf
+
     return Response(current_loop, voltage_gain, t, beta_v, follower, r_in, r_out,
-                    s21_dc, omega1, omega2, omega3, omega_in)
+                    s21_dc, omega1, omega2, omega3, omega_in, n, omega_drain1)
 
 
 def tap_pole(network):
@@ -353,8 +426,98 @@ def tap_pole(network):
                            n.rl, n.rdd2, n.rf2, n.rs1)
 
     # Take (27) with R_a open, R_b = RF1 and R_c open
-    gate = parallel(1.0 / n.gm2, n.rf1, n.rb2)
-    load = parallel(n.rl, n.rdd2, n.rf2 + n.rs1)
+    gate = parallel(1.0 / n.gm2, n.rf1, n.rb2, n.ro2)
+    load = parallel(n.rl, n.rdd2, n.rf2 + n.rs1, output_device_resistance(n))
     r_gs = (gate + n.rs2) / (1.0 + n.gm3 * n.rs2)
     r_gd = gate + load + degenerated_gm(n.gm3, n.rs2) * gate * load
     return 1.0 / (n.cgs3 * r_gs + n.cgd3 * r_gd + n.c_tap * gate)
+
+
+# Nodal check
+
+NODES = ("in", "s1", "d1", "x", "s3", "out", "h")
+
+
+def nodal_response(network, frequency):
+    """S21 = 2 V_out / V_S of the same network solved node by node, complex.
+
+    This keeps every element that analyse() folds into loop gains and
+    time constants, so the two differ only by the closed form's
+    approximations. The tap is M3's gate (k = 1).
+    """
+    return 2.0 * nodal_voltages(network, frequency)[:, NODES.index("out")]
+
+
+def nodal_voltages(network, frequency):
+    """Node voltages for 1 V of source behind RS, one row a frequency."""
+    n = network
+    if n.tap != "gate":
+        raise ValueError("the nodal check models the tap at M3's gate only")
+    index = {name: i for i, name in enumerate(NODES)}
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    result = np.empty((frequency.size, len(NODES)), dtype=complex)
+    for k, f in enumerate(frequency):
+        s = 2j * math.pi * f
+        y = np.zeros((len(NODES), len(NODES)), dtype=complex)
+
+        def admittance(a, b, value):
+            for node, other in ((a, b), (b, a)):
+                if node is not None:
+                    y[index[node], index[node]] += value
+                    if other is not None:
+                        y[index[node], index[other]] -= value
+
+        def resistor(a, b, r):
+            if math.isfinite(r) and r > 0:
+                admittance(a, b, 1.0 / r)
+
+        def transconductor(drain, gate, source, gm, gmb=0.0):
+            # Draw gm (v_g - v_s) - gmb v_s from drain to source, body at ground
+            for node, sign in ((drain, 1.0), (source, -1.0)):
+                if node is None:
+                    continue
+                row = index[node]
+                if gate is not None:
+                    y[row, index[gate]] += sign * gm
+                if source is not None:
+                    y[row, index[source]] -= sign * (gm + gmb)
+
+        # Stamp the ports
+        resistor("in", None, n.rs)
+        resistor("in", None, n.rpu)
+        resistor("out", None, n.rl)
+
+        # Stamp the first stage
+        resistor("in", "x", n.rf1)
+        resistor("s1", None, n.rs1)
+        resistor("s1", "out", n.rf2)
+        resistor("d1", "h", n.rdd1)
+        resistor("d1", "h", n.ro1)
+        transconductor("d1", "in", "s1", n.gm1, n.gmb1)
+
+        # Stamp the stage-1 header and MP1's source
+        resistor("h", None, max(n.rh1, 1e-6))
+        transconductor("d1", None, "h", n.gmp1)
+
+        # Stamp the Darlington stage
+        resistor("x", None, n.rb2)
+        resistor("x", "h", n.ro2)
+        transconductor("h", "d1", "x", n.gm2)
+        resistor("s3", None, n.rs2)
+        resistor("out", "s3", n.ro3)
+        resistor("out", None, n.rdd2)
+        transconductor("out", "x", "s3", n.gm3, n.gmb3)
+
+        # Stamp the capacitances
+        for a, b, c in (("in", None, n.c_in), ("in", "s1", n.cgs1), ("in", "d1", n.cgd1),
+                        ("s1", None, n.c_source1), ("d1", None, n.c_drain1),
+                        ("d1", "x", n.cgs2), ("d1", None, n.cgd2), ("x", None, n.c_tap),
+                        ("x", "s3", n.cgs3), ("x", "out", n.cgd3), ("s3", None, n.c_source3),
+                        ("out", None, n.c_out)):
+            admittance(a, b, s * c)
+
+        # Drive the input with the source's Norton current
+        drive = np.zeros(len(NODES), dtype=complex)
+        drive[index["in"]] = 1.0 / n.rs
+        result[k] = np.linalg.solve(y, drive)
+    return result

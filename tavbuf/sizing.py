@@ -2,12 +2,18 @@
 
 Usage: python3 -m tavbuf.sizing [--devices sizing/devices.toml] [--compare FILE]
 
-The devices file gives each transistor (model, w, l, nf in um, drain current
-id in A, and vds and vsb as magnitudes in V), the fixed resistors rdd1 and rs2,
-the node parasitics and the poly widths. M3's source voltage is its current
-times rs2. The script runs one ngspice operating point at tt, 1.8 V and 27 C,
-reads the small-signal values, and solves RS1, RF2, RDD2 and RF1 for a loop
-gain of 1, 50-ohm ports and the target S21, and RB2 for M2's current.
+The script runs one ngspice deck of the real core and bias cells at the
+typical corner, with the S-parameter bench's pads, blocking capacitors and
+50-ohm terminations. From that operating point it reads every device's gm,
+gmbs, gds and capacitances, the footers' and headers' on-resistance and each
+poly resistor's value. It then predicts the core as drawn with the paper's
+equations (tavbuf.meyer), checks them against a nodal solution of the same
+network and against the deck's own AC sweep, and solves RS1, RF2, RDD2 and
+RF1 for a loop gain of 1, 50-ohm ports and the target S21.
+
+The devices file is the core designer's record of sizes and bias currents.
+The script reports where the record and the cell disagree. Everything it
+writes goes into the work folder (build/sizing).
 """
 
 import argparse
@@ -20,13 +26,16 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, meyer
+from . import measure, meyer, wrdata
 
+ROOT = Path(__file__).resolve().parent.parent
 KIT = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
-DEVICES = ("m1", "m2", "m3", "mp1")
-PARAMETERS = ("gm", "gmbs", "gds", "cgs", "cgd", "cgso", "cgdo", "capbd", "vgs", "id")
-RESISTOR_LENGTHS = (5.0, 25.0)
-SERVO_GAIN = 1000.0
+TRANSISTORS = ("m1", "mp1", "m2", "m3")
+SWITCHES = ("mf1", "mf2", "mf3", "mpu", "mh1", "mh2", "mmn", "mmp")
+RESISTORS = ("rs1", "rs2", "rf1", "rf2", "rdd1", "rdd2", "rb2", "rpu")
+PARAMETERS = ("id", "gm", "gmbs", "gds", "cgs", "cgd", "cgb", "cgso", "cgdo", "capbd", "capbs")
+NODES = ("rf_in", "rf_out", "tapx", "xcore.d1", "xcore.s1")
+SOLVED = ("rs1", "rf2", "rdd2", "rf1")
 
 
 class SizingError(RuntimeError):
@@ -45,11 +54,16 @@ def load_devices(path):
             data = tomllib.load(handle)
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise SizingError(f"{path}: {error}") from error
-    for name in DEVICES:
-        for key in ("model", "w", "l", "id", "vds"):
+    for name in TRANSISTORS:
+        for key in ("instance", "model", "w", "l", "id_ma"):
             require(data, name, key)
-    for key in ("rdd1", "rs2"):
+    for name in SWITCHES:
+        for key in ("instance", "model"):
+            require(data, name, key)
+    for key in RESISTORS:
         require(data, "resistors", key)
+    if require(data, "tap", "k") != 1:
+        raise SizingError("the script models the tap at M3's gate (tap.k = 1) only")
     return data
 
 
@@ -59,88 +73,126 @@ def require(data, section, key):
     return data[section][key]
 
 
+def resistor_instances(data, name):
+    """xcore.x<name>, or its units x<name>_1 to x<name>_N."""
+    units = int(data["resistors"].get(f"{name}_units", 0))
+    if units:
+        return [f"xcore.x{name}_{unit}" for unit in range(1, units + 1)]
+    return [f"xcore.x{name}"]
+
+
+def device_vector(instance, model, parameter):
+    return f"@m.{instance}.m{model}[{parameter}]"
+
+
+def resistor_vector(instance):
+    return f"@r.{instance}.rsky130_fd_pr__res_generic_po[r]"
+
+
+def wire_estimates(path, nodes):
+    """Capacitance of the cwire_ lines of a cell on the given nodes, in F."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) == 4 and fields[0].lower().startswith("cwire_") and fields[1] in nodes:
+            found[fields[1]] = found.get(fields[1], 0.0) + spice_number(fields[3])
+    return found
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+0-9.eE]+)([a-zA-Z]*)", text)
+    if not match:
+        raise SizingError(f"{text!r} is not a SPICE number")
+    scale = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
+    suffix = match.group(2).lower()
+    if suffix not in scale:
+        raise SizingError(f"{text!r} has an unknown scale")
+    return float(match.group(1)) * scale[suffix]
+
+
 # Operating point
 
-def instance_name(device, model):
-    return f"@m.x{device}.m{model}"
-
-
-def operating_point_deck(data):
-    """One deck that holds each transistor at its current and drain voltage.
-
-    A gate servo (an ideal VCVS of gain 1000) sets each gate so that the
-    current source's current flows at the given drain voltage. The servo is
-    part of this characterisation deck only, never of the IP.
-    """
-    vdd = data.get("vdd", 1.8)
-    lines = ["Tavbuf sizing operating point", f".lib {KIT} tt", ".temp 27"]
-    for device in DEVICES:
-        spec = data[device]
-        nf = int(spec.get("nf", 1))
-        width = float(spec["w"])
-        finger = width / nf
-        area = 0.29 * finger * nf
-        perimeter = 2.0 * (finger + 0.29) * nf
-        size = (f"w={width:g} l={float(spec['l']):g} nf={nf} as={area:g} ad={area:g} "
-                f"ps={perimeter:g} pd={perimeter:g}")
-        current = float(spec["id"])
-        vds = float(spec["vds"])
-        if device == "m3":
-            vsb = current * float(data["resistors"]["rs2"])
-        else:
-            vsb = float(spec.get("vsb", 0.0))
-        if "pfet" in spec["model"]:
-            lines += [
-                f"vs_{device} s_{device} 0 {vdd:g}",
-                f"x{device} d_{device} g_{device} s_{device} s_{device} {spec['model']} {size}",
-                f"i_{device} d_{device} 0 {current:g}",
-                f"e_{device} g_{device} 0 d_{device} 0 {SERVO_GAIN:g}",
-                f"vref_{device} ref_{device} 0 {vdd - vds:g}",
-            ]
-            # Servo the gate on the drain error
-            lines[-2] = f"e_{device} g_{device} 0 d_{device} ref_{device} {SERVO_GAIN:g}"
-        else:
-            body = f"s_{device}" if device == "m2" else "0"
-            lines += [
-                f"vs_{device} s_{device} 0 {vsb:g}",
-                f"x{device} d_{device} g_{device} s_{device} {body} {spec['model']} {size}",
-                f"i_{device} 0 d_{device} {current:g}",
-                f"vref_{device} ref_{device} 0 {vsb + vds:g}",
-                f"e_{device} g_{device} 0 d_{device} ref_{device} {SERVO_GAIN:g}",
-            ]
-
-    # Measure the poly resistors per length
-    widths = data.get("widths", {})
-    for kind, default in (("generic_po", 2.0), ("high_po", 1.41)):
-        width = float(widths.get(kind, default))
-        for length in RESISTOR_LENGTHS:
-            tag = f"{kind}_{length:g}"
-            body = " 0" if kind == "high_po" else ""
-            lines += [f"vr_{tag} a_{tag} 0 0.1",
-                      f"xr_{tag} a_{tag} 0{body} sky130_fd_pr__res_{kind} w={width:g} l={length:g}"]
-
-    lines += [".control", "set num_threads=1", "op"]
-    for device in DEVICES:
-        name = instance_name(device, data[device]["model"])
-        lines += [f"print {name}[{parameter}]" for parameter in PARAMETERS]
-    for kind in ("generic_po", "high_po"):
-        for length in RESISTOR_LENGTHS:
-            lines.append(f"print i(vr_{kind}_{length:g})")
-    lines += [".endc", ".end", ""]
+def sizing_deck(data, top_wires):
+    """Core and bias at their typical point, ports as in the S-parameter bench."""
+    vdd = float(data.get("vdd", 1.8))
+    ports = data.get("ports", {})
+    pad = float(ports.get("pad_pf", 1.0))
+    block = float(ports.get("block_nf", 1.0))
+    termination = float(ports.get("termination", 50.0))
+    lines = [
+        "Tavbuf sizing operating point",
+        f".lib {KIT} {data.get('corner', 'tt')}",
+        f".include {ROOT / 'cells' / 'tavbuf_core.spice'}",
+        f".include {ROOT / 'cells' / 'tavbuf_bias.spice'}",
+        f".temp {float(data.get('temperature', 27)):g}",
+        "",
+        "* supply and run-state drives",
+        f"vdd vdd 0 {vdd:g}",
+        "vss vss 0 0",
+        f"vamp_on amp_on 0 {vdd:g}",
+        "vamp_on_b amp_on_b 0 0",
+        "vmute mute 0 0",
+        f"vmute_b mute_b 0 {vdd:g}",
+        "",
+        "* cells",
+        "xbias pbias amp_on amp_on_b vdd vss tavbuf_bias",
+        "xcore rf_in rf_out tapx out_preset pbias amp_on amp_on_b mute mute_b vdd vss tavbuf_core",
+        f"vout_preset out_preset 0 {vdd / 2:g}",
+        "",
+        "* top-level wire estimate on core nets",
+    ]
+    for node, capacitance in top_wires.items():
+        lines.append(f"ctop_{node} {node} vss {capacitance:g}")
+    lines += [
+        "",
+        "* pads and ports",
+        f"cpad_in rf_in vss {pad:g}p",
+        f"cpad_out rf_out vss {pad:g}p",
+        "vsrc_in src_in 0 dc 0 ac 1",
+        f"rsrc_in src_in port_in {termination:g}",
+        f"cblock_in port_in rf_in {block:g}n",
+        f"cblock_out rf_out port_out {block:g}n",
+        f"rload port_out 0 {termination:g}",
+        "",
+        ".control",
+        "set num_threads=1",
+        "op",
+    ]
+    for name in TRANSISTORS + SWITCHES:
+        spec = data[name]
+        lines += [f"print {device_vector(spec['instance'], spec['model'], parameter)}"
+                  for parameter in PARAMETERS]
+    for name in RESISTORS:
+        lines += [f"print {resistor_vector(instance)}" for instance in resistor_instances(data, name)]
+    lines += [f"print v({node})" for node in NODES]
+    lines += [
+        "ac dec 100 1meg 10g",
+        "wrdata sizing_ac.txt v(src_in) v(port_out)",
+        ".endc",
+        ".end",
+        "",
+    ]
     return "\n".join(lines)
 
 
-def run_operating_point(data, folder):
+def run_deck(data, folder, top_wires):
     deck = Path(folder) / "sizing_op.sp"
-    deck.write_text(operating_point_deck(data))
-    progress("running the ngspice operating point at tt, 1.8 V, 27 C")
-    result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True,
-                            text=True, timeout=300)
-    (Path(folder) / "sizing_op.log").write_text(result.stdout + result.stderr)
+    deck.write_text(sizing_deck(data, top_wires))
+    progress(f"running ngspice on the core and bias at {data.get('corner', 'tt')}, "
+             f"{float(data.get('vdd', 1.8)):g} V, {float(data.get('temperature', 27)):g} C")
+    try:
+        result = subprocess.run(["ngspice", "-b", str(deck.name)], cwd=folder, capture_output=True,
+                                text=True, timeout=600)
+    except (OSError, subprocess.TimeoutExpired) as error:
+        raise SizingError(f"ngspice did not run: {error}") from error
+    log = result.stdout + result.stderr
+    (Path(folder) / "sizing_op.log").write_text(log)
     if result.returncode != 0:
         raise SizingError(f"ngspice failed with code {result.returncode}, log in {folder}")
-    if re.search(r"^\s*error", result.stdout + result.stderr, re.IGNORECASE | re.MULTILINE):
-        raise SizingError(f"ngspice reported an error, log in {folder}")
+    for label, pattern in (("an error", r"^\s*error"), ("a transient fallback", r"transient fallback"),
+                           ("a size with no model", r"could not find a valid modelname")):
+        if re.search(pattern, log, re.IGNORECASE | re.MULTILINE):
+            raise SizingError(f"ngspice reported {label}, log in {folder}")
     values = {}
     for match in re.finditer(r"^(\S+)\s*=\s*(\S+)\s*$", result.stdout, re.MULTILINE):
         try:
@@ -150,74 +202,109 @@ def run_operating_point(data, folder):
     return values
 
 
+def read_value(values, name):
+    key = name.lower()
+    if key not in values:
+        raise SizingError(f"ngspice gave no {name}")
+    return values[key]
+
+
 def small_signal(data, values):
-    """Per-device gm, gmb, gds and capacitances, with the servo checked."""
+    """Per-device gm, gmb, gds and capacitances in F."""
     devices = {}
-    for device in DEVICES:
-        name = instance_name(device, data[device]["model"]).lower()
-        read = {}
-        for parameter in PARAMETERS:
-            key = f"{name}[{parameter}]"
-            if key not in values:
-                raise SizingError(f"ngspice gave no {key}")
-            read[parameter] = values[key]
-        if abs(abs(read["id"]) - float(data[device]["id"])) > 0.02 * float(data[device]["id"]):
-            raise SizingError(f"{device} runs at {read['id']:.4g} A, not {data[device]['id']}")
+    for name in TRANSISTORS + SWITCHES:
+        spec = data[name]
+        read = {parameter: read_value(values, device_vector(spec["instance"], spec["model"], parameter))
+                for parameter in PARAMETERS}
+
         # Take BSIM4's intrinsic transcapacitances with the overlaps
         read["c_gs"] = -read["cgs"] + read["cgso"]
         read["c_gd"] = -read["cgd"] + read["cgdo"]
+        read["c_gb"] = -read["cgb"]
         read["c_db"] = read["capbd"]
-        devices[device] = read
+        read["c_sb"] = read["capbs"]
+        devices[name] = read
     return devices
 
 
-def resistor_law(values, kind):
-    """Resistance = end + per_um * length, from two lengths."""
-    resistances = []
-    for length in RESISTOR_LENGTHS:
-        key = f"i(vr_{kind}_{length:g})"
-        if key not in values or values[key] == 0:
-            raise SizingError(f"ngspice gave no {key}")
-        resistances.append(0.1 / abs(values[key]))
-    per_um = (resistances[1] - resistances[0]) / (RESISTOR_LENGTHS[1] - RESISTOR_LENGTHS[0])
-    return resistances[0] - per_um * RESISTOR_LENGTHS[0], per_um
+def resistor_values(data, values):
+    return {name: sum(read_value(values, resistor_vector(instance))
+                      for instance in resistor_instances(data, name))
+            for name in RESISTORS}
 
 
-# Solve
+def check_record(data, devices, resistors):
+    """Report where the devices file and the cell disagree."""
+    differences = []
+    for name in TRANSISTORS:
+        current = abs(devices[name]["id"]) * 1e3
+        recorded = float(data[name]["id_ma"])
+        if abs(current - recorded) > 0.03 * recorded:
+            differences.append(f"{name} runs at {current:.2f} mA, the record says {recorded:g}")
+    for name in RESISTORS:
+        recorded = float(data["resistors"][name])
+        if abs(resistors[name] - recorded) > 0.02 * recorded:
+            differences.append(f"{name.upper()} is {resistors[name]:.1f} ohms, the record says {recorded:g}")
+    for line in differences:
+        progress(f"record differs: {line}")
+    return differences
 
-def network_for(data, devices, resistors):
-    parasitics = data.get("parasitics", {})
-    m1, m2, m3, mp1 = (devices[name] for name in DEVICES)
+
+# Network
+
+def footer_resistances(devices):
+    """On-resistance of each switch in series with a signal-path resistor."""
+    return {"rs1": 1.0 / devices["mf1"]["gds"], "rs2": 1.0 / devices["mf2"]["gds"],
+            "rb2": 1.0 / devices["mf3"]["gds"], "rpu": 1.0 / devices["mpu"]["gds"],
+            "rdd2": 1.0 / devices["mh2"]["gds"], "stage-1 header": 1.0 / devices["mh1"]["gds"]}
+
+
+def network_for(data, devices, drawn, wires):
+    """The meyer network of the core, drawn resistors plus their switches."""
+    m1, mp1, m2, m3 = (devices[name] for name in TRANSISTORS)
+    footers = footer_resistances(devices)
+    total = {name: drawn[name] + footers.get(name, 0.0) for name in RESISTORS}
+    pad = float(data.get("ports", {}).get("pad_pf", 1.0)) * 1e-12
+    termination = float(data.get("ports", {}).get("termination", 50.0))
+
+    # Degenerate M1's drain conductance by RS1 || RF2
+    source1 = meyer.parallel(total["rs1"], total["rf2"])
+    gds1 = m1["gds"] / (1.0 + (m1["gm"] + m1["gmbs"]) * source1)
+    mute = sum(devices[name]["c_db"] + devices[name]["cgdo"] for name in ("mmn", "mmp"))
+
     return meyer.Network(
-        gm1=m1["gm"], gm2=m2["gm"], gm3=m3["gm"], gmb3=m3["gmbs"],
-        ro1=1.0 / (m1["gds"] + mp1["gds"]),
-        rdd1=float(data["resistors"]["rdd1"]), rs2=float(data["resistors"]["rs2"]),
-        cgs1=m1["c_gs"], cgd1=m1["c_gd"], cgs2=m2["c_gs"], cgd2=m2["c_gd"],
+        gm1=m1["gm"], gmb1=m1["gmbs"], gm2=m2["gm"], gm3=m3["gm"], gmb3=m3["gmbs"],
+        ro1=1.0 / (gds1 + mp1["gds"]), rh1=1.0 / devices["mh1"]["gds"], gmp1=mp1["gm"], ro2=1.0 / m2["gds"], ro3=1.0 / m3["gds"],
+        rs1=total["rs1"], rf2=total["rf2"], rdd2=total["rdd2"], rf1=total["rf1"],
+        rs2=total["rs2"], rdd1=total["rdd1"], rb2=total["rb2"], rpu=total["rpu"],
+        rs=termination, rl=termination,
+        cgs1=m1["c_gs"], cgd1=m1["c_gd"],
+        cgs2=m2["c_gs"] + m2["c_gb"], cgd2=m2["c_gd"],
         cgs3=m3["c_gs"], cgd3=m3["c_gd"],
-        c_drain1=m1["c_db"] + mp1["c_db"] + mp1["c_gd"],
-        c_tap=float(parasitics.get("c_tap", 0.0)),
-        c_out=float(parasitics.get("c_pad_out", 1e-12)) + m3["c_db"]
-        + float(parasitics.get("c_out_extra", 0.0)),
-        c_in=float(parasitics.get("c_pad_in", 1e-12)),
-        tap="gate", **resistors)
+        c_in=pad + wires.get("rf_in", 0.0) + m1["c_gb"],
+        c_source1=m1["c_sb"] + wires.get("s1", 0.0),
+        c_drain1=m1["c_db"] + mp1["c_db"] + mp1["c_gd"] + wires.get("d1", 0.0),
+        c_tap=m2["c_db"] + m3["c_gb"] + wires.get("tapx", 0.0),
+        c_source3=m3["c_sb"],
+        c_out=pad + wires.get("rf_out", 0.0) + m3["c_db"] + mute,
+        tap="gate")
 
 
-def solve(data, devices, rb2, target_s21_db=14.0, target_loop_gain=1.0, port=50.0):
-    """Newton solve of RS1, RF2, RDD2 and RF1 in log space."""
-    names = ("rs1", "rf2", "rdd2", "rf1")
+def solve(data, devices, drawn, wires, target_s21_db=14.0, target_loop_gain=1.0, port=50.0):
+    """Newton solve of RS1, RF2, RDD2 and RF1 in log space, the rest as drawn."""
 
     def residual(log_values):
-        resistors = dict(zip(names, np.exp(log_values)), rb2=rb2)
-        response = meyer.analyse(network_for(data, devices, resistors))
+        resistors = {**drawn, **dict(zip(SOLVED, np.exp(log_values)))}
+        response = meyer.analyse(network_for(data, devices, resistors, wires))
         return np.array([
             math.log(response.input_resistance / port),
             math.log(response.output_resistance / port),
             math.log(response.loop_gain / target_loop_gain),
-            20.0 * math.log10(response.s21_dc) / 20.0 - target_s21_db / 20.0,
+            math.log10(response.s21_dc) - target_s21_db / 20.0,
         ])
 
-    x = np.log(np.array([20.0, 180.0, 110.0, 250.0]))
-    for iteration in range(60):
+    x = np.log(np.array([drawn[name] for name in SOLVED]))
+    for _ in range(60):
         f = residual(x)
         if np.max(np.abs(f)) < 1e-9:
             break
@@ -233,47 +320,50 @@ def solve(data, devices, rb2, target_s21_db=14.0, target_loop_gain=1.0, port=50.
         x = x + np.clip(delta, -0.5, 0.5)
     else:
         raise SizingError("no resistor set meets T, S21 and both port matches at these devices")
-    resistors = dict(zip(names, np.exp(x)), rb2=rb2)
-    if not all(10.0 < value < 1e5 for value in resistors.values()):
+    resistors = {**drawn, **dict(zip(SOLVED, np.exp(x)))}
+    if not all(1.0 < resistors[name] < 1e5 for name in SOLVED):
         raise SizingError(f"resistors out of range: {resistors}")
     return resistors
 
 
-def dc_levels(data, resistors):
-    """V_S1 = (RS1 || RF2) I1 + beta_V V_out, with RF2's DC current, and V_out."""
-    vdd = float(data.get("vdd", 1.8)) - float(data.get("header_drop", 0.0))
-    i1 = float(data["m1"]["id"])
-    i3 = float(data["m3"]["id"])
-    rs1, rf2, rdd2 = resistors["rs1"], resistors["rf2"], resistors["rdd2"]
-    matrix = np.array([[1.0 / rs1 + 1.0 / rf2, -1.0 / rf2],
-                       [-1.0 / rf2, 1.0 / rdd2 + 1.0 / rf2]])
-    source, out = np.linalg.solve(matrix, np.array([i1, vdd / rdd2 - i3]))
+def dc_levels(network, devices, supply):
+    """V_S1 and V_out from I1, I3 and RF2's DC current, and V_in from the pull-up.
+
+    V_S1 = (RS1 || RF2) I1 + beta_V V_out, the output node loaded by RDD2 and M3.
+    The pull-up's current runs through RF1 into tapx, so V_in = V_x + I_pu RF1.
+    """
+    n = network
+    i1 = abs(devices["m1"]["id"])
+    i3 = abs(devices["m3"]["id"])
+    matrix = np.array([[1.0 / n.rs1 + 1.0 / n.rf2, -1.0 / n.rf2],
+                       [-1.0 / n.rf2, 1.0 / n.rdd2 + 1.0 / n.rf2]])
+    source, out = np.linalg.solve(matrix, np.array([i1, supply / n.rdd2 - i3]))
     return source, out
 
 
-# Report
+def input_level(network, tap, supply):
+    """V_in = (V_x Rpu + V_dd RF1) / (Rpu + RF1), the pull-up into RF1."""
+    n = network
+    return (tap * n.rpu + supply * n.rf1) / (n.rpu + n.rf1)
 
-def predicted_figures(response):
-    frequency = np.logspace(6, 11, 2001)
-    s21 = response.s21(frequency)
-    mismatch = max(abs((response.input_resistance - 50) / (response.input_resistance + 50)),
-                   abs((response.output_resistance - 50) / (response.output_resistance + 50)))
+
+# Figures
+
+def figures_of(frequency, s21):
     return {
         "s21_100m_db": float(measure.value_at(frequency, measure.db(s21), 100e6)),
         "bw_mhz": measure.bandwidth(frequency, s21) / 1e6,
         "peaking_db": measure.peaking(frequency, s21),
-        "match_db": 20.0 * math.log10(max(mismatch, 1e-6)),
     }
 
 
-def length_for(resistance, law):
-    end, per_um = law
-    return (resistance - end) / per_um
-
-
 def read_figures(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise SizingError(f"{path}: {error}") from error
     figures = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+    for number, line in enumerate(text.splitlines(), start=1):
         match = re.match(r"^\s*(\w+)\s*=\s*(\S+)\s*$", line)
         if match:
             try:
@@ -285,6 +375,37 @@ def read_figures(path):
     return figures
 
 
+def response_rows(response, figures):
+    giga = 2.0 * math.pi * 1e9
+    return [
+        ("loop gain T", f"{response.loop_gain:.3f}"),
+        ("shunt loop gain A_x", f"{response.current_loop_gain:.3f}"),
+        ("open-loop gain A", f"{response.voltage_gain:.2f}"),
+        ("w0 (GHz)", f"{response.omega0 / giga:.3f}"),
+        ("Q", f"{response.q:.3f}"),
+        ("stage pole 1, (21) (GHz)", f"{response.omega1 / giga:.3f}"),
+        ("stage-1 drain node alone (GHz)", f"{response.omega_drain1 / giga:.3f}"),
+        ("stage pole 2 (GHz)", f"{response.omega2 / giga:.3f}"),
+        ("output-node pole (GHz)", f"{response.omega3 / giga:.3f}"),
+        ("input-pad pole (GHz)", f"{response.omega_in / giga:.3f}"),
+        ("S21 at 100 MHz (dB)", f"{figures['s21_100m_db']:.2f}"),
+        ("bandwidth (MHz)", f"{figures['bw_mhz']:.0f}"),
+        ("peaking (dB)", f"{figures['peaking_db']:.2f}"),
+        ("input resistance (ohm)", f"{response.input_resistance:.1f}"),
+        ("output resistance (ohm)", f"{response.output_resistance:.1f}"),
+    ]
+
+
+def table(header, rows):
+    print()
+    print("| " + " | ".join(header) + " |")
+    print("|" + "---|" * len(header))
+    for row in rows:
+        print("| " + " | ".join(row) + " |")
+
+
+# Report
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size Tavbuf's feedback resistors.")
     parser.add_argument("--devices", default="sizing/devices.toml")
@@ -294,7 +415,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         report(arguments)
-    except (SizingError, measure.MeasureError) as error:
+    except (SizingError, measure.MeasureError, wrdata.WrdataError) as error:
         print(f"sizing: error: {error}", file=sys.stderr)
         return 1
     return 0
@@ -303,84 +424,103 @@ def main(argv=None):
 def report(arguments):
     progress(f"reading {arguments.devices}")
     data = load_devices(arguments.devices)
+    core_wires = wire_estimates(ROOT / "cells" / "tavbuf_core.spice", ("rf_in", "rf_out", "tapx", "d1", "s1"))
+    top_wires = wire_estimates(ROOT / "cells" / "tavbuf.spice", ("rf_in", "rf_out", "tapx"))
+    wires = dict(core_wires)
+    for node, capacitance in top_wires.items():
+        wires[node] = wires.get(node, 0.0) + capacitance
+
     folder = Path(arguments.work)
     folder.mkdir(parents=True, exist_ok=True)
-    values = run_operating_point(data, folder)
+    values = run_deck(data, folder, top_wires)
     devices = small_signal(data, values)
-    generic_law = resistor_law(values, "generic_po")
-    high_law = resistor_law(values, "high_po")
+    drawn = resistor_values(data, values)
+    check_record(data, devices, drawn)
 
-    # Bias M2 from node x
-    rs2 = float(data["resistors"]["rs2"])
-    tap_voltage = devices["m3"]["vgs"] + float(data["m3"]["id"]) * rs2
-    rb2 = tap_voltage / float(data["m2"]["id"])
-
-    progress("solving RS1, RF2, RDD2 and RF1 for T = 1, 50-ohm ports and S21")
-    resistors = solve(data, devices, rb2, target_s21_db=arguments.s21)
-    network = network_for(data, devices, resistors)
+    # Predict the core as drawn
+    progress("predicting the core as drawn")
+    network = network_for(data, devices, drawn, wires)
     response = meyer.analyse(network)
-    figures = predicted_figures(response)
-    source, out = dc_levels(data, resistors)
+    frequency = np.logspace(6, 10, 1601)
+    paper = figures_of(frequency, response.s21(frequency))
+    predicted = figures_of(frequency, response.s21_closed_input(frequency))
+    nodal = figures_of(frequency, meyer.nodal_response(network, frequency))
+    deck_frequency, deck_columns = wrdata.read(folder / "sizing_ac.txt", 2, complex_values=True)
+    deck_s21 = 2.0 * deck_columns[1] / deck_columns[0]
+    deck = figures_of(deck_frequency, deck_s21)
 
-    print()
-    print("| device | gm (mS) | gmb (mS) | gds (mS) | Cgs (fF) | Cgd (fF) | Cdb (fF) |")
-    print("|---|---|---|---|---|---|---|")
-    for name in DEVICES:
+    progress(f"solving {', '.join(name.upper() for name in SOLVED)} for T = 1, "
+             f"50-ohm ports and S21 = {arguments.s21:g} dB")
+    resistors = solve(data, devices, drawn, wires, target_s21_db=arguments.s21)
+    solved_network = network_for(data, devices, resistors, wires)
+    solved = meyer.analyse(solved_network)
+    solved_figures = figures_of(frequency, solved.s21_closed_input(frequency))
+
+    # Devices
+    rows = []
+    for name in TRANSISTORS:
         d = devices[name]
-        print(f"| {name} | {d['gm'] * 1e3:.2f} | {d['gmbs'] * 1e3:.2f} | {d['gds'] * 1e3:.3f} | "
-              f"{d['c_gs'] * 1e15:.1f} | {d['c_gd'] * 1e15:.1f} | {d['c_db'] * 1e15:.1f} |")
-    print()
-    giga = 2.0 * math.pi * 1e9
-    print("| figure | predicted |")
-    print("|---|---|")
-    rows = [
-        ("loop gain T", f"{response.loop_gain:.3f}"),
-        ("shunt loop gain A_x", f"{response.current_loop_gain:.3f}"),
-        ("open-loop gain A", f"{response.voltage_gain:.2f}"),
-        ("w0 (GHz)", f"{response.omega0 / giga:.3f}"),
-        ("Q", f"{response.q:.3f}"),
-        ("stage pole 1 (GHz)", f"{response.omega1 / giga:.3f}"),
-        ("stage pole 2 (GHz)", f"{response.omega2 / giga:.3f}"),
-        ("output-node pole (GHz)", f"{response.omega3 / giga:.3f}"),
-        ("input-pad pole (GHz)", f"{response.omega_in / giga:.3f}"),
-        ("S21 at 100 MHz (dB)", f"{figures['s21_100m_db']:.2f}"),
-        ("bandwidth (MHz)", f"{figures['bw_mhz']:.0f}"),
-        ("peaking (dB)", f"{figures['peaking_db']:.2f}"),
-        ("input resistance (ohm)", f"{response.input_resistance:.1f}"),
-        ("output resistance (ohm)", f"{response.output_resistance:.1f}"),
-        ("V_S1 with RF2's DC current (V)", f"{source:.3f}"),
-        ("V_out (V)", f"{out:.3f}"),
-    ]
-    for label, value in rows:
-        print(f"| {label} | {value} |")
-    print()
-    print("| resistor | ohms | kind | w (um) | l (um) |")
-    print("|---|---|---|---|---|")
-    widths = data.get("widths", {})
-    fixed = {"rdd1": float(data["resistors"]["rdd1"]), "rs2": rs2}
-    for name, value in {**resistors, **fixed}.items():
-        kind, law = ("high_po", high_law) if value > 1000 else ("generic_po", generic_law)
-        width = float(widths.get(kind, 2.0 if kind == "generic_po" else 1.41))
-        length = length_for(value, law)
-        shown = f"{length:.2f}" if length > 0.5 else "too short, widen"
-        print(f"| {name.upper()} | {value:.1f} | res_{kind} | {width:g} | {shown} |")
+        rows.append((name, f"{abs(d['id']) * 1e3:.2f}", f"{d['gm'] * 1e3:.2f}", f"{d['gmbs'] * 1e3:.2f}",
+                     f"{d['gds'] * 1e3:.3f}", f"{d['c_gs'] * 1e15:.0f}", f"{d['c_gd'] * 1e15:.0f}",
+                     f"{d['c_gb'] * 1e15:.0f}", f"{d['c_db'] * 1e15:.0f}"))
+    table(("device", "id (mA)", "gm (mS)", "gmb (mS)", "gds (mS)", "Cgs (fF)", "Cgd (fF)",
+           "Cgb (fF)", "Cdb (fF)"), rows)
+    footers = footer_resistances(devices)
+    table(("switch in series with", "on-resistance (ohm)"),
+          [(name.upper(), f"{value:.1f}") for name, value in footers.items()])
+    table(("node", "capacitance in the model (fF)"),
+          [("rf_in (outside the loop)", f"{network.c_in * 1e15:.0f}"),
+           ("s1", f"{network.c_source1 * 1e15:.0f}"),
+           ("d1 with MP1", f"{network.c_drain1 * 1e15:.0f}"),
+           ("tapx", f"{network.c_tap * 1e15:.0f}"),
+           ("s3", f"{network.c_source3 * 1e15:.0f}"),
+           ("rf_out", f"{network.c_out * 1e15:.0f}")])
 
-    vsb = float(data["m1"].get("vsb", 0.0))
-    if abs(vsb - source) > 0.03:
-        progress(f"m1.vsb is {vsb:.3f} V but the solved V_S1 is {source:.3f} V, so rerun with it")
-    if not 0.8 < response.omega1 / response.omega2 < 1.25:
-        progress("stage poles differ by more than 25%, so Q is not 0.707 at T = 1")
+    # Figures as drawn
+    table(("figure", "as drawn"), response_rows(response, predicted))
 
+    # Resistors
+    rows = []
+    for name in RESISTORS:
+        footer = f"{footers[name]:.1f}" if name in footers else ""
+        value = f"{resistors[name]:.1f}" if name in SOLVED else "kept"
+        rows.append((name.upper(), f"{drawn[name]:.1f}", footer, value))
+    table(("resistor", "in the cell (ohm)", "switch (ohm)", "solved (ohm)"), rows)
+    table(("figure", "solved"), response_rows(solved, solved_figures))
+
+    # DC levels
+    supply_s2 = float(data.get("vdd", 1.8)) - abs(devices["mh2"]["id"]) / devices["mh2"]["gds"]
+    source, out = dc_levels(network, devices, supply_s2)
+    level = input_level(network, read_value(values, "v(tapx)"), float(data.get("vdd", 1.8)))
+    table(("DC level (V)", "predicted", "operating point"),
+          [("V_S1 with RF2's DC current", f"{source:.3f}", f"{read_value(values, 'v(xcore.s1)'):.3f}"),
+           ("V_out", f"{out:.3f}", f"{read_value(values, 'v(rf_out)'):.3f}"),
+           ("V_in with the pull-up's current in RF1", f"{level:.3f}",
+            f"{read_value(values, 'v(rf_in)'):.3f}")])
+
+    # Approximations
+    columns = [("paper (29)", paper), ("equations", predicted), ("nodal", nodal), ("sizing deck", deck)]
     if arguments.compare:
         progress(f"comparing with {arguments.compare}")
         simulated = read_figures(arguments.compare)
-        print()
-        print("| figure | predicted | simulated |")
-        print("|---|---|---|")
-        for name, value in figures.items():
-            other = simulated.get(name)
-            shown = f"{other:.4g}" if other is not None else "absent"
-            print(f"| {name} | {value:.4g} | {shown} |")
+        for name in predicted:
+            if name not in simulated:
+                raise SizingError(f"{arguments.compare} has no {name}")
+        columns.append(("signoff sp", simulated))
+    rows = []
+    for name, unit in (("s21_100m_db", "dB"), ("bw_mhz", "MHz"), ("peaking_db", "dB")):
+        row = [name] + [f"{figures[name]:.3g}" for _, figures in columns]
+        reference = columns[-1][1][name]
+        if name == "bw_mhz":
+            row.append(f"{(predicted[name] / reference - 1.0) * 100.0:+.1f} %")
+        else:
+            row.append(f"{predicted[name] - reference:+.2f} {unit}")
+        rows.append(row)
+    table(["figure"] + [label for label, _ in columns] + [f"equations less {columns[-1][0]}"], rows)
+
+    if not 0.8 < response.omega1 / response.omega2 < 1.25:
+        progress("stage poles differ by more than 25%, so Q is not 0.707 at T = 1")
+    progress("done")
 
 
 if __name__ == "__main__":

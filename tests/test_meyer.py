@@ -1,6 +1,7 @@
 """Meyer equations against hand-solved networks"""
 
 import math
+from dataclasses import replace
 
 import numpy as np
 import pytest
@@ -114,3 +115,30 @@ def test_two_poles_reduce_to_equation_13():
     s = 1j * math.sqrt(2.0) * pole
     response = meyer.closed_loop_response(np.array([s]), 1.0, 1.0, (pole, pole, math.inf))
     assert abs(response[0]) == pytest.approx(1.0 / math.sqrt(2.0), rel=1e-9)
+
+
+def test_pull_up_in_parallel_at_the_input():
+    # R_in = 28.571 || 100 = 2857.1 / 128.571 = 22.222
+    network = replace(GATE_TAP, rpu=100.0)
+    assert meyer.analyse(network).input_resistance == pytest.approx(22.222, rel=1e-4)
+
+
+def test_shared_header_lowers_the_stage_one_load():
+    # a_F = 2/3 with R_x = 100 || 100 = 50, m = 1 + 0.01 * 200 = 3
+    # R'_L1 = (200 + 3 * 5) / (1 + 3 * 5 * (2/3) / 50) = 215 / 1.2 = 179.17
+    network = replace(GATE_TAP, rh1=5.0, gmp1=0.01)
+    follower = meyer.follower_gain(network)
+    assert meyer.stage1_load(network, follower) == pytest.approx(179.17, rel=1e-4)
+
+
+def test_nodal_solution_with_header_near_closed_form():
+    # The closed form takes RF1's loading of x to ground, so allow 5%
+    network = replace(GATE_TAP, rh1=5.0, gmp1=0.01)
+    exact = abs(meyer.nodal_response(network, [1e3])[0])
+    assert meyer.analyse(network).s21_dc == pytest.approx(exact, rel=0.05)
+
+
+def test_closed_input_reduces_to_the_dc_divider():
+    # At DC the input admittance is 1/R_in, so S21 is the divider of (12) times A / (1 + T)
+    response = meyer.analyse(replace(GATE_TAP, rpu=400.0, cgd1=0.1e-12, c_in=1e-12))
+    assert abs(response.s21_closed_input([1.0])[0]) == pytest.approx(response.s21_dc, rel=1e-6)

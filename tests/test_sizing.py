@@ -23,7 +23,7 @@ def test_example_solves_to_unit_loop_gain(tmp_path):
 
 
 def test_missing_value_fails(tmp_path):
-    text = EXAMPLE.read_text().replace("rdd1 = 800.0\n", "")
+    text = EXAMPLE.read_text().replace("rdd1 = 2000\n", "")
     devices = tmp_path / "devices.toml"
     devices.write_text(text)
     result = run(tmp_path, devices)

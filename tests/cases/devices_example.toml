@@ -1,51 +1,127 @@
-# Example core at typical, with the architecture's budget numbers, for the sizing script's own test
+# Example core record for the sizing script's own test, a copy of the typical record
+
+# Sizes are W and L in um as written in cells/tavbuf_core.spice. Currents are the
+# drain currents of the typical operating point (tt, 1.8 V, 27 C, enabled).
+corner = "tt"
 vdd = 1.8
-header_drop = 0.03
+temperature = 27
 
 [m1]
+instance = "xcore.xm1"
 model = "sky130_fd_pr__nfet_01v8"
-w = 600.0
+w = 600
 l = 0.35
 nf = 60
-id = 6.0e-3
-vds = 0.55
-vsb = 0.16
-
-[m2]
-model = "sky130_fd_pr__nfet_01v8_lvt"
-w = 80.0
-l = 0.15
-nf = 16
-id = 3.0e-3
-vds = 0.7
-vsb = 0.0
-
-[m3]
-model = "sky130_fd_pr__nfet_01v8_lvt"
-w = 200.0
-l = 0.15
-nf = 40
-id = 8.0e-3
-vds = 0.6
+id_ma = 3.13
 
 [mp1]
+instance = "xcore.xmp1"
 model = "sky130_fd_pr__pfet_01v8"
-w = 1000.0
-l = 1.0
+w = 500
+l = 0.35
+nf = 50
+id_ma = 2.85
+
+[m2]
+instance = "xcore.xm2"
+model = "sky130_fd_pr__nfet_01v8_lvt"
+w = 600
+l = 0.15
+nf = 60
+id_ma = 1.12
+body = "source"
+
+[m3]
+instance = "xcore.xm3"
+model = "sky130_fd_pr__nfet_01v8_lvt"
+w = 800
+l = 0.25
+nf = 80
+id_ma = 3.66
+
+# Switches that sit in the signal path: footers of RS1, RS2 and RB2, the pull-up
+# header, the RDD2 header and the mute switch
+[mf1]
+instance = "xcore.xmf1"
+model = "sky130_fd_pr__nfet_01v8"
+w = 200
+l = 0.15
+nf = 20
+
+[mf2]
+instance = "xcore.xmf2"
+model = "sky130_fd_pr__nfet_01v8"
+w = 200
+l = 0.15
+nf = 20
+
+[mf3]
+instance = "xcore.xmf3"
+model = "sky130_fd_pr__nfet_01v8"
+w = 20
+l = 0.15
+nf = 2
+
+[mpu]
+instance = "xcore.xmpu"
+model = "sky130_fd_pr__pfet_01v8"
+w = 10
+l = 0.18
+nf = 1
+
+[mh1]
+instance = "xcore.xmh1"
+model = "sky130_fd_pr__pfet_01v8"
+w = 800
+l = 0.18
+nf = 80
+
+[mh2]
+instance = "xcore.xmh2"
+model = "sky130_fd_pr__pfet_01v8"
+w = 1000
+l = 0.18
 nf = 100
-id = 4.5e-3
-vds = 0.5
 
+[mmn]
+instance = "xcore.xmmn"
+model = "sky130_fd_pr__nfet_01v8"
+w = 10
+l = 0.15
+nf = 2
+
+[mmp]
+instance = "xcore.xmmp"
+model = "sky130_fd_pr__pfet_01v8"
+w = 20
+l = 0.18
+nf = 2
+
+# Resistors in ohms, drawn values without the footers' on-resistance (about 3 ohms each on RS1 and RS2)
 [resistors]
-rdd1 = 800.0
-rs2 = 4.0
+rs1 = 12
+rs2 = 8
+rf1 = 280
+rf2 = 228
+rf2_units = 6
+rf2_unit = 38
+rdd1 = 2000
+rdd2 = 150
+rb2 = 350
+rpu = 1100
 
-[parasitics]
-c_pad_in = 1.0e-12
-c_pad_out = 1.0e-12
-c_out_extra = 0.15e-12
-c_tap = 0.05e-12
+# Tap of RF1: 1 is M3's gate (tapx), no divider
+[tap]
+k = 1
 
-[widths]
-generic_po = 2.0
-high_po = 1.41
+# Bias reference at the same operating point: MP1 has 50 fingers of 10 um, MPD has 4
+[bias]
+iref_ua = 33
+mpd_ua = 230
+mp1_units_per_mpd = 12.5
+
+# Ports of the sizing deck, as the S-parameter bench has them
+[ports]
+pad_pf = 1.0
+block_nf = 1.0
+termination = 50.0

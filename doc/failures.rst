@@ -1,0 +1,100 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and its fix. An entry
+marked open is not fixed yet and has a row in ``signoff/pending``.
+
+Core and bias
+-------------
+
+No headroom for MP1 at k = 1
+   The wide nfet_01v8 first stage needs about 0.78 V of gate drive at 4 mA, not the 0.48 V of
+   the plan's estimate. With the tap at M3's gate, M2's gate sat at 1.61 V at typical and MP1
+   was in triode (S21 of -6 dB). The plan's first fallback fixed it. A 1.1 kohm pull-up at
+   rf_in, behind its own header, drives 0.6 mA through RF1, so tapx sits 0.17 V below rf_in.
+   M2 was widened to 600 um for a 0.55 V gate-source drop.
+
+Short-channel stage-1 load
+   pfet_01v8 at L = 0.15 to 0.25 um has about 1.3 mS of output conductance per mA near
+   Vds = 0.3 V, so MP1 loaded the stage-1 drain to 100 to 150 ohms and the open-loop gain
+   collapsed. MP1 went to L = 0.35 um and RDD1 to 2 kohm. M1 had the same fault at L = 0.15 um
+   and went to a longer channel.
+
+Bias loop without headroom at 1.62 V
+   With MP1's unit diode inside the constant-gm loop, the PMOS took about 1.3 V at ss_cold and
+   left the NMOS and RB in triode, and the start-up device never fully released. The loop now
+   has a low-drive PMOS pair, a separate output branch into the MP1 mirror diode, and a
+   pull-down that overpowers the start-up pull-up once the loop runs.
+
+Slow bias wake
+   Large weak-inversion units put about 2 pF on the loop's gate node, and the bias took 40 ns
+   (tt) to 130 ns (ss_cold) to settle. Smaller units (W = 10 um, L = 0.5 um) and an 8-unit
+   output branch bring it to 11 to 21 ns over the five corners.
+
+Header leakage
+   pfet_01v8 at L = 0.15 um leaks 4.4 uA per 100 um at ff_hot, which drew 1.35 uA in power-down
+   and pushed both ports 0.5 to 0.8 V away from their keepers. The headers are at L = 0.18 um
+   (14 nA per 100 um), and the core with its bias now draws 0.09 uA in power-down.
+
+Kit model width limit
+   nfet_01v8 and pfet_01v8 wider than 1000 um in one instance give "could not find a valid
+   modelname". A wider device must be split into two instances.
+
+Port path through M2 in power-down
+   With M2's drain on RDD2's rail, M2 stays on in power-down and joins the ports through RDD2
+   and RF1. At ff_hot rf_in fell 73 mV and rf_out rose 75 mV within 1 us. M2's drain is now on
+   MH1's rail, and both ports move less than 2 mV in 10 us.
+
+Stage-1 current over corners (open)
+   The weak-inversion constant-gm reference gives a current that follows absolute temperature
+   over resistance, so the stage-1 current is 50% low at ss_cold and 65% high at ff_hot, against
+   a 25% budget. S21 still holds, because M1's gm times RDD1 tracks. A share of current with a
+   negative temperature coefficient narrowed the spread to -28% and +39%, but it put MP1 in
+   triode at ss_cold and showed signs of a second operating point, so it was taken out.
+
+Bias noise in the first stage (open)
+   The noise figure at 300 MHz came out near 20 dB at typical. A per-device breakdown of the
+   ``.noise`` run showed about 90% of the output noise coming from the bias reference, whose
+   noise reaches MP1's gate unfiltered and is multiplied by MP1's transconductance. A filter on
+   MP1's gate must not slow the 20 ns bias wake, so it needs a bypass during the charge window.
+
+Logic and presets
+-----------------
+
+Power-on charge never ended
+   The end of the power-on charge was decoded from the next count, which the same branch had
+   already cleared, so the sequencer restarted the charge every 500 ns. The end is now decoded
+   from the registered count.
+
+Unknown outputs after a reset held from time zero
+   With the clock gated in reset, a reset that is low from time zero gave Icarus no falling
+   edge, so no flop was reset. The clock gate's enable now follows the power-on state while
+   reset is low, which is low in hardware and lets the clock through until reset lands in
+   simulation.
+
+Sequencer counting twice under d_cosim
+   The input bridge's unknown band turned each clock edge into 0 to x to 1, which Icarus counts
+   as two rising edges. The bridge now has a single threshold at half the supply.
+
+Fast-charge buffer leakage at ff_hot
+   The buffer's off output devices at L = 0.15 um leaked about 0.6 uA into rf_in, which moved it
+   0.31 V from the keeper level. The output devices and their mirror diodes are at L = 0.3 um.
+
+Output reference kicked by the driver
+   The replica nodes are 300 kohm to 1 Mohm, and the driver's input pair coupled its tail step
+   onto them, so out_preset followed a level 0.2 V high for about 100 ns. A 10 pF MIM capacitor
+   holds each replica node.
+
+Buffer tail reference twenty times too strong
+   The tail's reference resistor was written as about 1 kohm of res_generic_po instead of
+   20 kohm, which put the tail in triode and left an 18 mV error between rf_in and tapx. It is
+   now res_high_po of about 20 kohm.
+
+Measurements
+------------
+
+Power-on charge judged as an amplifier awake before en
+   The wake measurement first judged every period before the enable edge. The sequencer's
+   power-on charge runs the muted amplifier there, about 2 dB of gain, so a working wake read
+   as the whole run length. Only the five periods just before the enable edge are now judged,
+   which still catches an amplifier that is on when it should be off.

@@ -1,0 +1,91 @@
+# Tavbuf
+
+Tavbuf is a wideband 50-ohm gain block for the receive chain of a duty-cycled sub-GHz radio on
+SKY130. It gives 12 dB from 50 to 800 MHz, is matched at both ports without an inductor, and is
+usable within 150 ns of enable. The amplifier is the shunt-series series-shunt dual-feedback
+(Meyer) amplifier of "Analysis and Design of the 0.13-um CMOS Shunt-Series Series-Shunt
+Dual-Feedback Amplifier" (Wu, Syu and Meng, IEEE Transactions on Circuits and Systems I, 2009,
+sections II.A to II.D). A common-source nfet_01v8 first stage with RS1 drives a Darlington
+second stage of nfet_01v8_lvt with RS2 and a load RDD2. RF1 returns current from the second
+stage to the input, and RF2 returns voltage from the output to the first stage's source.
+
+Power-down keeps both external blocking capacitors charged. Supply headers and ground footers
+cut every DC path from a port, micro-power keepers hold each port near its running level, and
+a fast-charge buffer and an output mute switch preset the ports while the amplifier wakes. A
+SystemVerilog sequencer, clocked at 100 MHz, drives enable, fast-charge and unmute.
+
+```
+              +------------------------ tavbuf_core ------------------------+
+ rf_in --+--->| M1, RS1 -> RDD1 || MP1 -> M2 -> M3, RS2 -> RDD2              |---+---> rf_out
+         |    | RF2: output to M1 source      RF1: M3 gate (tapx) to input   |   |
+         |    | headers MH1, MH2    footers MF1 to MF3    mute switch        |   |
+         |    +-------------^------------------------^-----------------------+   |
+         |             tavbuf_bias            tavbuf_ctrl <-- tavbuf_seq <-- en, clk, rst_n
+         +--------------- tavbuf_preset (keepers, fast-charge drivers) ----------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| rf_in | input | 50-ohm RF input, DC level set inside, reached through an external 1 nF capacitor |
+| rf_out | output | 50-ohm RF output, DC level set inside, reached through an external 1 nF capacitor |
+| en | input | wake request, asynchronous, active high |
+| clk | input | 100 MHz clock |
+| rst_n | input | asynchronous reset, active low |
+| ready | output | high once the gain has settled |
+| vdd, vss | supply | 1.62 to 1.98 V, one supply for analog and logic |
+
+## Blocks
+
+| Block | Source | Contents |
+|---|---|---|
+| tavbuf_core | cells/tavbuf_core.spice | amplifier, input pull-up, headers, footers and mute switch |
+| tavbuf_bias | cells/tavbuf_bias.spice | constant-gm reference with start-up, gate bias for MP1 |
+| tavbuf_preset | cells/tavbuf_preset.spice | power-down keepers, input fast-charge buffer, output preset driver |
+| tavbuf_ctrl | cells/tavbuf_ctrl.spice | kit cells that buffer the sequencer outputs into gate drives |
+| tavbuf | cells/tavbuf.spice | top level |
+| tavbuf_seq | rtl/tavbuf_seq.sv | wake sequencer |
+
+## Operation
+
+After reset is released, the sequencer runs the amplifier muted for 500 ns with the
+fast-charge path on, which charges both external capacitors from empty, and then powers it
+down. Keep ready low in your radio's logic until then. When en rises, the sequencer
+synchronises it (up to 30 ns), turns on the amplifier with charge and mute, releases charge at
+90 ns and mute at 100 ns, and raises ready at 150 ns. When en falls, mute rises and charge
+falls at once without the clock, and amp_on falls a few nanoseconds later through a kit-cell
+delay, so the amplifier powers down even when the clock has stopped. A new rising edge of en
+restarts the sequence from the off state.
+
+## Running it
+
+You need the sign-off tool `signoff`, installed on the machine, which this project uses for
+every judged figure. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that
+every failing item is listed in `signoff/pending`, which CI prints. The other tools are ngspice
+45, Icarus Verilog, Yosys, Python 3 with numpy, and the SKY130 kit under `$PDK_ROOT`.
+
+To run the benches at typical and print their figures:
+
+    make typical
+
+To run the tests:
+
+    make test
+
+`make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does
+(`.ci/run`). `make headroom` prints every transistor's distance from triode at the five
+corners, and `make sizing` runs the sizing script, which solves the feedback resistors from an
+ngspice operating point and prints its prediction against the S-parameter bench.
+
+## Documents
+
+| Document | Contents |
+|---|---|
+| doc/design_review.rst | review findings on the plan, their fixes and the runs that cover them |
+| doc/failures.rst | design failures met on the way, with cause and fix |
+| signoff/pending | every figure not yet met and every part not yet built |
