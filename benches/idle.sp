@@ -12,8 +12,8 @@ vdd vdd 0 {vdd}
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
 rclock clock_source clk 50
 
-* reset released after 20 ns, enable held low
-vreset reset_source 0 pwl(0 0 20n 0 20.1n {vdd})
+* reset released at 25 ns, between clock edges, enable held low
+vreset reset_source 0 pwl(0 0 25n 0 25.1n {vdd})
 rreset reset_source rst_n 50
 renable en 0 50
 

@@ -15,7 +15,7 @@ vcharge charge_in 0 0
 
 * blocks
 xctrl amp_on_in charge_in mute_in amp_on amp_on_b charge charge_b mute mute_b vdd 0 tavbuf_ctrl
-xbias pbias amp_on amp_on_b vdd 0 tavbuf_bias
+xbias pbias amp_on amp_on_b charge charge_b vdd 0 tavbuf_bias
 xpreset rf_in tapx out_preset amp_on amp_on_b charge charge_b vdd 0 tavbuf_preset
 xcore rf_in rf_out tapx out_preset pbias amp_on amp_on_b mute mute_b vdd 0 tavbuf_core
 

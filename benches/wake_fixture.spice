@@ -10,8 +10,8 @@ vdd vdd 0 {vdd}
 rclock clock_source clk 50
 renable enable_source en 50
 
-* reset released after 20 ns
-vreset reset_source 0 pwl(0 0 20n 0 20.1n {vdd})
+* reset released at 25 ns, between clock edges
+vreset reset_source 0 pwl(0 0 25n 0 25.1n {vdd})
 rreset reset_source rst_n 50
 
 * tone

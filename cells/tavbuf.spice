@@ -9,7 +9,7 @@ xseq clk rst_n en amp_on_in charge_in mute_in ready vdd vss tavbuf_seq
 xctrl amp_on_in charge_in mute_in amp_on amp_on_b charge charge_b mute mute_b vdd vss tavbuf_ctrl
 
 * bias and presets
-xbias pbias amp_on amp_on_b vdd vss tavbuf_bias
+xbias pbias amp_on amp_on_b charge charge_b vdd vss tavbuf_bias
 xpreset rf_in tapx out_preset amp_on amp_on_b charge charge_b vdd vss tavbuf_preset
 
 * amplifier

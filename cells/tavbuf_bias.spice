@@ -1,6 +1,6 @@
 * Tavbuf bias reference
 
-.subckt tavbuf_bias pbias amp_on amp_on_b vdd vss
+.subckt tavbuf_bias pbias amp_on amp_on_b charge charge_b vdd vss
 
 * header
 xmhb vdd_b amp_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ reference rail, leaks little at L = 0.18
@@ -13,8 +13,17 @@ xmnb pgate ngate nsrc vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 
 xrb nsrc vss sky130_fd_pr__res_generic_po w=1 l=39.170 $ sets gm of MNA, same poly as RDD1
 
 * output branch
-xmnc pbias ngate vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=12.32 ps=12.32 $ copies the loop current
-xmpd pbias pbias vdd_b vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ diode, same finger as MP1
+xmnc pbias_diode ngate vss vss sky130_fd_pr__nfet_01v8 w=70 l=0.5 nf=7 ad=11.6 as=11.6 pd=12.32 ps=12.32 $ copies the loop current
+xmpd pbias_diode pbias_diode vdd_b vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ diode, same finger as MP1
+
+* noise filter
+* The reference's own noise reaches the stage-1 drain through MP1, fifteen times
+* multiplied, and sets the noise figure. Filter it at about 1 MHz, and bypass the
+* resistor while charge is high, so that the bias still settles within the wake.
+xrfilter pbias_diode pbias vss sky130_fd_pr__res_high_po w=1 l=140 $ about 47 kohm
+xcfilter pbias vdd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor of about 3 pF, to vdd so that MP1's gate follows its source
+xmbypass_n pbias_diode charge pbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ bypass, a few hundred ohms with the pfet
+xmbypass_p pbias_diode charge_b pbias vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ bypass, passes the bias near vdd - 0.9 V
 
 * start-up
 xmsu start vss vdd_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1 $ weak pull-up

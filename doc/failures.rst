@@ -52,11 +52,13 @@ Stage-1 current over corners (open)
    negative temperature coefficient narrowed the spread to -28% and +39%, but it put MP1 in
    triode at ss_cold and showed signs of a second operating point, so it was taken out.
 
-Bias noise in the first stage (open)
+Bias noise in the first stage
    The noise figure at 300 MHz came out near 20 dB at typical. A per-device breakdown of the
    ``.noise`` run showed about 90% of the output noise coming from the bias reference, whose
-   noise reaches MP1's gate unfiltered and is multiplied by MP1's transconductance. A filter on
-   MP1's gate must not slow the 20 ns bias wake, so it needs a bypass during the charge window.
+   noise reached MP1's gate unfiltered and was multiplied by MP1's transconductance. MP1's gate
+   is now filtered at about 1 MHz by 47 kohm and a 3 pF gate capacitor to vdd, and a switch
+   bypasses the resistor while charge is high, so that the bias still settles within the wake.
+   The noise figure at typical fell to 6.9 dB.
 
 Logic and presets
 -----------------

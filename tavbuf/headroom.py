@@ -28,9 +28,11 @@ von amp_on 0 {vdd}
 voff amp_on_b 0 0
 vmute mute 0 0
 vmuteb mute_b 0 {vdd}
+vcharge charge 0 0
+vchargeb charge_b 0 {vdd}
 rpreset out_preset 0 1meg
 xcore rf_in rf_out tapx out_preset pbias amp_on amp_on_b mute mute_b vdd 0 tavbuf_core
-xbias pbias amp_on amp_on_b vdd 0 tavbuf_bias
+xbias pbias amp_on amp_on_b charge charge_b vdd 0 tavbuf_bias
 rsource p_in 0 50
 cblock_in p_in rf_in 1n
 cpad_in rf_in 0 1p
