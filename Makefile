@@ -5,7 +5,7 @@ CONFIG := signoff/tavbuf.toml
 BENCHES := sp noise wake idle startup
 export TMPDIR ?= /tmp
 
-.PHONY: all test typical headroom sizing wake-cases signoff clean
+.PHONY: all test seq-test typical headroom sizing wake-cases signoff clean
 WAKE_CASES := wake_empty wake_keeper_high wake_keeper_low wake_clock_stop wake_reenable
 
 all: seq-cosim seq-netlist
@@ -13,8 +13,16 @@ all: seq-cosim seq-netlist
 include mk/logic.mk
 
 # tests
-test: all
+test: all seq-test
 	$(PYTHON) -m pytest -q tests
+
+# Run the sequencer self-check in Icarus, failing on any miss or unknown output
+seq-test:
+	@mkdir -p build/seq
+	iverilog -g2012 -s tb_tavbuf_seq -o build/seq/tb_tavbuf_seq.vvp $(SEQ_RTL) tests/seq/tb_tavbuf_seq.sv
+	cd build/seq && vvp -n tb_tavbuf_seq.vvp | tee tb_tavbuf_seq.log
+	@grep -qx "failures = 0" build/seq/tb_tavbuf_seq.log
+	@grep -qx "unknown_outputs = 0" build/seq/tb_tavbuf_seq.log
 
 # benches at typical
 typical: all

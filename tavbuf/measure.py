@@ -1,8 +1,7 @@
-"""Tavbuf measurements
+"""Tavbuf measurements"""
 
-Every function takes arrays and returns a figure, or raises MeasureError when
-the input cannot give one. Frequencies are in Hz and times in seconds.
-"""
+# Frequencies are in Hz and times in seconds. A function that cannot give its
+# figure from its input raises MeasureError.
 
 import math
 
