@@ -6,7 +6,8 @@ BENCHES := sp noise wake idle startup
 export TMPDIR ?= /tmp
 
 .PHONY: all test seq-test typical headroom sizing wake-cases signoff clean
-WAKE_CASES := wake_empty wake_keeper_high wake_keeper_low wake_clock_stop wake_reenable
+WAKE_CASES := wake_keeper_high wake_keeper_low wake_clock_stop
+WAKE_ROWS := wake_empty wake_reenable
 
 all: seq-cosim seq-netlist
 
@@ -45,8 +46,13 @@ wake-cases: all
 	  echo "starting $$case at tt"; \
 	  signoff sim benches/cases/cases.toml $$case --corner tt --samples 0 \
 	    > build/cases/$$case.txt 2>&1 & \
+	done; \
+	for case in $(WAKE_ROWS); do \
+	  echo "starting $$case at tt"; \
+	  signoff sim signoff/tavbuf.toml $$case --corner tt --samples 0 \
+	    > build/cases/$$case.txt 2>&1 & \
 	done; wait
-	@for case in $(WAKE_CASES); do grep "^$$case tt" build/cases/$$case.txt || \
+	@for case in $(WAKE_CASES) $(WAKE_ROWS); do grep "^$$case tt" build/cases/$$case.txt || \
 	  { echo "$$case failed, see build/cases/$$case.txt"; exit 1; }; done
 
 # sign-off

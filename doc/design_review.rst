@@ -95,14 +95,16 @@ listed in ``signoff/pending``.
        the input 0.1 to 0.2 V high at ff_hot within microseconds.
      - high
      - M2's drain has a rail of its own, apart from RDD2's, and it is cut by the header.
-     - ``make wake-cases`` running, 10 us disabled, then re-enabled
+     - ``wake_after_disable`` rows of ``signoff/tavbuf.toml`` at every corner (running, 10 us
+       disabled, then re-enabled)
    * - R2
      - The first wake after power-on finds both capacitors empty, misses 150 ns and still
        reports ready.
      - high
      - After reset the sequencer asserts amp_on, charge and mute until both capacitors settle,
        then powers down, with ready low meanwhile.
-     - ``wake`` bench (reset and first charge precede en); ``make wake-cases`` empty capacitors
+     - ``wake`` bench (reset and first charge precede en); ``wake_power_on`` rows of
+       ``signoff/tavbuf.toml`` at every corner (both capacitors empty)
    * - R3
      - No run holds the extracted core to the gain, bandwidth, match and peaking rows, so a drawn
        core that loses bandwidth would still pass on its schematic.

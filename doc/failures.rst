@@ -92,6 +92,40 @@ Buffer tail reference twenty times too strong
    20 kohm, which put the tail in triode and left an 18 mV error between rf_in and tapx. It is
    now res_high_po of about 20 kohm.
 
+Fast-charge target below the input level
+   The first fast-charge buffer copied the core's tapx onto rf_in. The input pull-up drives
+   0.6 mA through RF1, so the running input sits 0.17 V above tapx, and every wake began with
+   the input 0.17 V low. The buffer now follows a replica of the pull-up and RF1 at 20 times
+   their resistance, whose midpoint is the running input level for the core's own tapx.
+
+Fast-charge input pair without headroom
+   A PMOS input pair with its tail from the supply had too little drop left at a 0.82 V input
+   at 1.62 V. The pair is of nfet_01v8_lvt with an NMOS tail, which keeps the tail in
+   saturation at that level.
+
+Output driver fighting the core at start-up
+   The output preset was first a driver that held rf_out at a replica level while mute was
+   high. The replica settles in microseconds, so during the power-on charge the driver pulled
+   against the core's own output with about 6 mA. The driver was taken out. The output keeper
+   alone holds the level in power-down, and the mute switch ties rf_out to it.
+
+Two-terminal generic resistor
+   sky130_fd_pr__res_generic_po has no body terminal, and a third node on it stopped ngspice.
+   The generic poly resistors are written with two terminals, the high-sheet ones with three.
+
+Keeper levels over corners (open)
+   The output keeper's replica current does not rise with temperature as M3's does, so the
+   kept output is 162 mV low at ss_cold and 109 mV high at ff_hot against a 60 mV tolerance.
+   The input keeper is 33 mV high at ff_hot against 30 mV. The wake still settles within
+   150 ns at every corner in the wake bench, so the fix waits for the corner work.
+
+Stage poles far apart (open)
+   The sizing script reads the built core at typical as T = 0.77 with Q = 0.38, a stage-1 pole
+   at 0.28 GHz and a second pole at 2.8 GHz, against equal stage poles of at least 1.1 GHz in
+   the small-signal plan. Bandwidth and peaking still meet their rows, but its equations stand
+   1.4 dB above the simulated S21, for a cause not yet found. MP1's gate bias was suspected and
+   ruled out.
+
 Measurements
 ------------
 

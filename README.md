@@ -46,7 +46,7 @@ RESULTS_TABLE
 |---|---|---|
 | tavbuf_core | cells/tavbuf_core.spice | amplifier, input pull-up, headers, footers and mute switch |
 | tavbuf_bias | cells/tavbuf_bias.spice | constant-gm reference with start-up, gate bias for MP1 |
-| tavbuf_preset | cells/tavbuf_preset.spice | power-down keepers, input fast-charge buffer, output preset driver |
+| tavbuf_preset | cells/tavbuf_preset.spice | power-down keepers, input fast-charge buffer, output level for the mute switch |
 | tavbuf_ctrl | cells/tavbuf_ctrl.spice | kit cells that buffer the sequencer outputs into gate drives |
 | tavbuf | cells/tavbuf.spice | top level |
 | tavbuf_seq | rtl/tavbuf_seq.sv | wake sequencer |
@@ -55,7 +55,7 @@ RESULTS_TABLE
 
 After reset is released, the sequencer runs the amplifier muted for 500 ns with the
 fast-charge path on, which charges both external capacitors from empty, and then powers it
-down. Keep ready low in your radio's logic until then. When en rises, the sequencer
+down. ready stays low until then. When en rises, the sequencer
 synchronises it (up to 30 ns), turns on the amplifier with charge and mute, releases charge at
 90 ns and mute at 100 ns, and raises ready at 150 ns. When en falls, mute rises and charge
 falls at once without the clock, and amp_on falls a few nanoseconds later through a kit-cell
