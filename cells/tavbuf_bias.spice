@@ -21,7 +21,7 @@ xmpd pbias_diode pbias_diode vdd_b vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 
 * multiplied, and sets the noise figure. Filter it at about 1 MHz, and bypass the
 * resistor while charge is high, so that the bias still settles within the wake.
 xrfilter pbias_diode pbias vss sky130_fd_pr__res_high_po w=1 l=140 $ about 47 kohm
-xcfilter pbias vdd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor of about 3 pF, to vdd so that MP1's gate follows its source
+xcfilter vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor of about 3 pF in inversion, to vdd so that MP1's gate follows its source
 xmbypass_n pbias_diode charge pbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ bypass, a few hundred ohms with the pfet
 xmbypass_p pbias_diode charge_b pbias vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ bypass, passes the bias near vdd - 0.9 V
 

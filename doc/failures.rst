@@ -58,7 +58,23 @@ Bias noise in the first stage
    noise reached MP1's gate unfiltered and was multiplied by MP1's transconductance. MP1's gate
    is now filtered at about 1 MHz by 47 kohm and a 3 pF gate capacitor to vdd, and a switch
    bypasses the resistor while charge is high, so that the bias still settles within the wake.
-   The noise figure at typical fell to 6.9 dB.
+   The noise figure at typical fell to 6.9 dB, with MP1's own gate capacitance as the filter's
+   until the capacitor's terminals were put right (below).
+
+Bias filter capacitor on the wrong terminals
+   The filter's MOS capacitor was written with its drain on MP1's gate and its gate on vdd, so
+   it was an off transistor of about 10 fF and not 3 pF. MP1's gate was held only by its own
+   gate capacitance, and MP1's gate-drain capacitance put about 3% of the stage-1 drain swing
+   onto its gate. MP1 then returned current to node d1, which lowered the stage-1 load. The
+   sizing script found it when its network was checked node by node against the sizing deck.
+   The capacitor's gate is now on MP1's gate. At typical S21 rose from 14.04 to 14.42 dB and
+   the noise figure fell from 6.87 to 6.73 dB, and the bandwidth fell from 1275 to 1228 MHz
+   (at ss_hot from 942 to 892 MHz), from ``signoff sim`` on the schematic.
+
+Stage poles far apart (open)
+   The sizing script reads the built core at typical as T = 0.61 with Q = 0.39, a stage-1 pole
+   at 0.34 GHz and a second pole at 2.9 GHz, against equal stage poles of at least 1.1 GHz in
+   the small-signal plan. Bandwidth and peaking still meet their rows.
 
 Logic and presets
 -----------------
@@ -119,15 +135,19 @@ Keeper levels over corners (open)
    The input keeper is 33 mV high at ff_hot against 30 mV. The wake still settles within
    150 ns at every corner in the wake bench, so the fix waits for the corner work.
 
-Stage poles far apart (open)
-   The sizing script reads the built core at typical as T = 0.77 with Q = 0.38, a stage-1 pole
-   at 0.28 GHz and a second pole at 2.8 GHz, against equal stage poles of at least 1.1 GHz in
-   the small-signal plan. Bandwidth and peaking still meet their rows, but its equations stand
-   1.4 dB above the simulated S21, for a cause not yet found. MP1's gate bias was suspected and
-   ruled out.
-
 Measurements
 ------------
+
+Sizing equations 1.4 dB above ngspice
+   The equations and the nodal check put S21 at 15.5 and 15.1 dB at typical where the sizing
+   deck gave 14.0 dB. Three parts of the network were wrong. The kit's continuous models add
+   drain and source resistance outside the channel, so 1 / gds read each footer and header
+   about 0.6 ohm low. M1's output resistance was raised by RS1, although the series loop holds
+   M1's source, and in the nodal check it ran to the rail and not to M1's source. MP1's gate was
+   taken as AC ground (see the bias filter capacitor above). The script now adds the series
+   resistance from each switch's terminal drop, keeps M1's output resistance unraised and
+   models MP1's gate network. With the capacitor fixed, the equations stand 0.14 dB above the
+   sizing deck in S21 and 6% above it in bandwidth.
 
 Power-on charge judged as an amplifier awake before en
    The wake measurement first judged every period before the enable edge. The sequencer's

@@ -13,8 +13,9 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 CELLS = {"xcore": ROOT / "cells" / "tavbuf_core.spice", "xbias": ROOT / "cells" / "tavbuf_bias.spice"}
 LIMITS = ROOT / "signoff" / "tavbuf.limits.toml"
-SWITCH_GATES = {"amp_on", "amp_on_b", "mute", "mute_b"}
+SWITCH_GATES = {"amp_on", "amp_on_b", "mute", "mute_b", "charge", "charge_b"}
 START_UP = {"xbias.msu", "xbias.msd", "xbias.mst"}
+GATE_CAPACITORS = {"xbias.cfilter"}
 
 # Saturation margin budgets in mV
 BUDGET_MV = {"xcore.m1": 50, "xcore.mp1": 50, "xcore.m2": 50, "xcore.m3": 150}
@@ -162,11 +163,12 @@ def main():
     width = 10
 
     # Print the margin table
-    print("\nVds - Vdsat in mV (switches and start-up devices run in triode by design)")
+    print("\nVds - Vdsat in mV (switches, start-up devices and gate capacitors run in triode by design)")
     print(f"{'device':<16}{'role':<10}{'budget':>7}" + "".join(f"{n:>{width}}" for n in names))
     short = []
     for label, _, _, gate in devices:
-        role = "switch" if gate in SWITCH_GATES else "start-up" if label in START_UP else "signal"
+        role = ("switch" if gate in SWITCH_GATES else "start-up" if label in START_UP
+                else "capacitor" if label in GATE_CAPACITORS else "signal")
         budget = BUDGET_MV.get(label)
         row = f"{label:<16}{role:<10}{(str(budget) if budget else ''):>7}"
         for n in names:

@@ -45,6 +45,12 @@ added. The first pole adds the stage-1 drain node (M1's drain junction, MP1's
 drain, M2's gate-drain and its bootstrapped gate-source capacitance) to (21).
 The output node (pad, M3's drain, RDD2, RF2 and the mute switch) is a third
 pole inside the series loop, and the input pad a pole outside it.
+
+MP1's gate is held only by the bias filter capacitor. Above the filter's
+corner its gate-drain capacitance divides the stage-1 drain voltage onto the
+gate, v_g = v_d1 Cgd,P1 / C_G with C_G the gate's whole capacitance, so MP1
+returns gmP1 Cgd,P1 / C_G v_d1 to node d1. That is a conductance across the
+stage-1 load, and R'_L1 includes it.
 """
 
 import math
@@ -206,10 +212,13 @@ class Network:
     """Small-signal values of one Tavbuf core at one operating point.
 
     tap is "gate" for k = 1 (Tavbuf) or "source" for the paper's tap at M3's
-    source. ro1 is the stage-1 drain's output resistance (M1 and MP1), ro2
-    and ro3 those of M2 and M3 alone. rpu is the input pull-up with its switch,
-    to AC ground. Resistances include any footer in series. rh1 is the
-    stage-1 supply header, shared by RDD1, MP1 (gm gmp1) and M2's drain.
+    source. ro1 is MP1's output resistance and ro_m1 M1's, from its drain to
+    its source; ro2 and ro3 are those of M2 and M3. rpu is the input pull-up
+    with its switch, to AC ground. Resistances include any footer in series.
+    rh1 is the stage-1 supply header, shared by RDD1, MP1 (gm gmp1, gmb
+    gmbp1) and M2's drain. MP1's gate has cgs_p1 to its source, cgd_p1 to
+    node d1, c_gate_p1 to AC ground and r_gate_p1, the bias filter, to AC
+    ground. With no gate capacitance given, the gate is AC ground.
     """
 
     gm1: float
@@ -226,10 +235,16 @@ class Network:
     gmb1: float = 0.0
     gmb3: float = 0.0
     ro1: float = math.inf
+    ro_m1: float = math.inf
     ro2: float = math.inf
     ro3: float = math.inf
     rh1: float = 0.0
     gmp1: float = 0.0
+    gmbp1: float = 0.0
+    cgs_p1: float = 0.0
+    cgd_p1: float = 0.0
+    c_gate_p1: float = 0.0
+    r_gate_p1: float = math.inf
     rs: float = 50.0
     rl: float = 50.0
     cgs1: float = 0.0
@@ -344,6 +359,15 @@ def output_device_resistance(network):
     return n.ro3 * (1.0 + (n.gm3 + n.gmb3) * n.rs2) + n.rs2
 
 
+def gate_divider_resistance(network):
+    """1 / (gmP1 Cgd,P1 / C_G), MP1 returning its divided gate voltage."""
+    n = network
+    gate = n.cgs_p1 + n.cgd_p1 + n.c_gate_p1
+    if n.cgd_p1 <= 0 or n.gmp1 <= 0:
+        return math.inf
+    return gate / (n.gmp1 * n.cgd_p1)
+
+
 def stage1_load(network, follower):
     """R'_L1 with the shared stage-1 header, the (R_dd1 || R_O1) of (4).
 
@@ -351,9 +375,11 @@ def stage1_load(network, follower):
     voltage moves MP1's source, which feeds (1 + gmp1 R'_L1) RH1 of it into
     the drain. With m = 1 + gmp1 R'_L1 and R_x = RB2 || RF1 || ro2,
         R'_L1,eff = (R'_L1 + m RH1) / (1 + m RH1 a_F / R_x).
+    M1's own output resistance is not raised by RS1 here, because the
+    series loop holds M1's source.
     """
     n = network
-    load = parallel(n.rdd1, n.ro1)
+    load = parallel(n.rdd1, n.ro1, n.ro_m1, gate_divider_resistance(n))
     lift = 1.0 + n.gmp1 * load
     tap_load = parallel(n.rb2, n.rf1, n.ro2)
     return (load + lift * n.rh1) / (1.0 + lift * n.rh1 * follower / tap_load)
@@ -400,7 +426,7 @@ def analyse(network):
     s21_dc = 2.0 * r_in / (n.rs + r_in) * voltage_gain / (1.0 + t)
 
     # Place the stage poles
-    drain_capacitance = (n.c_drain1 + n.cgd2 + n.cgs2 * (1.0 - follower))
+    drain_capacitance = (n.c_drain1 + n.cgd_p1 + n.cgd2 + n.cgs2 * (1.0 - follower))
     input_rs2 = n.rs2 if n.tap == "source" else 0.0
     has_stage1 = n.cgs1 or n.cgd1 or drain_capacitance
     omega1 = (first_pole(n.cgs1, n.cgd1, n.gm1, source, n.rf1, input_rs2, n.rs1, n.rf2,
@@ -435,7 +461,7 @@ def tap_pole(network):
 
 # Nodal check
 
-NODES = ("in", "s1", "d1", "x", "s3", "out", "h")
+NODES = ("in", "s1", "d1", "x", "s3", "out", "h", "g1")
 
 
 def nodal_response(network, frequency):
@@ -493,11 +519,18 @@ def nodal_voltages(network, frequency):
         resistor("s1", "out", n.rf2)
         resistor("d1", "h", n.rdd1)
         resistor("d1", "h", n.ro1)
+        resistor("d1", "s1", n.ro_m1)
         transconductor("d1", "in", "s1", n.gm1, n.gmb1)
 
-        # Stamp the stage-1 header and MP1's source
+        # Stamp the stage-1 header and MP1
         resistor("h", None, max(n.rh1, 1e-6))
-        transconductor("d1", None, "h", n.gmp1)
+        transconductor("d1", "g1", "h", n.gmp1, n.gmbp1)
+
+        # Ground MP1's gate through the bias filter, or outright without its capacitances
+        if n.cgs_p1 or n.cgd_p1 or n.c_gate_p1:
+            resistor("g1", None, n.r_gate_p1)
+        else:
+            resistor("g1", None, 1e-6)
 
         # Stamp the Darlington stage
         resistor("x", None, n.rb2)
@@ -513,7 +546,8 @@ def nodal_voltages(network, frequency):
                         ("s1", None, n.c_source1), ("d1", None, n.c_drain1),
                         ("d1", "x", n.cgs2), ("d1", None, n.cgd2), ("x", None, n.c_tap),
                         ("x", "s3", n.cgs3), ("x", "out", n.cgd3), ("s3", None, n.c_source3),
-                        ("out", None, n.c_out)):
+                        ("out", None, n.c_out), ("g1", None, n.c_gate_p1),
+                        ("g1", "h", n.cgs_p1), ("g1", "d1", n.cgd_p1)):
             admittance(a, b, s * c)
 
         # Drive the input with the source's Norton current

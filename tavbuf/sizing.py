@@ -6,7 +6,7 @@ The script runs one ngspice deck of the real core and bias cells at the
 typical corner, with the S-parameter bench's pads, blocking capacitors and
 50-ohm terminations. From that operating point it reads every device's gm,
 gmbs, gds and capacitances, the footers' and headers' on-resistance and each
-poly resistor's value. It then predicts the core as drawn with the paper's
+poly resistor's value, and MP1's gate network (the bias filter). It then predicts the core as drawn with the paper's
 equations (tavbuf.meyer), checks them against a nodal solution of the same
 network and against the deck's own AC sweep, and solves RS1, RF2, RDD2 and
 RF1 for a loop gain of 1, 50-ohm ports and the target S21.
@@ -32,8 +32,9 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice"
 TRANSISTORS = ("m1", "mp1", "m2", "m3")
 SWITCHES = ("mf1", "mf2", "mf3", "mpu", "mh1", "mh2", "mmn", "mmp")
+GATE_DEVICES = ("cfilter",)
 RESISTORS = ("rs1", "rs2", "rf1", "rf2", "rdd1", "rdd2", "rb2", "rpu")
-PARAMETERS = ("id", "gm", "gmbs", "gds", "cgs", "cgd", "cgb", "cgso", "cgdo", "capbd", "capbs")
+PARAMETERS = ("id", "gm", "gmbs", "gds", "vds", "cgs", "cgd", "cgb", "cgso", "cgdo", "capbd", "capbs")
 NODES = ("rf_in", "rf_out", "tapx", "xcore.d1", "xcore.s1")
 SOLVED = ("rs1", "rf2", "rdd2", "rf1")
 
@@ -57,9 +58,10 @@ def load_devices(path):
     for name in TRANSISTORS:
         for key in ("instance", "model", "w", "l", "id_ma"):
             require(data, name, key)
-    for name in SWITCHES:
+    for name in SWITCHES + GATE_DEVICES:
         for key in ("instance", "model"):
             require(data, name, key)
+    require(data, "gate", "resistor")
     for key in RESISTORS:
         require(data, "resistors", key)
     if require(data, "tap", "k") != 1:
@@ -85,8 +87,13 @@ def device_vector(instance, model, parameter):
     return f"@m.{instance}.m{model}[{parameter}]"
 
 
-def resistor_vector(instance):
-    return f"@r.{instance}.rsky130_fd_pr__res_generic_po[r]"
+def resistor_vector(instance, element="rsky130_fd_pr__res_generic_po"):
+    return f"@r.{instance}.{element}[r]"
+
+
+def terminal_nodes(data):
+    """Drain and source nets of the switches whose series resistance is read."""
+    return [data[name][end] for name in SWITCHES for end in ("drain", "source") if "drain" in data[name]]
 
 
 def wire_estimates(path, nodes):
@@ -160,13 +167,14 @@ def sizing_deck(data, top_wires):
         "set num_threads=1",
         "op",
     ]
-    for name in TRANSISTORS + SWITCHES:
+    for name in TRANSISTORS + SWITCHES + GATE_DEVICES:
         spec = data[name]
         lines += [f"print {device_vector(spec['instance'], spec['model'], parameter)}"
                   for parameter in PARAMETERS]
     for name in RESISTORS:
         lines += [f"print {resistor_vector(instance)}" for instance in resistor_instances(data, name)]
-    lines += [f"print v({node})" for node in NODES]
+    lines += [f"print {resistor_vector(data['gate']['resistor'], part)}" for part in data["gate"]["parts"]]
+    lines += [f"print v({node})" for node in NODES + tuple(dict.fromkeys(terminal_nodes(data)))]
     lines += [
         "ac dec 100 1meg 10g",
         "wrdata sizing_ac.txt v(src_in) v(port_out)",
@@ -212,9 +220,9 @@ def read_value(values, name):
 
 
 def small_signal(data, values):
-    """Per-device gm, gmb, gds and capacitances in F."""
+    """Per-device gm, gmb, gds and capacitances in F, and switch series resistance."""
     devices = {}
-    for name in TRANSISTORS + SWITCHES:
+    for name in TRANSISTORS + SWITCHES + GATE_DEVICES:
         spec = data[name]
         read = {parameter: read_value(values, device_vector(spec["instance"], spec["model"], parameter))
                 for parameter in PARAMETERS}
@@ -225,14 +233,24 @@ def small_signal(data, values):
         read["c_gb"] = -read["cgb"]
         read["c_db"] = read["capbd"]
         read["c_sb"] = read["capbs"]
+
+        # Take the kit's drain and source resistance from the terminal drop
+        read["r_series"] = 0.0
+        if "drain" in spec:
+            terminal = abs(read_value(values, f"v({spec['drain']})") - read_value(values, f"v({spec['source']})"))
+            read["r_series"] = max(terminal - abs(read["vds"]), 0.0) / abs(read["id"])
         devices[name] = read
     return devices
 
 
 def resistor_values(data, values):
-    return {name: sum(read_value(values, resistor_vector(instance))
-                      for instance in resistor_instances(data, name))
-            for name in RESISTORS}
+    """Each core resistor, and the bias filter resistor under "gate"."""
+    resistors = {name: sum(read_value(values, resistor_vector(instance))
+                           for instance in resistor_instances(data, name))
+                 for name in RESISTORS}
+    gate = data["gate"]
+    resistors["gate"] = sum(read_value(values, resistor_vector(gate["resistor"], part)) for part in gate["parts"])
+    return resistors
 
 
 def check_record(data, devices, resistors):
@@ -254,11 +272,16 @@ def check_record(data, devices, resistors):
 
 # Network
 
+def switch_resistance(device):
+    """1 / gds of the channel plus the kit's drain and source resistance."""
+    return 1.0 / device["gds"] + device["r_series"]
+
+
 def footer_resistances(devices):
     """On-resistance of each switch in series with a signal-path resistor."""
-    return {"rs1": 1.0 / devices["mf1"]["gds"], "rs2": 1.0 / devices["mf2"]["gds"],
-            "rb2": 1.0 / devices["mf3"]["gds"], "rpu": 1.0 / devices["mpu"]["gds"],
-            "rdd2": 1.0 / devices["mh2"]["gds"], "stage-1 header": 1.0 / devices["mh1"]["gds"]}
+    return {"rs1": switch_resistance(devices["mf1"]), "rs2": switch_resistance(devices["mf2"]),
+            "rb2": switch_resistance(devices["mf3"]), "rpu": switch_resistance(devices["mpu"]),
+            "rdd2": switch_resistance(devices["mh2"]), "stage-1 header": switch_resistance(devices["mh1"])}
 
 
 def network_for(data, devices, drawn, wires):
@@ -269,14 +292,15 @@ def network_for(data, devices, drawn, wires):
     pad = float(data.get("ports", {}).get("pad_pf", 1.0)) * 1e-12
     termination = float(data.get("ports", {}).get("termination", 50.0))
 
-    # Degenerate M1's drain conductance by RS1 || RF2
-    source1 = meyer.parallel(total["rs1"], total["rf2"])
-    gds1 = m1["gds"] / (1.0 + (m1["gm"] + m1["gmbs"]) * source1)
     mute = sum(devices[name]["c_db"] + devices[name]["cgdo"] for name in ("mmn", "mmp"))
 
     return meyer.Network(
         gm1=m1["gm"], gmb1=m1["gmbs"], gm2=m2["gm"], gm3=m3["gm"], gmb3=m3["gmbs"],
-        ro1=1.0 / (gds1 + mp1["gds"]), rh1=1.0 / devices["mh1"]["gds"], gmp1=mp1["gm"], ro2=1.0 / m2["gds"], ro3=1.0 / m3["gds"],
+        ro1=1.0 / mp1["gds"], ro_m1=1.0 / m1["gds"], ro2=1.0 / m2["gds"], ro3=1.0 / m3["gds"],
+        rh1=footers["stage-1 header"], gmp1=mp1["gm"], gmbp1=mp1["gmbs"],
+        cgs_p1=mp1["c_gs"], cgd_p1=mp1["c_gd"], r_gate_p1=drawn["gate"],
+        c_gate_p1=mp1["c_gb"] + sum(devices[name][part] for name in GATE_DEVICES
+                                    for part in ("c_gs", "c_gd", "c_gb")),
         rs1=total["rs1"], rf2=total["rf2"], rdd2=total["rdd2"], rf1=total["rf1"],
         rs2=total["rs2"], rdd1=total["rdd1"], rb2=total["rb2"], rpu=total["rpu"],
         rs=termination, rl=termination,
@@ -285,7 +309,7 @@ def network_for(data, devices, drawn, wires):
         cgs3=m3["c_gs"], cgd3=m3["c_gd"],
         c_in=pad + wires.get("rf_in", 0.0) + m1["c_gb"],
         c_source1=m1["c_sb"] + wires.get("s1", 0.0),
-        c_drain1=m1["c_db"] + mp1["c_db"] + mp1["c_gd"] + wires.get("d1", 0.0),
+        c_drain1=m1["c_db"] + mp1["c_db"] + wires.get("d1", 0.0),
         c_tap=m2["c_db"] + m3["c_gb"] + wires.get("tapx", 0.0),
         c_source3=m3["c_sb"],
         c_out=pad + wires.get("rf_out", 0.0) + m3["c_db"] + mute,
@@ -473,7 +497,9 @@ def report(arguments):
     table(("node", "capacitance in the model (fF)"),
           [("rf_in (outside the loop)", f"{network.c_in * 1e15:.0f}"),
            ("s1", f"{network.c_source1 * 1e15:.0f}"),
-           ("d1 with MP1", f"{network.c_drain1 * 1e15:.0f}"),
+           ("d1 with MP1's drain junction", f"{network.c_drain1 * 1e15:.0f}"),
+           ("MP1's gate to d1", f"{network.cgd_p1 * 1e15:.0f}"),
+           ("MP1's gate to AC ground with the filter", f"{(network.c_gate_p1 + network.cgs_p1) * 1e15:.0f}"),
            ("tapx", f"{network.c_tap * 1e15:.0f}"),
            ("s3", f"{network.c_source3 * 1e15:.0f}"),
            ("rf_out", f"{network.c_out * 1e15:.0f}")])

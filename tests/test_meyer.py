@@ -138,6 +138,35 @@ def test_nodal_solution_with_header_near_closed_form():
     assert meyer.analyse(network).s21_dc == pytest.approx(exact, rel=0.05)
 
 
+def test_mp1_gate_divider_lowers_the_stage_one_load():
+    # C_G = 0.9 + 0.1 + 4 = 5 pF, so MP1 returns 0.01 * 0.1 / 5 = 0.2 mS of v_d1: 5 kohm
+    # R'_L1 = 200 || 5000 = 192.31
+    network = replace(GATE_TAP, gmp1=0.01, cgs_p1=0.9e-12, cgd_p1=0.1e-12, c_gate_p1=4e-12)
+    assert meyer.gate_divider_resistance(network) == pytest.approx(5000.0, rel=1e-6)
+    assert meyer.stage1_load(network, meyer.follower_gain(network)) == pytest.approx(192.31, rel=1e-4)
+
+
+def test_nodal_mp1_gate_above_the_filter_corner_near_closed_form():
+    # C_G = 0.9 + 1 + 4 = 5.9 pF gives 590 ohms across R'_L1. At 100 MHz the 100 kohm filter
+    # is open against C_G (270 ohms), so the nodal gain meets the closed form within 2%
+    network = replace(GATE_TAP, gmp1=0.01, cgs_p1=0.9e-12, cgd_p1=1e-12, c_gate_p1=4e-12,
+                      r_gate_p1=1e5, cgs1=0.0, cgs3=0.0)
+    exact = abs(meyer.nodal_response(network, [1e8])[0])
+    assert meyer.analyse(network).s21_dc == pytest.approx(exact, rel=0.02)
+
+    # Without the divider the closed form stands more than 4% higher
+    plain = replace(network, cgs_p1=0.0, cgd_p1=0.0, c_gate_p1=0.0)
+    assert meyer.analyse(plain).s21_dc > 1.04 * exact
+
+
+def test_nodal_m1_output_resistance_to_its_source():
+    # M1's drain-source resistance lowers the gain in the nodal solution as in the closed form
+    network = replace(GATE_TAP, ro_m1=2000.0)
+    exact = abs(meyer.nodal_response(network, [1e3])[0])
+    assert meyer.analyse(network).s21_dc == pytest.approx(exact, rel=0.05)
+    assert exact < abs(meyer.nodal_response(GATE_TAP, [1e3])[0])
+
+
 def test_closed_input_reduces_to_the_dc_divider():
     # At DC the input admittance is 1/R_in, so S21 is the divider of (12) times A / (1 + T)
     response = meyer.analyse(replace(GATE_TAP, rpu=400.0, cgd1=0.1e-12, c_in=1e-12))

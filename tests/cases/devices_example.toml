@@ -43,6 +43,8 @@ id_ma = 3.66
 # header, the RDD2 header and the mute switch
 [mf1]
 instance = "xcore.xmf1"
+drain = "xcore.s1_foot"
+source = "vss"
 model = "sky130_fd_pr__nfet_01v8"
 w = 200
 l = 0.15
@@ -50,6 +52,8 @@ nf = 20
 
 [mf2]
 instance = "xcore.xmf2"
+drain = "xcore.s3_foot"
+source = "vss"
 model = "sky130_fd_pr__nfet_01v8"
 w = 200
 l = 0.15
@@ -57,6 +61,8 @@ nf = 20
 
 [mf3]
 instance = "xcore.xmf3"
+drain = "xcore.x_foot"
+source = "vss"
 model = "sky130_fd_pr__nfet_01v8"
 w = 20
 l = 0.15
@@ -64,6 +70,8 @@ nf = 2
 
 [mpu]
 instance = "xcore.xmpu"
+drain = "xcore.vdd_pu"
+source = "vdd"
 model = "sky130_fd_pr__pfet_01v8"
 w = 10
 l = 0.18
@@ -71,6 +79,8 @@ nf = 1
 
 [mh1]
 instance = "xcore.xmh1"
+drain = "xcore.vdd_s1"
+source = "vdd"
 model = "sky130_fd_pr__pfet_01v8"
 w = 800
 l = 0.18
@@ -78,6 +88,8 @@ nf = 80
 
 [mh2]
 instance = "xcore.xmh2"
+drain = "xcore.vdd_s2"
+source = "vdd"
 model = "sky130_fd_pr__pfet_01v8"
 w = 1000
 l = 0.18
@@ -96,6 +108,19 @@ model = "sky130_fd_pr__pfet_01v8"
 w = 20
 l = 0.18
 nf = 2
+
+# MP1's gate network, the bias filter's capacitor and resistor
+[cfilter]
+instance = "xbias.xcfilter"
+model = "sky130_fd_pr__pfet_01v8"
+w = 20
+l = 20
+nf = 1
+
+[gate]
+resistor = "xbias.xrfilter"
+# res_high_po is a head and a body resistor inside the kit's subcircuit
+parts = ["rhead", "rbody"]
 
 # Resistors in ohms, drawn values without the footers' on-resistance (about 3 ohms each on RS1 and RS2)
 [resistors]
