@@ -28,27 +28,27 @@ SystemVerilog sequencer, clocked at 100 MHz, drives enable, fast-charge and unmu
 
 The figures below are from the schematic, with estimated wire capacitance and no layout. They
 come from `signoff run signoff/tavbuf.toml` as `.ci/run` ran it on a clean clone of commit
-01b3cf4, and each is the worst over the five corners unless the row says otherwise.
+5cd2219, and each is the worst over the five corners unless the row says otherwise.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| S21 at 100 MHz | at least 12 dB | 12.82 dB | ss_hot |
-| upper -3 dB frequency | at least 800 MHz | 942 MHz | ss_hot |
-| upper -3 dB frequency at typical (stretch) | at least 1500 MHz | 1275 MHz, missed | tt |
-| worse of S11 and S22, 50 to 500 MHz | at most -10 dB | -11.35 dB | ss_hot |
-| peaking above the 100 MHz gain | at most 1 dB | 0.16 dB | ff_cold |
-| least Edwards-Sinsky mu, 10 MHz to 5 GHz | at least 1 | 1.236 | ss_cold |
-| noise figure at 300 MHz (stretch) | at most 5 dB | 6.87 dB, missed | tt |
-| wake time | at most 150 ns | 99.75 ns | ff_cold |
-| settled gain after wake | at least 12 dB | 12.67 dB | ss_hot |
-| supply power, running | at most 45 mW | 21.3 mW | tt |
+| S21 at 100 MHz | at least 12 dB | 13.42 dB | ss_hot |
+| upper -3 dB frequency | at least 800 MHz | 892 MHz | ss_hot |
+| upper -3 dB frequency at typical (stretch) | at least 1500 MHz | 1228 MHz, missed | tt |
+| worse of S11 and S22, 50 to 500 MHz | at most -10 dB | -11.18 dB | ss_hot |
+| peaking above the 100 MHz gain | at most 1 dB | 0.12 dB | ff_cold |
+| least Edwards-Sinsky mu, 10 MHz to 5 GHz | at least 1 | 1.235 | ss_cold |
+| noise figure at 300 MHz (stretch) | at most 5 dB | 6.73 dB, missed | tt |
+| wake time | at most 150 ns | 99.75 ns | all five |
+| settled gain after wake | at least 12 dB | 13.26 dB | ss_hot |
+| supply power, running | at most 45 mW | 21.4 mW | tt |
 | supply current, en low | at most 5 uA | 4.41 uA | ss_hot |
-| start-up error against the enabled operating point | at most 2 % | 0.77 % | ss_cold |
-| S21 at 100 MHz over mismatch samples | at least 12 dB | 13.72 dB | tt |
-| worse match over mismatch samples | at most -10 dB | -21.5 dB | tt |
+| start-up error against the enabled operating point | at most 2 % | 0.49 % | ss_cold |
+| S21 at 100 MHz over mismatch samples | at least 12 dB | 14.08 dB | tt |
+| worse match over mismatch samples | at most -10 dB | -19.5 dB | tt |
 | wake time over mismatch samples | at most 150 ns | 99.75 ns | tt |
-| wake time from empty capacitors at power-on | at most 150 ns | 99.75 ns | tt |
-| wake time after 10 us of power-down | at most 150 ns | 99.75 ns | tt |
+| wake time from empty capacitors at power-on | at most 150 ns | 99.75 ns | all five |
+| wake time after 10 us of power-down | at most 150 ns | 99.75 ns | tt, ff_cold, ff_hot |
 
 The model, logic bench and flow rows are not built yet, and `signoff/pending` lists them.
 
@@ -56,11 +56,11 @@ The wake cases below ran at typical on the schematic with `make wake-cases`.
 
 | Case | Wake time | Settled gain | Current with en low |
 |---|---|---|---|
-| external capacitors started at the high keeper tolerance | 99.75 ns | 13.93 dB | |
-| external capacitors started at the low keeper tolerance | 89.75 ns | 13.92 dB | |
-| clock stopped after en falls | | | 1.47 uA |
-| both capacitors empty at power-on | 99.75 ns | 13.93 dB | |
-| running, 10 us of power-down, then re-enabled | 99.75 ns | 13.88 dB | |
+| external capacitors started at the high keeper tolerance | 99.75 ns | 14.31 dB | |
+| external capacitors started at the low keeper tolerance | 89.75 ns | 14.31 dB | |
+| clock stopped after en falls | | | 1.51 uA |
+| both capacitors empty at power-on | 99.75 ns | 14.31 dB | |
+| running, 10 us of power-down, then re-enabled | 99.75 ns | 14.27 dB | |
 
 The idle bench runs for 1000 ns and averages the supply current over its last 200 ns, because
 the sequencer's 500 ns power-on charge runs first after reset.
