@@ -5,11 +5,16 @@ Usage: python3 -m tavbuf.sizing [--devices sizing/devices.toml] [--compare FILE]
 The script runs one ngspice deck of the real core and bias cells at the
 typical corner, with the S-parameter bench's pads, blocking capacitors and
 50-ohm terminations. From that operating point it reads every device's gm,
-gmbs, gds and capacitances, the footers' and headers' on-resistance and each
-poly resistor's value, and MP1's gate network (the bias filter). It then predicts the core as drawn with the paper's
-equations (tavbuf.meyer), checks them against a nodal solution of the same
-network and against the deck's own AC sweep, and solves RS1, RF2, RDD2 and
-RF1 for a loop gain of 1, 50-ohm ports and the target S21.
+gmbs, gds and capacitances, the footers' and headers' on-resistance, each
+poly resistor's value and MP1's gate network (the bias filter). It then
+predicts the core as drawn with the paper's equations (tavbuf.meyer), checks
+them against a nodal solution of the same network and against the deck's own
+AC sweep, and solves RS1, RF2, RDD2 and RF1 for a loop gain of 1, 50-ohm
+ports and the target S21.
+
+A switch's on-resistance is 1 / gds of its channel plus the drain and source
+resistance that the kit's continuous models put outside the channel, which
+gds leaves out. The script reads the latter from the switch's terminal drop.
 
 The devices file is the core designer's record of sizes and bias currents.
 The script reports where the record and the cell disagree. Everything it
@@ -62,6 +67,7 @@ def load_devices(path):
         for key in ("instance", "model"):
             require(data, name, key)
     require(data, "gate", "resistor")
+    require(data, "gate", "parts")
     for key in RESISTORS:
         require(data, "resistors", key)
     if require(data, "tap", "k") != 1:
@@ -237,7 +243,8 @@ def small_signal(data, values):
         # Take the kit's drain and source resistance from the terminal drop
         read["r_series"] = 0.0
         if "drain" in spec:
-            terminal = abs(read_value(values, f"v({spec['drain']})") - read_value(values, f"v({spec['source']})"))
+            drain = read_value(values, f"v({spec['drain']})")
+            terminal = abs(drain - read_value(values, f"v({spec['source']})"))
             read["r_series"] = max(terminal - abs(read["vds"]), 0.0) / abs(read["id"])
         devices[name] = read
     return devices
@@ -249,7 +256,8 @@ def resistor_values(data, values):
                            for instance in resistor_instances(data, name))
                  for name in RESISTORS}
     gate = data["gate"]
-    resistors["gate"] = sum(read_value(values, resistor_vector(gate["resistor"], part)) for part in gate["parts"])
+    resistors["gate"] = sum(read_value(values, resistor_vector(gate["resistor"], part))
+                            for part in gate["parts"])
     return resistors
 
 
@@ -517,7 +525,7 @@ def report(arguments):
     table(("figure", "solved"), response_rows(solved, solved_figures))
 
     # DC levels
-    supply_s2 = float(data.get("vdd", 1.8)) - abs(devices["mh2"]["id"]) / devices["mh2"]["gds"]
+    supply_s2 = float(data.get("vdd", 1.8)) - abs(devices["mh2"]["id"]) * switch_resistance(devices["mh2"])
     source, out = dc_levels(network, devices, supply_s2)
     level = input_level(network, read_value(values, "v(tapx)"), float(data.get("vdd", 1.8)))
     table(("DC level (V)", "predicted", "operating point"),
