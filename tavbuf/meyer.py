@@ -395,7 +395,6 @@ def analyse(network):
     load = parallel(n.rf2 + n.rs1, n.rdd2, n.rl, drain3)
     load_open = parallel(n.rf2 + n.rs1, n.rdd2, drain3)
     gm1_effective = n.gm1 / (1.0 + (n.gm1 + n.gmb1) * parallel(n.rs1, n.rf2))
-    follower = follower_gain(n)
     source = parallel(n.rs, n.rpu)
 
     if n.tap == "gate":
