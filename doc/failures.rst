@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each entry is a failure met while the design was built, with its cause and its fix. An entry
-marked open is not fixed yet and has a row in ``signoff/pending``.
+marked open is not fixed yet and has a row in ``signoff/pending``. Every figure here comes from
+ngspice on the schematic, from the run that showed the failure or its fix at the time, and was not
+run again later unless the entry says so.
 
 Core and bias
 -------------
