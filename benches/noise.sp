@@ -35,6 +35,7 @@ set num_threads=1
 
 * noise with each device's share, so the source resistor's is written
 noise v(port_out) vsrc_in lin 1 300meg 300meg 1
+set wr_vecnames
 wrdata noise.txt onoise_spectrum onoise_rsrc_in
 .endc
 .end

@@ -35,6 +35,7 @@ set num_threads=1
 
 * forward
 ac dec 100 1meg 10g
+set wr_vecnames
 wrdata sp_fwd.txt v(src_in) v(port_in) v(port_out)
 
 * reverse

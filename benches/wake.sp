@@ -17,7 +17,9 @@ venable enable_source 0 pwl(0 0 700.2n 0 700.3n {vdd})
 .control
 set num_threads=1
 tran 20p 1350n
-wrdata wake.txt v(en) v(source_open) v(load_open) i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(en) v(source_open) v(load_open) i(vdd) v(xdut.amp_on) v(xdut.charge) v(xdut.mute)
 .endc
 
 .end

@@ -3,13 +3,13 @@
 .subckt tavbuf rf_in rf_out en clk rst_n ready vdd vss
 
 * wake sequencer
-xseq clk rst_n en amp_on_in charge_in mute_in ready vdd vss tavbuf_seq
+xseq clk rst_n en bias_on_in amp_on_in charge_in mute_in ready vdd vss tavbuf_seq
 
 * gate drives
-xctrl amp_on_in charge_in mute_in amp_on amp_on_b charge charge_b mute mute_b vdd vss tavbuf_ctrl
+xctrl bias_on_in amp_on_in charge_in mute_in bias_on bias_on_b amp_on amp_on_b charge charge_b mute mute_b vdd vss tavbuf_ctrl
 
 * bias and presets
-xbias pbias amp_on amp_on_b charge charge_b vdd vss tavbuf_bias
+xbias pbias bias_on bias_on_b mute mute_b vdd vss tavbuf_bias
 xpreset rf_in tapx out_preset amp_on amp_on_b charge charge_b vdd vss tavbuf_preset
 
 * amplifier
@@ -17,6 +17,8 @@ xcore rf_in rf_out tapx out_preset pbias amp_on amp_on_b mute mute_b vdd vss tav
 
 * wire estimate
 * Gate-drive nets run from the control cells across the core to the headers and footers.
+cwire_bias_on bias_on vss 10f
+cwire_bias_on_b bias_on_b vss 10f
 cwire_amp_on amp_on vss 20f
 cwire_amp_on_b amp_on_b vss 20f
 cwire_mute mute vss 10f

@@ -1,9 +1,9 @@
 * Tavbuf bias reference
 
-.subckt tavbuf_bias pbias amp_on amp_on_b charge charge_b vdd vss
+.subckt tavbuf_bias pbias enable enable_b fast fast_b vdd vss
 
 * header
-xmhb vdd_b amp_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ reference rail, leaks little at L = 0.18
+xmhb vdd_b enable_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ reference rail, leaks little at L = 0.18
 
 * constant-gm loop
 xmpa ngate pgate vdd_b vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ low gate drive leaves the loop headroom at 1.62 V
@@ -19,11 +19,12 @@ xmpd pbias_diode pbias_diode vdd_b vdd sky130_fd_pr__pfet_01v8 w=40 l=0.35 nf=4 
 * noise filter
 * The reference's own noise reaches the stage-1 drain through MP1, fifteen times
 * multiplied, and sets the noise figure. Filter it at about 1 MHz, and bypass the
-* resistor while charge is high, so that the bias still settles within the wake.
+* resistor while fast is high, so that the bias still settles within the wake. The top
+* level drives fast with mute, which holds from power-down until the output is live.
 xrfilter pbias_diode pbias vss sky130_fd_pr__res_high_po w=1 l=140 $ about 47 kohm
 xcfilter vdd pbias vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor of about 3 pF in inversion, to vdd so that MP1's gate follows its source
-xmbypass_n pbias_diode charge pbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ bypass, a few hundred ohms with the pfet
-xmbypass_p pbias_diode charge_b pbias vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ bypass, passes the bias near vdd - 0.9 V
+xmbypass_n pbias_diode fast pbias vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ bypass, a few hundred ohms with the pfet
+xmbypass_p pbias_diode fast_b pbias vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ bypass, passes the bias near vdd - 0.9 V
 
 * start-up
 xmsu start vss vdd_b vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.1218 as=0.1218 pd=1 ps=1 $ weak pull-up
@@ -31,9 +32,9 @@ xmsd start ngate vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=1 ad=2.9 as=2.9 
 xmst pgate start vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ kicks the loop
 
 * power-down clamps
-xmpoff pbias amp_on vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ holds MP1 off
-xmpgoff pgate amp_on vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ holds the loop off
-xmnoff ngate amp_on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ empties the diode
-xmsoff start amp_on_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ holds start low
+xmpoff pbias enable vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.18 nf=1 ad=0.58 as=0.58 pd=2.58 ps=2.58 $ holds MP1 off
+xmpgoff pgate enable vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.18 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ holds the loop off
+xmnoff ngate enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ empties the diode
+xmsoff start enable_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=1.58 ps=1.58 $ holds start low
 
 .ends tavbuf_bias

@@ -1,6 +1,11 @@
 * Tavbuf gate drivers
 
-.subckt tavbuf_ctrl amp_on_in charge_in mute_in amp_on amp_on_b charge charge_b mute mute_b vdd vss
+.subckt tavbuf_ctrl bias_on_in amp_on_in charge_in mute_in bias_on bias_on_b amp_on amp_on_b charge charge_b mute mute_b vdd vss
+
+* Drive the bias enable
+xbias_out bias_on_in vss vss vdd vdd bias_on sky130_fd_sc_hd__buf_2
+xbias_pre bias_on_in vss vss vdd vdd bias_on_pre sky130_fd_sc_hd__buf_1
+xbias_b bias_on_pre vss vss vdd vdd bias_on_b sky130_fd_sc_hd__inv_2
 
 * Drive the headers
 * Two inv_16 in parallel give about 200 ohms, a 2 ns edge on the 3 pF of MH1 and MH2.
@@ -8,7 +13,7 @@ xamp_pre amp_on_in vss vss vdd vdd amp_on_pre sky130_fd_sc_hd__buf_8
 xamp_b1 amp_on_pre vss vss vdd vdd amp_on_b sky130_fd_sc_hd__inv_16
 xamp_b2 amp_on_pre vss vss vdd vdd amp_on_b sky130_fd_sc_hd__inv_16
 
-* Drive the footers and bias enable
+* Drive the footers
 xamp_out amp_on_in vss vss vdd vdd amp_on sky130_fd_sc_hd__buf_16
 
 * Drive the fast-charge switches

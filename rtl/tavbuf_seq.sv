@@ -6,6 +6,7 @@ module tavbuf_seq (
     input  clk,
     input  rst_n,
     input  en,
+    output bias_on,
     output amp_on,
     output charge,
     output mute,
@@ -13,8 +14,12 @@ module tavbuf_seq (
 );
 
     // Wake counts in 10 ns cycles from entry into charging
-    localparam logic [5:0] CHARGE_END = 6'd6;
-    localparam logic [5:0] MUTE_END = 6'd7;
+    // The bias starts with the synchronised en, two cycles before the
+    // amplifier, because the stage-1 source (MP1) is off until the bias has
+    // settled, and the output then steps as RDD2 comes up with M3 still off.
+    localparam logic [5:0] AMP_ON_AT = 6'd1;
+    localparam logic [5:0] CHARGE_END = 6'd7;
+    localparam logic [5:0] MUTE_END = 6'd8;
     localparam logic [5:0] READY_AT = 6'd12;
 
     // Charge both port capacitors for 500 ns after reset
@@ -39,6 +44,8 @@ module tavbuf_seq (
     logic [1:0] state_next;
     logic [5:0] count;
     logic [5:0] count_next;
+    logic warming;
+    logic bias_on_reg;
     logic amp_on_reg;
     logic charge_reg;
     logic unmute_reg;
@@ -76,7 +83,7 @@ module tavbuf_seq (
     // In reset the gate follows init_done, which is low in hardware. In
     // simulation an unknown init_done lets edges through until the reset
     // lands, because a reset held low from time zero has no edge to act on.
-    assign clock_enable = rst_n ? (en | ~init_done | en_meta | en_synced | (state != OFF) | amp_on_reg) : init_done;
+    assign clock_enable = rst_n ? (en | ~init_done | en_meta | en_synced | (state != OFF) | bias_on_reg) : init_done;
 
 `ifdef SYNTHESIS
     sky130_fd_sc_hd__dlclkp_1 clock_gate (.CLK(clk), .GATE(clock_enable), .GCLK(gated_clock));
@@ -141,10 +148,14 @@ module tavbuf_seq (
         endcase
     end
 
+    // Hold the amplifier off while the bias warms up
+    assign warming = state_next == CHARGING && count_next < AMP_ON_AT;
+
     always_ff @(posedge gated_clock or negedge state_clear_n) begin
         if (!state_clear_n) begin
             state <= OFF;
             count <= '0;
+            bias_on_reg <= 1'b0;
             amp_on_reg <= 1'b0;
             charge_reg <= 1'b0;
             unmute_reg <= 1'b0;
@@ -152,8 +163,9 @@ module tavbuf_seq (
         end else begin
             state <= state_next;
             count <= count_next;
-            amp_on_reg <= state_next != OFF;
-            charge_reg <= state_next == CHARGING;
+            bias_on_reg <= state_next != OFF;
+            amp_on_reg <= state_next != OFF && !warming;
+            charge_reg <= state_next == CHARGING && !warming;
             unmute_reg <= state_next != OFF && state_next != CHARGING && count_next >= MUTE_END;
             ready_reg <= state_next == RUNNING;
         end
@@ -161,6 +173,7 @@ module tavbuf_seq (
 
     // Drive outputs
     // Mute, the charge release and ready follow a falling en at once.
+    assign bias_on = bias_on_reg | en_synced;
     assign amp_on = amp_on_reg;
     assign charge = charge_reg & (en | ~init_done);
     assign mute = ~(unmute_reg & en);

@@ -123,11 +123,12 @@ def noise_figure(total_output, source_output):
 
 # Tone gain and wake
 
-def tone_amplitudes(time, signal, frequency=100e6, start=0.0):
-    """Amplitude of a tone in each whole period from start.
+def period_fit(time, signal, frequency=100e6, start=0.0):
+    """Amplitude and offset of a tone in each whole period from start.
 
     Fits cosine, sine, offset and slope by least squares on the samples in
-    each period, which may be spaced unevenly. Returns (period ends, amplitudes).
+    each period, which may be spaced unevenly. The offset is the fit's value
+    at the period's centre. Returns (period ends, amplitudes, offsets).
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -137,68 +138,137 @@ def tone_amplitudes(time, signal, frequency=100e6, start=0.0):
         raise MeasureError("record is shorter than one period")
     ends = start + period * np.arange(1, count + 1)
     amplitudes = np.empty(count)
+    offsets = np.empty(count)
     for i, end in enumerate(ends):
         window = (time >= end - period) & (time <= end)
         if np.count_nonzero(window) < 8:
             raise MeasureError(f"period ending at {end:.4g} s has under 8 samples")
-        t = time[window] - (end - 0.5 * period)
-        phase = 2.0 * math.pi * frequency * t
+        # Scale the slope's column to the period, so that lstsq keeps it
+        t = (time[window] - (end - 0.5 * period)) / period
+        phase = 2.0 * math.pi * t
         basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(t), t])
         coefficients, *_ = np.linalg.lstsq(basis, signal[window], rcond=None)
         amplitudes[i] = math.hypot(coefficients[0], coefficients[1])
-    return ends, amplitudes
+        offsets[i] = coefficients[2]
+    return ends, amplitudes, offsets
 
 
 def crossing(time, signal, level, rising=True):
     """First time signal crosses level in the given direction, interpolated."""
+    times = crossings(time, signal, level, rising)
+    if times.size == 0:
+        raise MeasureError(f"signal never crosses {level:g}")
+    return float(times[0])
+
+
+def crossings(time, signal, level, rising=None):
+    """Every time signal crosses level, interpolated; rising None takes both ways."""
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
-    if rising:
-        index = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
+    up = (signal[:-1] < level) & (signal[1:] >= level)
+    down = (signal[:-1] > level) & (signal[1:] <= level)
+    if rising is None:
+        index = np.nonzero(up | down)[0]
     else:
-        index = np.nonzero((signal[:-1] > level) & (signal[1:] <= level))[0]
-    if index.size == 0:
-        raise MeasureError(f"signal never crosses {level:g}")
-    i = index[0]
-    fraction = (level - signal[i]) / (signal[i + 1] - signal[i])
-    return float(time[i] + fraction * (time[i + 1] - time[i]))
+        index = np.nonzero(up if rising else down)[0]
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
 
 
-def wake(time, enable, source, load, vdd, frequency=100e6, settled_periods=20,
-         window_db=1.0, minimum_gain_db=12.0, off_margin_db=20.0, off_periods=5):
-    """Settle time and settled gain of a tone after the enable edge.
+def muted_periods(time, ends, period, vdd, amp_on, charge, mute):
+    """Periods with amp_on and mute high that hold no control edge."""
+    time = np.asarray(time, dtype=float)
+    level = 0.5 * vdd
+
+    # Collect every control edge
+    edges = np.concatenate([crossings(time, control, level) for control in (amp_on, charge, mute)])
+
+    # Keep periods with no edge and both controls high
+    starts = ends - period
+    quiet = np.array([not np.any((edges >= start) & (edges <= end)) for start, end in zip(starts, ends)])
+    centres = ends - 0.5 * period
+    high = ((np.interp(centres, time, np.asarray(amp_on, dtype=float)) > level)
+            & (np.interp(centres, time, np.asarray(mute, dtype=float)) > level))
+    return quiet & high
+
+
+def wake(time, enable, source, load, vdd, amp_on, charge, mute, start=None, frequency=100e6,
+         settled_periods=20, window_db=1.0, window_start=150e-9, flat_db=0.05,
+         minimum_gain_db=12.0, off_margin_db=20.0, off_periods=5):
+    """Wake figures of a tone through the amplifier after the enable edge.
 
     source is the open-circuit source node, so the available amplitude is half
-    its amplitude. Returns (t_settle, gain_db). t_settle is the run length
-    where the settled gain is under minimum_gain_db or the off_periods periods
-    just before the enable edge are not off_margin_db below it. Earlier periods
-    are not judged, because the sequencer's power-on charge runs the muted
-    amplifier there.
+    its amplitude, and load is the load's own node. amp_on, charge and mute
+    are the gate drives. The periods run from start, or from the first sample.
+    Returns a dict in seconds, volts and dB:
+
+    t_settle    en's 50% crossing to the end of the last period outside
+                window_db of the settled gain
+    gain_db     settled gain, the mean of the last settled_periods periods
+    load_step   largest distance of the load's offset from its settled value,
+                over periods that end after the en edge
+    mute_db     largest gain less the settled gain over periods after the en
+                edge with amp_on and mute high and no control edge
+    window_db   largest distance of the gain from the settled gain over
+                periods that end more than window_start after the en edge
+
+    t_settle is the run length where the settled gain is under
+    minimum_gain_db or the off_periods periods just before the en edge are
+    not off_margin_db below it. Earlier periods are not judged, because the
+    sequencer's power-on charge runs the muted amplifier there. A settled
+    window whose gain drifts more than flat_db per 100 ns raises MeasureError.
     """
     time = np.asarray(time, dtype=float)
     edge = crossing(time, enable, 0.5 * vdd, rising=True)
     run_length = float(time[-1] - time[0])
+    period = 1.0 / frequency
 
     # Measure the tone in each period
-    ends, source_amplitude = tone_amplitudes(time, source, frequency, start=time[0])
-    _, load_amplitude = tone_amplitudes(time, load, frequency, start=time[0])
+    start = time[0] if start is None else start
+    ends, source_amplitude, _ = period_fit(time, source, frequency, start)
+    _, load_amplitude, load_offset = period_fit(time, load, frequency, start)
     if np.any(source_amplitude <= 0):
         raise MeasureError("source tone is missing")
     gain = db(load_amplitude / (0.5 * source_amplitude))
-    if len(gain) < settled_periods + 1:
+    if len(gain) < settled_periods + off_periods + 1:
         raise MeasureError("record too short for the settled window")
+
+    # Require a flat settled window
+    settled_ends = ends[-settled_periods:]
+    slope = np.polyfit(settled_ends - settled_ends[0], gain[-settled_periods:], 1)[0] * 100e-9
+    if abs(slope) > flat_db:
+        raise MeasureError(f"settled gain drifts {slope:+.3f} dB per 100 ns, more than {flat_db} dB")
     settled = float(np.mean(gain[-settled_periods:]))
+    settled_offset = float(np.mean(load_offset[-settled_periods:]))
+
+    # Find the load step
+    after_edge = ends > edge
+    if not np.any(after_edge[:-settled_periods]):
+        raise MeasureError("en rises inside the settled window")
+    load_step = float(np.max(np.abs(load_offset[after_edge] - settled_offset)))
+
+    # Find the muted tone
+    muted = after_edge & muted_periods(time, ends, period, vdd, amp_on, charge, mute)
+    if not np.any(muted):
+        raise MeasureError("no whole period after en with amp_on and mute high and no control edge")
+    mute_db = float(np.max(gain[muted]) - settled)
+
+    # Find the margin inside the window
+    late = ends > edge + window_start
+    if not np.any(late):
+        raise MeasureError(f"record ends before {window_start * 1e9:g} ns after en")
+    margin = float(np.max(np.abs(gain[late] - settled)))
+    figures = {"gain_db": settled, "load_step": load_step, "mute_db": mute_db, "window_db": margin}
 
     # Judge a dead amplifier
     before = gain[ends <= edge][-off_periods:]
     if settled < minimum_gain_db or before.size == 0 or np.max(before) > settled - off_margin_db:
-        return run_length, settled
+        return {"t_settle": run_length, **figures}
 
     # Find the last period outside the window
     outside = np.nonzero(np.abs(gain - settled) > window_db)[0]
-    if outside.size == 0:
-        return 0.0, settled
-    return max(0.0, float(ends[outside[-1]] - edge)), settled
+    t_settle = 0.0 if outside.size == 0 else max(0.0, float(ends[outside[-1]] - edge))
+    return {"t_settle": t_settle, **figures}
 
 
 # Supply

@@ -7,6 +7,9 @@ from .post import main_guard, report, run_dir
 
 FALLBACK = re.compile(r"transient op|transient fallback", re.IGNORECASE)
 
+# Vector as the idle decks write it with wr_vecnames
+NAMES = ("i(vdd)",)
+
 
 def figures(folder):
     log = folder / "run.log"
@@ -14,7 +17,7 @@ def figures(folder):
         raise measure.MeasureError(f"{log} is missing, so the operating point cannot be judged")
     if FALLBACK.search(log.read_text(errors="replace")):
         raise measure.MeasureError("the operating point fell back to a transient one")
-    time, (current,) = wrdata.read(folder / "idle.txt", 1)
+    time, (current,) = wrdata.read(folder / "idle.txt", names=NAMES, scale="time")
     if time[-1] - time[0] < 200e-9:
         raise measure.MeasureError("idle record is shorter than 200 ns")
     return {"i_pd_ua": measure.supply_current(time, current, time[-1] - 200e-9, time[-1]) * 1e6}

@@ -5,9 +5,12 @@ import os
 from . import measure, wrdata
 from .post import main_guard, report, run_dir
 
+# Total output noise, then the source resistor's share
+NAMES = ("onoise_spectrum", "onoise_rsrc_in")
+
 
 def figures(folder):
-    frequency, (total, source) = wrdata.read(folder / "noise.txt", 2)
+    frequency, (total, source) = wrdata.read(folder / "noise.txt", names=NAMES, scale="frequency")
     if len(frequency) != 1 or abs(frequency[0] - 300e6) > 1.0:
         raise measure.MeasureError(f"noise.txt must hold one point at 300 MHz, not {list(frequency)}")
     return {"nf_300m_db": measure.noise_figure(total[0], source[0])}

@@ -3,10 +3,17 @@
 from . import measure, wrdata
 from .post import main_guard, report, run_dir
 
+# Vectors as benches/sp.sp writes them with wr_vecnames
+# The driving source comes first, so exchanged files fail on their names.
+FORWARD = ("v(src_in)", "v(port_in)", "v(port_out)")
+REVERSE = ("v(src_out)", "v(port_in)", "v(port_out)")
+
 
 def figures(folder):
-    scale, forward = wrdata.read(folder / "sp_fwd.txt", 3, complex_values=True)
-    reverse_scale, reverse = wrdata.read(folder / "sp_rev.txt", 3, complex_values=True)
+    scale, forward = wrdata.read(folder / "sp_fwd.txt", names=FORWARD, complex_values=True,
+                                 scale="frequency")
+    reverse_scale, reverse = wrdata.read(folder / "sp_rev.txt", names=REVERSE, complex_values=True,
+                                         scale="frequency")
     if len(scale) != len(reverse_scale) or (scale != reverse_scale).any():
         raise measure.MeasureError("forward and reverse sweeps differ")
     s11, s21, s12, s22 = measure.s_parameters(forward, reverse)

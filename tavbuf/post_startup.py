@@ -5,6 +5,9 @@ import argparse
 from . import measure, wrdata
 from .post import fail, main_guard, report, run_dir
 
+# Vector as benches/startup.sp writes it with wr_vecnames, for the operating point and the run
+NAMES = ("i(vdd)",)
+
 
 def parse_windows(text):
     windows = []
@@ -20,10 +23,10 @@ def parse_windows(text):
 
 
 def figures(folder, windows):
-    _, (reference,) = wrdata.read(folder / "startup_op.txt", 1)
+    _, (reference,) = wrdata.read(folder / "startup_op.txt", names=NAMES)
     if len(reference) != 1:
         raise measure.MeasureError("startup_op.txt must hold one operating point")
-    time, (current,) = wrdata.read(folder / "startup.txt", 1)
+    time, (current,) = wrdata.read(folder / "startup.txt", names=NAMES, scale="time")
     errors = [measure.current_error_pct(measure.supply_current(time, current, start, stop),
                                         -reference[0])
               for start, stop in windows]

@@ -5,23 +5,37 @@ import argparse
 from . import measure, wrdata
 from .post import environment_float, main_guard, report, run_dir
 
+# Vectors as the wake decks write them, with wr_singlescale and wr_vecnames
+NAMES = ("v(en)", "v(source_open)", "v(load_open)", "i(vdd)",
+         "v(xdut.amp_on)", "v(xdut.charge)", "v(xdut.mute)")
+
 
 def figures(folder, vdd, after=0.0):
-    time, (enable, source, load, current) = wrdata.read(folder / "wake.txt", 4)
+    time, vectors = wrdata.read(folder / "wake.txt", names=NAMES, single_scale=True, scale="time")
 
     # Keep the record from the given time on
     keep = time >= after
     if keep.sum() < 2:
         raise measure.MeasureError(f"wake.txt has no record after {after} s")
-    time, enable, source, load, current = (
-        values[keep] for values in (time, enable, source, load, current))
-    t_settle, gain = measure.wake(time, enable, source, load, vdd)
+    time = time[keep]
+    enable, source, load, current, amp_on, charge, mute = (values[keep] for values in vectors)
+
+    # Measure the tone and the load's level
+    # Start the periods at the given time, so that they keep the clock's phase.
+    result = measure.wake(time, enable, source, load, vdd, amp_on, charge, mute, start=after)
 
     # Average power over the settled window
     stop = time[-1]
     start = stop - 20 * 10e-9
     power = measure.supply_power(time, current, vdd, start, stop)
-    return {"t_settle_ns": t_settle * 1e9, "gain_db": gain, "p_mw": power * 1e3}
+    return {
+        "t_settle_ns": result["t_settle"] * 1e9,
+        "gain_db": result["gain_db"],
+        "p_mw": power * 1e3,
+        "load_step_mv": result["load_step"] * 1e3,
+        "mute_db": result["mute_db"],
+        "window_db": result["window_db"],
+    }
 
 
 def main():

@@ -14,6 +14,7 @@ venable enable_source 0 pwl(0 0 700.2n 0 700.3n {vdd} 1010.2n {vdd} 1010.3n 0)
 .control
 set num_threads=1
 tran 20p 1250n
+set wr_vecnames
 wrdata idle.txt i(vdd)
 .endc
 

@@ -15,7 +15,9 @@ venable enable_source 0 pwl(0 0 700.2n 0 700.3n {vdd} 1000.2n {vdd} 1000.3n 0
 .control
 set num_threads=1
 tran 20p 11650n 0 200p
-wrdata wake.txt v(en) v(source_open) v(load_open) i(vdd)
+set wr_singlescale
+set wr_vecnames
+wrdata wake.txt v(en) v(source_open) v(load_open) i(vdd) v(xdut.amp_on) v(xdut.charge) v(xdut.mute)
 .endc
 
 .end

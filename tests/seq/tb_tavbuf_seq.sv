@@ -8,23 +8,27 @@ module tb_tavbuf_seq;
     logic clock_run = 1'b1;
     logic rst_n = 1'b0;
     logic en = 1'b0;
-    wire amp_on, charge, mute, ready;
+    wire bias_on, amp_on, charge, mute, ready;
     int failures = 0;
     int unknowns = 0;
     realtime en_rise, en_fall;
+    realtime t_bias_on_rise, t_bias_on_fall;
     realtime t_amp_on_rise, t_amp_on_fall, t_charge_rise, t_charge_fall;
     realtime t_mute_rise, t_mute_fall, t_ready_rise, t_ready_fall;
     int gated_edges = 0;
     int amp_on_falls = 0;
     int charge_falls = 0;
     int mute_falls = 0;
+    int unbiased = 0;
 
-    tavbuf_seq dut (.clk, .rst_n, .en, .amp_on, .charge, .mute, .ready);
+    tavbuf_seq dut (.clk, .rst_n, .en, .bias_on, .amp_on, .charge, .mute, .ready);
 
     // Run a 100 MHz clock that can stop low
     always #5 if (clock_run || clk) clk = ~clk;
 
     // Record output edges
+    always @(posedge bias_on) t_bias_on_rise = $realtime;
+    always @(negedge bias_on) t_bias_on_fall = $realtime;
     always @(posedge amp_on) t_amp_on_rise = $realtime;
     always @(negedge amp_on) begin
         t_amp_on_fall = $realtime;
@@ -44,9 +48,17 @@ module tb_tavbuf_seq;
     always @(negedge ready) t_ready_fall = $realtime;
     always @(posedge dut.gated_clock) gated_edges++;
 
+    // Count any time the amplifier runs without its bias
+    always @(amp_on, bias_on) begin
+        if (amp_on === 1'b1 && bias_on !== 1'b1) begin
+            unbiased++;
+            $display("FAIL amp_on without bias_on at %0.2f ns", $realtime);
+        end
+    end
+
     // Fail on any unknown output after reset
-    always @(amp_on, charge, mute, ready, clk) begin
-        if (rst_n === 1'b1 && (^{amp_on, charge, mute, ready}) === 1'bx) begin
+    always @(bias_on, amp_on, charge, mute, ready, clk) begin
+        if (rst_n === 1'b1 && (^{bias_on, amp_on, charge, mute, ready}) === 1'bx) begin
             unknowns++;
             $display("FAIL unknown output at %0.2f ns: amp_on=%b charge=%b mute=%b ready=%b",
                      $realtime, amp_on, charge, mute, ready);
@@ -86,10 +98,11 @@ module tb_tavbuf_seq;
 
     // Check the wake table against the last en rise
     task automatic check_wake(string name);
-        check_time({name, " amp_on rises"}, t_amp_on_rise - en_rise, 29.9, 0.05);
-        check_time({name, " charge rises"}, t_charge_rise - en_rise, 29.9, 0.05);
-        check_time({name, " charge falls"}, t_charge_fall - en_rise, 89.9, 0.05);
-        check_time({name, " mute falls"}, t_mute_fall - en_rise, 99.9, 0.05);
+        check_time({name, " bias_on rises"}, t_bias_on_rise - en_rise, 19.9, 0.05);
+        check_time({name, " amp_on rises"}, t_amp_on_rise - en_rise, 39.9, 0.05);
+        check_time({name, " charge rises"}, t_charge_rise - en_rise, 39.9, 0.05);
+        check_time({name, " charge falls"}, t_charge_fall - en_rise, 99.9, 0.05);
+        check_time({name, " mute falls"}, t_mute_fall - en_rise, 109.9, 0.05);
         check_time({name, " ready rises"}, t_ready_rise - en_rise, 149.9, 0.05);
     endtask
 
@@ -103,10 +116,11 @@ module tb_tavbuf_seq;
 
         // Power-on charge, case 2
         $display("power-on charge with en low");
-        #20 check_outputs("power-on charge", 1, 1, 1, 0);
+        #30 check_outputs("power-on charge", 1, 1, 1, 0);
         wait (amp_on === 1'b0);
         #0.01;
-        check_time("power-on charge length", t_amp_on_fall - t_amp_on_rise, 500.0, 0.05);
+        check_time("power-on charge length", t_amp_on_fall - t_amp_on_rise, 490.0, 0.05);
+        check_time("bias_on falls with amp_on", t_bias_on_fall - t_amp_on_fall, 0.0, 0.01);
         check_time("charge ends with amp_on", t_charge_fall - t_amp_on_fall, 0.0, 0.01);
         #50 check_outputs("off after power-on charge", 0, 0, 1, 0);
 
@@ -136,7 +150,7 @@ module tb_tavbuf_seq;
         // Disable during charging
         $display("disable during charging");
         raise_en_after_edge();
-        #50 check_outputs("charging", 1, 1, 1, 0);
+        #60 check_outputs("charging", 1, 1, 1, 0);
         en = 1'b0;
         en_fall = $realtime;
         #20;
@@ -151,8 +165,8 @@ module tb_tavbuf_seq;
         #20 en = 1'b1;
         en_rise = $realtime;
         #200;
-        check_time("amp_on rises after re-enable", t_amp_on_rise - en_rise, 30.0, 10.0);
-        check_time("ready rises after amp_on", t_ready_rise - t_amp_on_rise, 120.0, 0.05);
+        check_time("amp_on rises after re-enable", t_amp_on_rise - en_rise, 40.0, 10.0);
+        check_time("ready rises after amp_on", t_ready_rise - t_amp_on_rise, 110.0, 0.05);
         check_outputs("running again", 1, 0, 0, 1);
 
         // Re-enable 1 ns after a disable, inside the slow delay
@@ -183,7 +197,7 @@ module tb_tavbuf_seq;
         en = 1'b0;
         #50 rst_n = 1'b0;
         #20 rst_n = 1'b1;
-        #12;
+        #32;
         check_outputs("power-on charge after reset", 1, 1, 1, 0);
         #200 raise_en_after_edge();
         amp_on_falls = 0;
@@ -192,9 +206,9 @@ module tb_tavbuf_seq;
         #400;
         check("amp_on never falls", amp_on_falls == 0);
         check("charge and mute fall once", charge_falls == 1 && mute_falls == 1);
-        check_time("charge falls at the power-on end", t_charge_fall - t_amp_on_rise, 500.0, 0.1);
+        check_time("charge falls at the power-on end", t_charge_fall - t_amp_on_rise, 490.0, 0.1);
         check_time("mute falls 10 ns later", t_mute_fall - t_charge_fall, 10.0, 0.05);
-        check_time("ready rises 60 ns later", t_ready_rise - t_charge_fall, 60.0, 0.05);
+        check_time("ready rises 50 ns later", t_ready_rise - t_charge_fall, 50.0, 0.05);
         check_outputs("running after power-on charge", 1, 0, 0, 1);
 
         // Reset while running
@@ -205,6 +219,7 @@ module tb_tavbuf_seq;
         en = 1'b0;
         #700 check_outputs("off", 0, 0, 1, 0);
 
+        check("amp_on never ran without bias_on", unbiased == 0);
         $display("failures = %0d", failures);
         $display("unknown_outputs = %0d", unknowns);
         $finish;
