@@ -13,9 +13,12 @@ ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 CELLS = {"xcore": ROOT / "cells" / "tavbuf_core.spice", "xbias": ROOT / "cells" / "tavbuf_bias.spice"}
 LIMITS = ROOT / "signoff" / "tavbuf.limits.toml"
-SWITCH_GATES = {"amp_on", "amp_on_b", "mute", "mute_b", "charge", "charge_b"}
+SWITCH_GATES = {"amp_on", "amp_on_b", "mute", "mute_b", "charge", "charge_b", "enable", "enable_b", "fast", "fast_b"}
 START_UP = {"xbias.msu", "xbias.msd", "xbias.mst"}
 GATE_CAPACITORS = {"xbias.cfilter"}
+
+# ngspice's compatibility mode, as the sign-off benches run it
+SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 # Saturation margin budgets in mV
 BUDGET_MV = {"xcore.m1": 50, "xcore.mp1": 50, "xcore.m2": 50, "xcore.m3": 150}
@@ -107,12 +110,16 @@ def run_corner(corner, devices, work):
         out.unlink()
 
     # List the vectors in a fixed order so that the columns can be read back
-    vectors = ["v(rf_in)", "v(rf_out)", "v(tapx)", probe("xcore.xm1", "nfet_01v8", "id")]
+    stage1 = next(((instance, model) for label, instance, model, _ in devices if label == "xcore.m1"), None)
+    if stage1 is None:
+        return name, None, "no M1 in the core"
+    vectors = ["v(rf_in)", "v(rf_out)", "v(tapx)", probe(*stage1, "id"), "i(vdd)"]
     for _, instance, model, _ in devices:
         vectors += [probe(instance, model, "vds"), probe(instance, model, "vdsat")]
     deck = BENCH.format(name=name, header=corner_header(corner), core=CELLS["xcore"], bias=CELLS["xbias"],
                         vdd=corner["vdd"], out=out, vectors=" ".join(vectors))
     (folder / "headroom.sp").write_text(deck)
+    (folder / ".spiceinit").write_text(SPICEINIT)
 
     # Run in the corner's folder, because the BSIM4 model check writes bsim4v5.out into the working directory
     result = subprocess.run(["ngspice", "-b", "headroom.sp"], capture_output=True, text=True, cwd=folder)
@@ -126,12 +133,13 @@ def run_corner(corner, devices, work):
     values = [float(x) for x in fields[1::2]]
     if len(values) != len(vectors):
         return name, None, f"expected {len(vectors)} values, read {len(values)}"
-    rf_in, rf_out, tapx, stage1 = values[:4]
+    rf_in, rf_out, tapx, stage1, supply = values[:5]
     margins = {}
     for k, (label, _, _, _) in enumerate(devices):
-        vds, vdsat = values[4 + 2 * k], values[5 + 2 * k]
+        vds, vdsat = values[5 + 2 * k], values[6 + 2 * k]
         margins[label] = (abs(vds) - abs(vdsat)) * 1e3
-    return name, {"margins": margins, "stage1_ma": stage1 * 1e3, "ports": (rf_in, rf_out, tapx)}, ""
+    return name, {"margins": margins, "stage1_ma": stage1 * 1e3, "supply_ma": -supply * 1e3,
+                  "ports": (rf_in, rf_out, tapx)}, ""
 
 
 def main():
@@ -185,6 +193,7 @@ def main():
     if typical:
         print(f"{'  from typical (%)':<32}" + "".join(
             f"{100 * (results[n]['stage1_ma'] / typical - 1):>{width}.0f}" for n in names))
+    print(f"{'supply current (mA)':<32}" + "".join(f"{results[n]['supply_ma']:>{width}.2f}" for n in names))
     for k, port in enumerate(("rf_in", "rf_out", "tapx")):
         print(f"{port + ' (V)':<32}" + "".join(f"{results[n]['ports'][k]:>{width}.3f}" for n in names))
 

@@ -46,6 +46,19 @@ drain, M2's gate-drain and its bootstrapped gate-source capacitance) to (21).
 The output node (pad, M3's drain, RDD2, RF2 and the mute switch) is a third
 pole inside the series loop, and the input pad a pole outside it.
 
+With the tap at x, RF1 closes a second loop around both stage poles, through the
+source resistance: x returns v_x / RF1 to the input node, which M1's gate senses.
+Its loop gain is T_sh = A_x (RS || RPU || RF1) / RF1, and the characteristic is
+
+    1 + T(s) + T_sh(s),
+
+so that (19) and (20) take T + T_sh, not T alone. With the input node's
+impedance Z(s) (RS, RPU, RF1 and the pad in parallel),
+
+    S21 = 2 (Z / RS) A_x(s) G3(s) / (1 + T(s) + T_sh(s)),  T_sh(s) = Z(s) A_x(s) / RF1,
+
+where A_x(s) carries the two stage poles and G3(s) = Gm3 R'_L the output pole.
+
 MP1's gate is held only by the bias filter capacitor. Above the filter's
 corner its gate-drain capacitance divides the stage-1 drain voltage onto the
 gate, v_g = v_d1 Cgd,P1 / C_G with C_G the gate's whole capacitance, so MP1
@@ -53,6 +66,7 @@ returns gmP1 Cgd,P1 / C_G v_d1 to node d1. That is a conductance across the
 stage-1 load, and R'_L1 includes it.
 """
 
+import itertools
 import math
 from dataclasses import dataclass, replace
 
@@ -219,6 +233,9 @@ class Network:
     gmbp1) and M2's drain. MP1's gate has cgs_p1 to its source, cgd_p1 to
     node d1, c_gate_p1 to AC ground and r_gate_p1, the bias filter, to AC
     ground. With no gate capacitance given, the gate is AC ground.
+    c_drain_source1 couples node d1 to M1's source, and c_header1 decouples the
+    stage-1 supply node. The equations count the first on node d1 and leave the
+    second out.
     """
 
     gm1: float
@@ -259,6 +276,8 @@ class Network:
     c_in: float = 0.0
     c_source1: float = 0.0
     c_source3: float = 0.0
+    c_drain_source1: float = 0.0
+    c_header1: float = 0.0
     tap: str = "gate"
 
     def exchanged(self):
@@ -282,6 +301,7 @@ class Response:
     omega_in: float
     network: Network = None
     omega_drain1: float = math.inf
+    shunt_loop_gain: float = 0.0
 
     @property
     def omega0(self):
@@ -290,6 +310,21 @@ class Response:
     @property
     def q(self):
         return quality_factor(self.omega1, self.omega2, self.loop_gain)
+
+    @property
+    def total_loop_gain(self):
+        """T + T_sh, the constant term of the characteristic at k = 1."""
+        return self.loop_gain + self.shunt_loop_gain
+
+    @property
+    def omega0_both(self):
+        """w0 of (19) with both loops."""
+        return natural_frequency(self.omega1, self.omega2, self.total_loop_gain)
+
+    @property
+    def q_both(self):
+        """Q of (20) with both loops."""
+        return quality_factor(self.omega1, self.omega2, self.total_loop_gain)
 
     def s21(self, frequency):
         """Three-pole closed-loop S21 with the input pole, complex.
@@ -301,6 +336,31 @@ class Response:
         return closed_loop_response(s, self.s21_dc, self.loop_gain,
                                     (self.omega1, self.omega2, self.omega3),
                                     self.omega_in)
+
+    def s21_both_loops(self, frequency):
+        """S21 with the series and shunt loops closed, complex.
+
+        The stage poles (21) and (27) are in both loops, the output pole in the
+        series loop and the input node in the shunt loop, as in the module notes.
+        """
+        n = self.network
+        s = 2j * np.pi * np.asarray(frequency, dtype=float)
+        stages = np.ones_like(s)
+        for omega in (self.omega1, self.omega2):
+            if math.isfinite(omega):
+                stages = stages * (1.0 + s / omega)
+        output = 1.0 + s / self.omega3 if math.isfinite(self.omega3) else 1.0
+        tap_gain = self.current_loop_gain / stages
+        output_gain = self.voltage_gain / self.current_loop_gain / output
+
+        # Sum the input node's admittance with the shunt loop open
+        admittance = 1.0 / n.rs + 1.0 / n.rf1 + s * n.c_in
+        if math.isfinite(n.rpu):
+            admittance = admittance + 1.0 / n.rpu
+        impedance = 1.0 / admittance
+        series = tap_gain * output_gain * self.beta_v
+        shunt = impedance * tap_gain / n.rf1
+        return 2.0 * impedance / n.rs * tap_gain * output_gain / (1.0 + series + shunt)
 
     def s21_closed_input(self, frequency):
         """S21 with the input node solved inside both loops, complex.
@@ -407,6 +467,7 @@ def analyse(network):
         alpha = source / (source + n.rf1)
         t_out = current_loop * gm3_effective * load_open * beta_v / (1.0 + alpha * current_loop)
         r_out = load_open / (1.0 + t_out)
+        shunt = alpha * current_loop
     elif n.tap == "source":
         # Use the paper's (4) to (15), with the Darlington as one stage of gm2
         current_gain = open_loop_current_gain(n.rf1, n.rs2, n.gm1, n.rs1, n.rf2,
@@ -418,6 +479,9 @@ def analyse(network):
         r_in = parallel(input_resistance(n.rf1, n.rs2, current_gain, beta_i, t), n.rpu)
         voltage_gain_open = current_gain * load_open / (n.rf1 + n.rs2)
         r_out = output_resistance(n.rf2, n.rs1, n.rdd2, voltage_gain_open, beta_v)
+
+        # Take the paper's current loop with the source's share of the input
+        shunt = current_loop * source / (source + n.rf1 + n.rs2)
     else:
         raise ValueError(f"unknown tap {n.tap!r}")
 
@@ -425,7 +489,8 @@ def analyse(network):
     s21_dc = 2.0 * r_in / (n.rs + r_in) * voltage_gain / (1.0 + t)
 
     # Place the stage poles
-    drain_capacitance = (n.c_drain1 + n.cgd_p1 + n.cgd2 + n.cgs2 * (1.0 - follower))
+    drain_capacitance = (n.c_drain1 + n.c_drain_source1 + n.cgd_p1 + n.cgd2
+                         + n.cgs2 * (1.0 - follower))
     input_rs2 = n.rs2 if n.tap == "source" else 0.0
     has_stage1 = n.cgs1 or n.cgd1 or drain_capacitance
     omega1 = (first_pole(n.cgs1, n.cgd1, n.gm1, source, n.rf1, input_rs2, n.rs1, n.rf2,
@@ -440,7 +505,7 @@ def analyse(network):
     omega_drain1 = 1.0 / (load1 * (drain_capacitance + n.cgd1)) if (drain_capacitance + n.cgd1) else math.inf
 
     return Response(current_loop, voltage_gain, t, beta_v, follower, r_in, r_out,
-                    s21_dc, omega1, omega2, omega3, omega_in, n, omega_drain1)
+                    s21_dc, omega1, omega2, omega3, omega_in, n, omega_drain1, shunt)
 
 
 def tap_pole(network):
@@ -458,99 +523,297 @@ def tap_pole(network):
     return 1.0 / (n.cgs3 * r_gs + n.cgd3 * r_gd + n.c_tap * gate)
 
 
-# Nodal check
+# Nodal solution
 
 NODES = ("in", "s1", "d1", "x", "s3", "out", "h", "g1")
+STAGE_NODES = ("d1", "x", "out", "in")
+
+# Mid-band frequency of the nodal gains, above the bias filter and below the stage poles,
+# and the frequency that reads the curvature of |S21| against it
+MID_BAND = 30e6
+CURVATURE_PROBE = 150e6
 
 
-def nodal_response(network, frequency):
-    """S21 = 2 V_out / V_S of the same network solved node by node, complex.
+def nodal_system(network, loops="closed"):
+    """Conductance and capacitance matrices G and C of the network, Y = G + sC.
 
-    This keeps every element that analyse() folds into loop gains and
-    time constants, so the two differ only by the closed form's
-    approximations. The tap is M3's gate (k = 1).
+    This keeps every element that analyse() folds into loop gains and time
+    constants, so the two differ only by the closed form's approximations. The
+    tap is M3's gate (k = 1). With loops "open" each feedback resistor is split
+    into its loadings, as the paper's A-circuit takes them: RF1 to ground at the
+    input and at x, RF2 to ground at M1's source and RF2 + RS1 to ground at the
+    output. Every other element stays, so the open network's poles are the
+    stages' own, with their real loading, coupling and Miller capacitance.
     """
-    return 2.0 * nodal_voltages(network, frequency)[:, NODES.index("out")]
-
-
-def nodal_voltages(network, frequency):
-    """Node voltages for 1 V of source behind RS, one row a frequency."""
     n = network
     if n.tap != "gate":
-        raise ValueError("the nodal check models the tap at M3's gate only")
+        raise ValueError("the nodal solution models the tap at M3's gate only")
+    if loops not in ("closed", "open"):
+        raise ValueError(f"unknown loops {loops!r}")
     index = {name: i for i, name in enumerate(NODES)}
-    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-    result = np.empty((frequency.size, len(NODES)), dtype=complex)
-    for k, f in enumerate(frequency):
-        s = 2j * math.pi * f
-        y = np.zeros((len(NODES), len(NODES)), dtype=complex)
+    size = len(NODES)
+    g = np.zeros((size, size))
+    c = np.zeros((size, size))
 
-        def admittance(a, b, value):
-            for node, other in ((a, b), (b, a)):
-                if node is not None:
-                    y[index[node], index[node]] += value
-                    if other is not None:
-                        y[index[node], index[other]] -= value
+    def stamp(matrix, a, b, value):
+        for node, other in ((a, b), (b, a)):
+            if node is not None:
+                matrix[index[node], index[node]] += value
+                if other is not None:
+                    matrix[index[node], index[other]] -= value
 
-        def resistor(a, b, r):
-            if math.isfinite(r) and r > 0:
-                admittance(a, b, 1.0 / r)
+    def resistor(a, b, r):
+        if math.isfinite(r) and r > 0:
+            stamp(g, a, b, 1.0 / r)
 
-        def transconductor(drain, gate, source, gm, gmb=0.0):
-            # Draw gm (v_g - v_s) - gmb v_s from drain to source, body at ground
-            for node, sign in ((drain, 1.0), (source, -1.0)):
-                if node is None:
-                    continue
-                row = index[node]
-                if gate is not None:
-                    y[row, index[gate]] += sign * gm
-                if source is not None:
-                    y[row, index[source]] -= sign * (gm + gmb)
+    def transconductor(drain, gate, source, gm, gmb=0.0):
+        # Draw gm (v_g - v_s) - gmb v_s from drain to source, body at ground
+        for node, sign in ((drain, 1.0), (source, -1.0)):
+            if node is None:
+                continue
+            row = index[node]
+            if gate is not None:
+                g[row, index[gate]] += sign * gm
+            if source is not None:
+                g[row, index[source]] -= sign * (gm + gmb)
 
-        # Stamp the ports
-        resistor("in", None, n.rs)
-        resistor("in", None, n.rpu)
-        resistor("out", None, n.rl)
+    # Stamp the ports
+    resistor("in", None, n.rs)
+    resistor("in", None, n.rpu)
+    resistor("out", None, n.rl)
 
-        # Stamp the first stage
+    # Stamp the feedback resistors, or their loadings with the loops open
+    if loops == "closed":
         resistor("in", "x", n.rf1)
-        resistor("s1", None, n.rs1)
         resistor("s1", "out", n.rf2)
-        resistor("d1", "h", n.rdd1)
-        resistor("d1", "h", n.ro1)
-        resistor("d1", "s1", n.ro_m1)
-        transconductor("d1", "in", "s1", n.gm1, n.gmb1)
+    else:
+        resistor("in", None, n.rf1)
+        resistor("x", None, n.rf1)
+        resistor("s1", None, n.rf2)
+        resistor("out", None, n.rf2 + n.rs1)
 
-        # Stamp the stage-1 header and MP1
-        resistor("h", None, max(n.rh1, 1e-6))
-        transconductor("d1", "g1", "h", n.gmp1, n.gmbp1)
+    # Stamp the first stage
+    resistor("s1", None, n.rs1)
+    resistor("d1", "h", n.rdd1)
+    resistor("d1", "h", n.ro1)
+    resistor("d1", "s1", n.ro_m1)
+    transconductor("d1", "in", "s1", n.gm1, n.gmb1)
 
-        # Ground MP1's gate through the bias filter, or outright without its capacitances
-        if n.cgs_p1 or n.cgd_p1 or n.c_gate_p1:
-            resistor("g1", None, n.r_gate_p1)
-        else:
-            resistor("g1", None, 1e-6)
+    # Stamp the stage-1 header and MP1
+    resistor("h", None, max(n.rh1, 1e-6))
+    transconductor("d1", "g1", "h", n.gmp1, n.gmbp1)
 
-        # Stamp the Darlington stage
-        resistor("x", None, n.rb2)
-        resistor("x", "h", n.ro2)
-        transconductor("h", "d1", "x", n.gm2)
-        resistor("s3", None, n.rs2)
-        resistor("out", "s3", n.ro3)
-        resistor("out", None, n.rdd2)
-        transconductor("out", "x", "s3", n.gm3, n.gmb3)
+    # Ground MP1's gate through the bias filter, or outright without its capacitances
+    if n.cgs_p1 or n.cgd_p1 or n.c_gate_p1:
+        resistor("g1", None, n.r_gate_p1)
+    else:
+        resistor("g1", None, 1e-6)
 
-        # Stamp the capacitances
-        for a, b, c in (("in", None, n.c_in), ("in", "s1", n.cgs1), ("in", "d1", n.cgd1),
+    # Stamp the Darlington stage
+    resistor("x", None, n.rb2)
+    resistor("x", "h", n.ro2)
+    transconductor("h", "d1", "x", n.gm2)
+    resistor("s3", None, n.rs2)
+    resistor("out", "s3", n.ro3)
+    resistor("out", None, n.rdd2)
+    transconductor("out", "x", "s3", n.gm3, n.gmb3)
+
+    # Stamp the capacitances
+    for a, b, value in (("in", None, n.c_in), ("in", "s1", n.cgs1), ("in", "d1", n.cgd1),
                         ("s1", None, n.c_source1), ("d1", None, n.c_drain1),
+                        ("d1", "s1", n.c_drain_source1), ("h", None, n.c_header1),
                         ("d1", "x", n.cgs2), ("d1", None, n.cgd2), ("x", None, n.c_tap),
                         ("x", "s3", n.cgs3), ("x", "out", n.cgd3), ("s3", None, n.c_source3),
                         ("out", None, n.c_out), ("g1", None, n.c_gate_p1),
                         ("g1", "h", n.cgs_p1), ("g1", "d1", n.cgd_p1)):
-            admittance(a, b, s * c)
+        if value:
+            stamp(c, a, b, value)
+    return g, c
 
-        # Drive the input with the source's Norton current
-        drive = np.zeros(len(NODES), dtype=complex)
-        drive[index["in"]] = 1.0 / n.rs
-        result[k] = np.linalg.solve(y, drive)
+
+def nodal_voltages(network, frequency, port="in", loops="closed", drive=None):
+    """Node voltages, one row a frequency.
+
+    By default 1 V of source behind RS drives the input (port "in"), or behind
+    RL the output (port "out"). drive gives node currents instead, by name.
+    """
+    g, c = nodal_system(network, loops)
+    vector = np.zeros(len(NODES), dtype=complex)
+    if drive is not None:
+        for node, current in drive.items():
+            vector[NODES.index(node)] = current
+    elif port == "in":
+        vector[NODES.index("in")] = 1.0 / network.rs
+    elif port == "out":
+        vector[NODES.index("out")] = 1.0 / network.rl
+    else:
+        raise ValueError(f"unknown port {port!r}")
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    result = np.empty((frequency.size, len(NODES)), dtype=complex)
+    for k, f in enumerate(frequency):
+        result[k] = np.linalg.solve(g + 2j * math.pi * f * c, vector)
     return result
+
+
+def nodal_response(network, frequency):
+    """S21 = 2 V_out / V_S of the network solved node by node, complex."""
+    return 2.0 * nodal_voltages(network, frequency)[:, NODES.index("out")]
+
+
+@dataclass(frozen=True)
+class Pole:
+    s: complex
+    share: dict
+
+    @property
+    def omega(self):
+        return abs(self.s)
+
+
+def nodal_poles(network, loops="closed"):
+    """Natural frequencies of the network in rad/s, lowest first.
+
+    They solve det(G + sC) = 0, taken as the eigenvalues of G^-1 C, which are
+    -1 / s. A node without capacitance gives an eigenvalue of zero, a pole at
+    infinity, which is dropped. Each pole carries its participation at every
+    node (the product of its right and left eigenvectors there), which names
+    the node that sets it.
+    """
+    g, c = nodal_system(network, loops)
+    values, right = np.linalg.eig(np.linalg.solve(g, c))
+    left = np.linalg.inv(right)
+    poles = []
+    for i, value in enumerate(values):
+        if abs(value) < 1e-18:
+            continue
+        weight = np.abs(right[:, i] * left[i, :])
+        weight = weight / weight.sum()
+        poles.append(Pole(-1.0 / value, dict(zip(NODES, weight))))
+    return sorted(poles, key=lambda pole: pole.omega)
+
+
+def modes(poles):
+    """Poles with each complex pair taken once, as (pole, share summed over the pair)."""
+    found = []
+    left = list(poles)
+    while left:
+        pole = left.pop(0)
+        share = dict(pole.share)
+        if abs(pole.s.imag) > 1e-9 * pole.omega:
+            partner = min(left, key=lambda other: abs(other.s - pole.s.conjugate()), default=None)
+            if partner is not None and abs(partner.s - pole.s.conjugate()) < 1e-6 * pole.omega:
+                left.remove(partner)
+                share = {node: share[node] + partner.share[node] for node in share}
+        found.append((pole, share))
+    return found
+
+
+def stage_poles(network):
+    """Poles of the open network that the nodes d1, x, out and in set, in rad/s.
+
+    The nodes take one pole, or complex pair, each, so that the sum of their
+    participations is the largest. A complex pair is given by its magnitude.
+    """
+    found = modes(nodal_poles(network, loops="open"))
+    best, choice = -1.0, ()
+    for picked in itertools.permutations(range(len(found)), min(len(STAGE_NODES), len(found))):
+        weight = sum(found[index][1][node] for index, node in zip(picked, STAGE_NODES))
+        if weight > best:
+            best, choice = weight, picked
+    omegas = {node: found[index][0].omega for index, node in zip(choice, STAGE_NODES)}
+    return {node: omegas.get(node, math.inf) for node in STAGE_NODES}
+
+
+def dominant_pair(network):
+    """w0 and Q of the two lowest closed-loop poles, the bias filter's left out."""
+    poles = [pole for pole in nodal_poles(network) if pole.share["g1"] < 0.5]
+    if len(poles) < 2:
+        raise ValueError("the network has fewer than two closed-loop poles")
+    first = poles[0]
+    if abs(first.s.imag) > 1e-9 * first.omega:
+        second = min(poles[1:], key=lambda pole: abs(pole.s - first.s.conjugate()))
+    else:
+        second = next((pole for pole in poles[1:] if abs(pole.s.imag) <= 1e-9 * pole.omega), poles[1])
+    product = (first.s * second.s).real
+    total = -(first.s + second.s).real
+    omega0 = math.sqrt(product)
+    return omega0, omega0 / total, (first.s, second.s)
+
+
+def response_q(network, omega0):
+    """Q of a two-pole response with the network's curvature of |S21| at w0.
+
+    |S21|^2 = |S21(0)|^2 (1 + k w^2 + ...) near DC, and a two-pole response
+    has k w0^2 = 2 - 1 / Q^2, which is zero when maximally flat. The extra poles
+    of the real network round the response off, so its curvature gives a flatter
+    reading than the lowest pair's Q.
+    """
+    low, high = np.abs(nodal_response(network, [MID_BAND, CURVATURE_PROBE])) ** 2
+    omega_low, omega_high = 2.0 * math.pi * MID_BAND, 2.0 * math.pi * CURVATURE_PROBE
+    curvature = (high / low - 1.0) / (omega_high ** 2 - omega_low ** 2) * omega0 ** 2
+    return 1.0 / math.sqrt(2.0 - curvature) if curvature < 2.0 else math.inf
+
+
+@dataclass(frozen=True)
+class NodalFigures:
+    loop_gain: float
+    shunt_loop_gain: float
+    voltage_gain: float
+    input_resistance: float
+    output_resistance: float
+    s21_dc: float
+    omega1: float
+    omega2: float
+    omega3: float
+    omega_in: float
+    omega0: float
+    q: float
+    closed_poles: tuple
+    response_q: float = math.nan
+
+    @property
+    def total_loop_gain(self):
+        return self.loop_gain + self.shunt_loop_gain
+
+
+def mid_band(value):
+    """A mid-band complex figure as a real one: its magnitude, with the sign of its real part."""
+    return math.copysign(abs(value), value.real)
+
+
+def nodal_analyse(network):
+    """The figures of analyse() from the nodal solution, exact for the network.
+
+    T is A beta_V of the open network with the input held, as the equations take
+    it, and T_sh the return of RF1 into the input node of the open network. The
+    gains and port resistances are taken at MID_BAND, above the bias filter's
+    corner, where MP1's gate divider acts as the equations have it. The stage
+    poles are the open network's, w0 and Q those of the closed network's
+    lowest pair.
+    """
+    n = network
+    index = {name: i for i, name in enumerate(NODES)}
+    beta_v = n.rs1 / (n.rs1 + n.rf2)
+
+    # Hold the input of the open network for A
+    hold = 1e9
+    held = nodal_voltages(replace(n, rs=1.0 / hold, rpu=math.inf), [MID_BAND], loops="open",
+                          drive={"in": hold})[0]
+    voltage_gain = mid_band(held[index["out"]] / held[index["in"]])
+
+    # Drive 1 A into the open network's input for T_sh
+    driven = nodal_voltages(n, [MID_BAND], loops="open", drive={"in": 1.0})[0]
+    shunt = mid_band(-driven[index["x"]] / n.rf1)
+
+    # Take the port resistances
+    forward = nodal_voltages(n, [MID_BAND])[0]
+    reverse = nodal_voltages(n, [MID_BAND], port="out")[0]
+    v_in, v_out = forward[index["in"]], reverse[index["out"]]
+    r_in = (v_in * n.rs / (1.0 - v_in)).real
+    r_out = (v_out * n.rl / (1.0 - v_out)).real
+
+    poles = stage_poles(n)
+    omega0, q, pair = dominant_pair(n)
+    return NodalFigures(voltage_gain * beta_v, shunt, voltage_gain, r_in, r_out,
+                        abs(2.0 * forward[index["out"]]), poles["d1"], poles["x"], poles["out"],
+                        poles["in"], omega0, q, pair, response_q(n, omega0))

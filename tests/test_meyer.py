@@ -171,3 +171,63 @@ def test_closed_input_reduces_to_the_dc_divider():
     # At DC the input admittance is 1/R_in, so S21 is the divider of (12) times A / (1 + T)
     response = meyer.analyse(replace(GATE_TAP, rpu=400.0, cgd1=0.1e-12, c_in=1e-12))
     assert abs(response.s21_closed_input([1.0])[0]) == pytest.approx(response.s21_dc, rel=1e-6)
+
+
+# Hand-solved network whose closed-loop poles differ from (19) and (20)
+# GATE_TAP with 1 pF on d1 and 3 pF on x only, so the stage poles are single nodes:
+#   w1 = 1 / (200 ohm * 1 pF) = 5e9 rad/s, w2 = 1 / (3 pF / 0.06 S) = 2e10 rad/s
+#   (x sees gm2 + 1/RB2 + 1/RF1 = 0.06 S with the loops open)
+# Solve the closed network node by node, with t1 = 200 ps and t2 = 50 ps:
+#   s1:  0.1 v_s1 = i1 + 0.02 v_out and i1 = 0.1 (v_in - v_s1), so i1 = 0.05 v_in - 0.01 v_out
+#   d1:  v_d1 = -200 i1 / (1 + s t1)
+#   x:   0.06 (1 + s t2) v_x = 0.04 v_d1 + 0.01 v_in
+#   out: 0.042 v_out = 0.01 v_in - 0.05 v_x (M3 draws 0.05 v_x through RS2)
+#   in:  v_in = (2 v_s + v_x) / 3, the source and RF1
+# Eliminating v_in, v_out and v_d1 leaves the characteristic
+#   (1 + s t1)(1 + s t2) - (1 + s t1) / 18 + 100 / 27
+#   = 1e-20 s^2 + 238.889e-12 s + 251 / 54,
+# so w0 = sqrt(251 / 54) 1e10 = 2.15595e10 rad/s and Q = 2.15595e-10 / 238.889e-12 = 0.90249,
+# poles at -1.19444e10 +- 1.79484e10j rad/s. Equations (19) and (20) with T = 5/3 give
+# w0 = sqrt(8/3) 1e10 = 1.63299e10 rad/s and Q = 0.65320: the shunt loop through RF1 and the
+# source (T_sh = (50 || 100) / 100 * 20/3 = 20/9) closes around both poles too.
+TWO_NODE = replace(GATE_TAP, cgs1=0.0, cgs3=0.0, c_drain1=1e-12, c_tap=3e-12)
+TWO_NODE_POLE = complex(-1.19444e10, 1.79484e10)
+
+
+def test_nodal_solution_finds_the_real_poles():
+    figures = meyer.nodal_analyse(TWO_NODE)
+    assert figures.omega0 == pytest.approx(2.15595e10, rel=1e-4)
+    assert figures.q == pytest.approx(0.90249, rel=1e-4)
+    pair = sorted(figures.closed_poles, key=lambda s: s.imag)
+    assert pair[1].real == pytest.approx(TWO_NODE_POLE.real, rel=1e-4)
+    assert pair[1].imag == pytest.approx(TWO_NODE_POLE.imag, rel=1e-4)
+    assert pair[0] == pytest.approx(pair[1].conjugate(), rel=1e-9)
+
+
+def test_nodal_stage_poles_and_loop_gains_of_the_open_network():
+    figures = meyer.nodal_analyse(TWO_NODE)
+    assert figures.omega1 == pytest.approx(5e9, rel=1e-6)
+    assert figures.omega2 == pytest.approx(2e10, rel=1e-6)
+    # Taken at 30 MHz, where the two poles cost under 0.1 %
+    assert figures.loop_gain == pytest.approx(5.0 / 3.0, rel=2e-3)
+    assert figures.shunt_loop_gain == pytest.approx(20.0 / 9.0, rel=2e-3)
+
+
+def test_equations_19_and_20_miss_the_real_poles():
+    response = meyer.analyse(TWO_NODE)
+    assert response.omega1 == pytest.approx(5e9, rel=1e-6)
+    assert response.omega2 == pytest.approx(2e10, rel=1e-6)
+    assert response.omega0 == pytest.approx(1.63299e10, rel=1e-4)
+    assert response.q == pytest.approx(0.65320, rel=1e-4)
+    exact = meyer.nodal_analyse(TWO_NODE)
+    assert abs(response.omega0 / exact.omega0 - 1.0) > 0.2
+    assert abs(response.q / exact.q - 1.0) > 0.2
+
+
+def test_both_loops_bring_equations_19_and_20_near_the_real_poles():
+    # With T + T_sh = 35/9 in place of T, (19) and (20) come within 3 % of the real pair
+    response = meyer.analyse(TWO_NODE)
+    assert response.shunt_loop_gain == pytest.approx(20.0 / 9.0, rel=1e-6)
+    exact = meyer.nodal_analyse(TWO_NODE)
+    assert response.omega0_both == pytest.approx(exact.omega0, rel=0.03)
+    assert response.q_both == pytest.approx(exact.q, rel=0.03)

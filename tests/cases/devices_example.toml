@@ -1,4 +1,4 @@
-# Example core record for the sizing script's own test, a copy of the typical record
+# Example core record for the sizing script's own tests: the first circuit, as in core_example.spice
 
 # Sizes are W and L in um as written in cells/tavbuf_core.spice. Currents are the
 # drain currents of the typical operating point (tt, 1.8 V, 27 C, enabled).
@@ -145,8 +145,8 @@ iref_ua = 33
 mpd_ua = 230
 mp1_units_per_mpd = 12.5
 
-# Ports of the sizing deck, as the S-parameter bench has them
-[ports]
-pad_pf = 1.0
-block_nf = 1.0
-termination = 50.0
+# Preset devices on rf_in, which load the input in the run state: the fast-charge
+# buffer's output drivers by their drains, its sense device by its gate
+[preset]
+drains = [["xpreset.xm_source", "sky130_fd_pr__pfet_01v8"], ["xpreset.xm_sink", "sky130_fd_pr__nfet_01v8"]]
+gates = [["xpreset.xm_pair_port", "sky130_fd_pr__nfet_01v8_lvt"]]
