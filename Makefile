@@ -1,17 +1,20 @@
 # Tavbuf build and runs
 
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -c
 PYTHON ?= python3
 CONFIG := signoff/tavbuf.toml
 BENCHES := sp noise wake idle startup
 export TMPDIR ?= /tmp
 
-.PHONY: all test seq-test typical headroom sizing wake-cases signoff clean
+.PHONY: all test seq-test typical headroom sizing wake-cases crossings mismatch-ss-hot signoff clean
 WAKE_CASES := wake_keeper_high wake_keeper_low wake_clock_stop
 WAKE_ROWS := wake_empty wake_reenable
 
 all: seq-cosim seq-netlist
 
 include mk/logic.mk
+include mk/layout.mk
 
 # tests
 test: all seq-test
@@ -54,6 +57,23 @@ wake-cases: all
 	done; wait
 	@for case in $(WAKE_CASES) $(WAKE_ROWS); do grep "^$$case tt" build/cases/$$case.txt || \
 	  { echo "$$case failed, see build/cases/$$case.txt"; exit 1; }; done
+
+# crossings of the specification's ranges, outside CI
+CROSSINGS := ss_cold,ff_hot_lowv,ss_rc_low,ff_rc_high
+crossings: all
+	@echo "running sp, startup and wake at $(CROSSINGS)"
+	signoff sim benches/crossings/crossings.toml sp startup wake --corner $(CROSSINGS) \
+	  --samples 0 --out build/crossings | tee build/crossings.txt
+	$(PYTHON) mk/values_table.py build/crossings/spec/values.csv doc/crossings.rst \
+	  "Crossings" "These figures come from make crossings, one run of each bench at each corner."
+
+# mismatch at ss_hot, outside CI
+# Each mismatch row keeps its own sample count (20 for sp, 10 for wake) and fixed seeds.
+mismatch-ss-hot: all
+	@echo "running the sp and wake mismatch rows at ss_hot"
+	signoff sim $(CONFIG) sp wake --corner ss_hot --out build/mismatch | tee build/mismatch.txt
+	$(PYTHON) mk/values_table.py build/mismatch/spec/values.csv doc/mismatch_ss_hot.rst \
+	  "Mismatch at ss_hot" "These figures come from make mismatch-ss-hot, with the fixed seeds of signoff."
 
 # sign-off
 signoff: all
