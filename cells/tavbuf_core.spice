@@ -8,26 +8,26 @@ xmh2 vdd_s2 amp_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.18 nf=100 ad=145
 
 * first stage
 * Poly resistors carry at most 500 uA per um of width at ff_hot (the kit's model range).
-xm1 d1 rf_in s1 vss sky130_fd_pr__nfet_01v8_lvt w=220 l=0.18 nf=22 ad=31.9 as=34.8 pd=6.38 ps=26.96 $ lvt drops 0.1 V less at 3.9 mA, which gives MP1 its headroom; narrow for 50 fF of Miller capacitance on d1
-xrs1 s1 s1_foot sky130_fd_pr__res_generic_po w=30 l=5.26 $ 8.5 ohms plus MF1 sets beta_V near 0.04 with RF2; 9.7 mA at ff_hot
+xm1 d1 rf_in s1 vss sky130_fd_pr__nfet_01v8 w=220 l=0.18 nf=22 ad=31.9 as=34.8 pd=6.38 ps=26.96 $ 4.3 mA near weak inversion; narrow for 50 fF of Miller capacitance on d1, L 0.18 for a gds half that at 0.15
+xrs1 s1 s1_foot sky130_fd_pr__res_generic_po w=30 l=5.26 $ 8.5 ohms plus MF1 sets beta_V near 0.04 with RF2; 10 mA at ff_hot with RF2's DC
 xmf1 s1_foot amp_on vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=87 as=89.9 pd=17.4 ps=37.98 $ footer, 1.3 ohms, so that RS1 is mostly poly and tracks RF2
-xmp1 d1 pbias vdd_s1 vdd sky130_fd_pr__pfet_01v8 w=440 l=0.35 nf=44 ad=63.8 as=66.7 pd=12.76 ps=33.34 $ 11 times MPD, 2.4 mA; L 0.35 as MPD, for output resistance
-xrdd1 vdd_s1 d1 sky130_fd_pr__res_generic_po w=6 l=40.93 $ 330 ohms sets most of the 180-ohm stage-1 load, so that the stage gain follows the poly; 2.6 mA at ff_hot, narrow for its body on d1
+xmp1 d1 pbias vdd_s1 vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=50 ad=72.5 as=75.4 pd=14.5 ps=35.08 $ 12.5 times MPD, 2.7 mA; L 0.35 as MPD, for output resistance
+xrdd1 vdd_s1 d1 sky130_fd_pr__res_generic_po w=6 l=43.0 $ 350 ohms sets most of the stage-1 load, so that the stage gain follows the poly; 2.7 mA at ff_hot, narrow for its body on d1
 
 * input pull-up
 * Drop DC across RF1 so that tapx, and with it d1, sits below rf_in. This keeps MP1 out of
 * triode at 1.62 V.
-xmpu vdd_pu amp_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=0.18 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ own switch, so no port path through vdd_s1 in power-down; 40 um keeps its drop near a twentieth of the pull-up's
-xrpu vdd_pu rf_in sky130_fd_pr__res_generic_po w=4 l=229.79 $ 2.8 kohm drives 0.36 mA through RF1, so tapx sits 85 mV below rf_in; 4 um wide keeps 90 uA/um at tt
+xmpu vdd_pu amp_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=12 ad=17.4 as=20.3 pd=3.48 ps=24.06 $ own switch, so no port path through vdd_s1 in power-down; 120 um keeps its drop near a twentieth of the pull-up's at 1 mA
+xrpu vdd_pu rf_in sky130_fd_pr__res_generic_po w=4 l=70.9 $ 0.87 kohm drives 1 mA through RF1, so tapx sits 0.24 V below rf_in and M1 can be nfet_01v8; 4 um wide keeps 300 uA/um at ff_hot
 
 * Darlington second stage
 * M2's drain stays off RDD2's rail. On a shared rail M2 stays on in power-down and joins rf_out
 * to rf_in through RDD2 and RF1.
 xm2 vdd_s1 d1 tapx tapx sky130_fd_pr__nfet_01v8_lvt w=440 l=0.15 nf=44 ad=63.8 as=66.7 pd=12.76 ps=33.34 $ follower in its own p-well, body on source; 440 um for its gate drop, half the old width for less capacitance on d1
-xrb2 tapx x_foot sky130_fd_pr__res_generic_po w=6 l=42.2 $ 340 ohms, 1.6 mA in M2 after the pull-up share, whose gm sets the tap pole
+xrb2 tapx x_foot sky130_fd_pr__res_generic_po w=6 l=42.2 $ 340 ohms, 0.9 mA in M2 after the pull-up's 1 mA, whose gm sets the tap pole
 xmf3 x_foot amp_on vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ footer of the M2 bias path, 20 ohms
-xm3 rf_out tapx s3 vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.25 nf=100 ad=145 as=147.9 pd=29 ps=49.58 $ gm 90 mS at 5.6 mA; lvt as M1, so that its current follows M1's; L 0.25 keeps gds off the output
-xrs2 s3 s3_foot sky130_fd_pr__res_generic_po w=24 l=3.72 $ 7.5 ohms plus MF2 sets the M3 current from tapx; 9 mA at ff_hot
+xm3 rf_out tapx s3 vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.25 nf=100 ad=145 as=147.9 pd=29 ps=49.58 $ gm 94 mS at 5.9 mA; lvt for its gate drop below tapx; L 0.25 keeps gds off the output
+xrs2 s3 s3_foot sky130_fd_pr__res_generic_po w=24 l=2.2 $ 4.5 ohms plus MF2 sets the M3 current from the lower tapx; 10 mA at ff_hot
 xmf2 s3_foot amp_on vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=87 as=89.9 pd=17.4 ps=37.98 $ footer, 1.3 ohms in series with RS2
 xrdd2 vdd_s2 rf_out sky130_fd_pr__res_generic_po w=30 l=63.115 $ 101 ohms in parallel with RF2 plus RS1 gives 71 ohms; 12.4 mA at ff_hot
 

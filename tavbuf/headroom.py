@@ -81,11 +81,11 @@ def corner_header(corner):
     return "\n".join(lines)
 
 
-def transistors():
+def transistors(cells=CELLS):
     """List (instance path, model, gate net) for every MOS in the core and bias."""
     found = []
     pattern = re.compile(r"^(x\w+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+sky130_fd_pr__(\w*fet\w*)", re.I)
-    for prefix, path in CELLS.items():
+    for prefix, path in cells.items():
         for line in path.read_text().splitlines():
             match = pattern.match(line.strip())
             if match:
@@ -100,7 +100,7 @@ def probe(instance, model, field):
     return f"@m.{instance}.msky130_fd_pr__{model}[{field}]"
 
 
-def run_corner(corner, devices, work):
+def run_corner(corner, devices, work, cells=CELLS):
     """Simulate one corner and return its margins, stage-1 current and port levels."""
     name = corner["name"]
     folder = work / name
@@ -116,7 +116,7 @@ def run_corner(corner, devices, work):
     vectors = ["v(rf_in)", "v(rf_out)", "v(tapx)", probe(*stage1, "id"), "i(vdd)"]
     for _, instance, model, _ in devices:
         vectors += [probe(instance, model, "vds"), probe(instance, model, "vdsat")]
-    deck = BENCH.format(name=name, header=corner_header(corner), core=CELLS["xcore"], bias=CELLS["xbias"],
+    deck = BENCH.format(name=name, header=corner_header(corner), core=cells["xcore"], bias=cells["xbias"],
                         vdd=corner["vdd"], out=out, vectors=" ".join(vectors))
     (folder / "headroom.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -146,17 +146,20 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--work", default=str(ROOT / "build" / "headroom"), help="run folder")
     parser.add_argument("--jobs", type=int, default=1, choices=(1, 2), help="simulations at once")
+    parser.add_argument("--core", default=str(CELLS["xcore"]), help="core cell")
+    parser.add_argument("--bias", default=str(CELLS["xbias"]), help="bias cell")
     args = parser.parse_args()
+    cells = {"xcore": Path(args.core).resolve(), "xbias": Path(args.bias).resolve()}
 
     corners = tomllib.loads(LIMITS.read_text())["corner"]
-    devices = transistors()
-    work = Path(args.work)
+    devices = transistors(cells)
+    work = Path(args.work).resolve()
     print(f"headroom: {len(devices)} transistors, {len(corners)} corners, run folder {work}")
 
     results = {}
     failed = []
     with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for name, data, error in pool.map(lambda c: run_corner(c, devices, work), corners):
+        for name, data, error in pool.map(lambda c: run_corner(c, devices, work, cells), corners):
             if data is None:
                 print(f"  {name}: FAILED, {error}")
                 failed.append(name)
