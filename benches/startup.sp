@@ -3,7 +3,7 @@ Tavbuf start-up bench
 * The core, bias, preset and gate drives are the leaves. The sequencer is replaced by the
 * bench's own control levels, which follow the supply ramp and then step in the sequencer's
 * order: on a disable mute rises and charge falls at once and the enables fall 3 ns later; on
-* an enable the bias starts, the amplifier and charge follow 20 ns later, charge ends after
+* an enable the bias starts, the amplifier and charge follow 30 ns later, charge ends after
 * 60 ns more and mute 10 ns after that.
 
 * supply ramp
@@ -13,12 +13,12 @@ vdd vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 * A disable at 12 us, an enable at 13 us, and a disable at 14 us with a re-enable 20 ns later.
 vbias_on bias_on_in 0 dc {vdd} pwl(0 0 10u {vdd} 12.003u {vdd} 12.0031u 0 13u 0 13.0001u {vdd}
 + 14.003u {vdd} 14.0031u 0 14.02u 0 14.0201u {vdd})
-vamp_on amp_on_in 0 dc {vdd} pwl(0 0 10u {vdd} 12.003u {vdd} 12.0031u 0 13.02u 0 13.0201u {vdd}
-+ 14.003u {vdd} 14.0031u 0 14.04u 0 14.0401u {vdd})
-vcharge charge_in 0 dc 0 pwl(0 0 13.02u 0 13.0201u {vdd} 13.08u {vdd} 13.0801u 0
-+ 14.04u 0 14.0401u {vdd} 14.10u {vdd} 14.1001u 0)
-vmute mute_in 0 dc 0 pwl(0 0 12u 0 12.0001u {vdd} 13.09u {vdd} 13.0901u 0
-+ 14u 0 14.0001u {vdd} 14.11u {vdd} 14.1101u 0)
+vamp_on amp_on_in 0 dc {vdd} pwl(0 0 10u {vdd} 12.003u {vdd} 12.0031u 0 13.03u 0 13.0301u {vdd}
++ 14.003u {vdd} 14.0031u 0 14.05u 0 14.0501u {vdd})
+vcharge charge_in 0 dc 0 pwl(0 0 13.03u 0 13.0301u {vdd} 13.09u {vdd} 13.0901u 0
++ 14.05u 0 14.0501u {vdd} 14.11u {vdd} 14.1101u 0)
+vmute mute_in 0 dc 0 pwl(0 0 12u 0 12.0001u {vdd} 13.1u {vdd} 13.1001u 0
++ 14u 0 14.0001u {vdd} 14.12u {vdd} 14.1201u 0)
 
 * blocks
 xctrl bias_on_in amp_on_in charge_in mute_in bias_on bias_on_b amp_on amp_on_b charge charge_b mute mute_b vdd 0 tavbuf_ctrl

@@ -14,12 +14,12 @@ module tavbuf_seq (
 );
 
     // Wake counts in 10 ns cycles from entry into charging
-    // The bias starts with the synchronised en, two cycles before the
+    // The bias starts with the synchronised en, three cycles before the
     // amplifier, because the stage-1 source (MP1) is off until the bias has
     // settled, and the output then steps as RDD2 comes up with M3 still off.
-    localparam logic [5:0] AMP_ON_AT = 6'd1;
-    localparam logic [5:0] CHARGE_END = 6'd7;
-    localparam logic [5:0] MUTE_END = 6'd8;
+    localparam logic [5:0] AMP_ON_AT = 6'd2;
+    localparam logic [5:0] CHARGE_END = 6'd8;
+    localparam logic [5:0] MUTE_END = 6'd9;
     localparam logic [5:0] READY_AT = 6'd12;
 
     // Charge both port capacitors for 500 ns after reset

@@ -99,10 +99,10 @@ module tb_tavbuf_seq;
     // Check the wake table against the last en rise
     task automatic check_wake(string name);
         check_time({name, " bias_on rises"}, t_bias_on_rise - en_rise, 19.9, 0.05);
-        check_time({name, " amp_on rises"}, t_amp_on_rise - en_rise, 39.9, 0.05);
-        check_time({name, " charge rises"}, t_charge_rise - en_rise, 39.9, 0.05);
-        check_time({name, " charge falls"}, t_charge_fall - en_rise, 99.9, 0.05);
-        check_time({name, " mute falls"}, t_mute_fall - en_rise, 109.9, 0.05);
+        check_time({name, " amp_on rises"}, t_amp_on_rise - en_rise, 49.9, 0.05);
+        check_time({name, " charge rises"}, t_charge_rise - en_rise, 49.9, 0.05);
+        check_time({name, " charge falls"}, t_charge_fall - en_rise, 109.9, 0.05);
+        check_time({name, " mute falls"}, t_mute_fall - en_rise, 119.9, 0.05);
         check_time({name, " ready rises"}, t_ready_rise - en_rise, 149.9, 0.05);
     endtask
 
@@ -119,7 +119,7 @@ module tb_tavbuf_seq;
         #30 check_outputs("power-on charge", 1, 1, 1, 0);
         wait (amp_on === 1'b0);
         #0.01;
-        check_time("power-on charge length", t_amp_on_fall - t_amp_on_rise, 490.0, 0.05);
+        check_time("power-on charge length", t_amp_on_fall - t_amp_on_rise, 480.0, 0.05);
         check_time("bias_on falls with amp_on", t_bias_on_fall - t_amp_on_fall, 0.0, 0.01);
         check_time("charge ends with amp_on", t_charge_fall - t_amp_on_fall, 0.0, 0.01);
         #50 check_outputs("off after power-on charge", 0, 0, 1, 0);
@@ -150,7 +150,7 @@ module tb_tavbuf_seq;
         // Disable during charging
         $display("disable during charging");
         raise_en_after_edge();
-        #60 check_outputs("charging", 1, 1, 1, 0);
+        #70 check_outputs("charging", 1, 1, 1, 0);
         en = 1'b0;
         en_fall = $realtime;
         #20;
@@ -165,8 +165,8 @@ module tb_tavbuf_seq;
         #20 en = 1'b1;
         en_rise = $realtime;
         #200;
-        check_time("amp_on rises after re-enable", t_amp_on_rise - en_rise, 40.0, 10.0);
-        check_time("ready rises after amp_on", t_ready_rise - t_amp_on_rise, 110.0, 0.05);
+        check_time("amp_on rises after re-enable", t_amp_on_rise - en_rise, 50.0, 10.0);
+        check_time("ready rises after amp_on", t_ready_rise - t_amp_on_rise, 100.0, 0.05);
         check_outputs("running again", 1, 0, 0, 1);
 
         // Re-enable 1 ns after a disable, inside the slow delay
@@ -206,9 +206,9 @@ module tb_tavbuf_seq;
         #400;
         check("amp_on never falls", amp_on_falls == 0);
         check("charge and mute fall once", charge_falls == 1 && mute_falls == 1);
-        check_time("charge falls at the power-on end", t_charge_fall - t_amp_on_rise, 490.0, 0.1);
+        check_time("charge falls at the power-on end", t_charge_fall - t_amp_on_rise, 480.0, 0.1);
         check_time("mute falls 10 ns later", t_mute_fall - t_charge_fall, 10.0, 0.05);
-        check_time("ready rises 50 ns later", t_ready_rise - t_charge_fall, 50.0, 0.05);
+        check_time("ready rises 40 ns later", t_ready_rise - t_charge_fall, 40.0, 0.05);
         check_outputs("running after power-on charge", 1, 0, 0, 1);
 
         // Reset while running
