@@ -3,32 +3,32 @@
 .subckt tavbuf_core rf_in rf_out tapx out_preset pbias amp_on amp_on_b mute mute_b vdd vss
 
 * supply headers
-xmh1 vdd_s1 amp_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.18 nf=80 ad=116 as=118.9 pd=23.2 ps=43.78 $ stage-1 rail and M2 drain, 27 mV at 5.4 mA; L 0.18 leaks 300 times less than 0.15 when hot
-xmh2 vdd_s2 amp_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.18 nf=100 ad=145 as=147.9 pd=29 ps=49.58 $ RDD2 rail alone, 35 mV at 8.9 mA; W 1000 is the model limit
+xmh1 vdd_s1 amp_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=800 l=0.18 nf=32 ad=112 as=119.5 pd=8.96 ps=59.56 $ stage-1 rail and M2 drain, 27 mV at 5.4 mA; L 0.18 leaks 300 times less than 0.15 when hot
+xmh2 vdd_s2 amp_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=1000 l=0.18 nf=40 ad=140 as=147.5 pd=11.2 ps=61.8 $ RDD2 rail alone, 35 mV at 8.9 mA; W 1000 is the model limit
 
 * first stage
 * Poly resistors carry at most 500 uA per um of width at ff_hot (the kit's model range).
-xm1 d1 rf_in s1 vss sky130_fd_pr__nfet_01v8 w=220 l=0.18 nf=22 ad=31.9 as=34.8 pd=6.38 ps=26.96 $ 4.3 mA near weak inversion; narrow for 50 fF of Miller capacitance on d1, L 0.18 for a gds half that at 0.15
+xm1 d1 rf_in s1 vss sky130_fd_pr__nfet_01v8 w=220 l=0.18 nf=44 ad=30.8 as=33.8 pd=12.32 ps=33.52 $ 4.3 mA near weak inversion; narrow for 50 fF of Miller capacitance on d1, L 0.18 for a gds half that at 0.15
 xrs1 s1 s1_foot sky130_fd_pr__res_generic_po w=30 l=5.26 $ 8.5 ohms plus MF1 sets beta_V near 0.04 with RF2; 10 mA at ff_hot with RF2's DC
-xmf1 s1_foot amp_on vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=87 as=89.9 pd=17.4 ps=37.98 $ footer, 1.3 ohms, so that RS1 is mostly poly and tracks RF2
-xmp1 d1 pbias vdd_s1 vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=50 ad=72.5 as=75.4 pd=14.5 ps=35.08 $ 12.5 times MPD, 2.7 mA; L 0.35 as MPD, for output resistance
+xmf1 s1_foot amp_on vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=30 ad=84 as=90 pd=8.4 ps=49 $ footer, 1.3 ohms, so that RS1 is mostly poly and tracks RF2
+xmp1 d1 pbias vdd_s1 vdd sky130_fd_pr__pfet_01v8 w=500 l=0.35 nf=20 ad=70 as=77.5 pd=5.6 ps=56.2 $ 12.5 times MPD, 2.7 mA; L 0.35 as MPD, for output resistance
 xrdd1 vdd_s1 d1 sky130_fd_pr__res_generic_po w=6 l=43.0 $ 350 ohms sets most of the stage-1 load, so that the stage gain follows the poly; 2.7 mA at ff_hot, narrow for its body on d1
 
 * input pull-up
 * Drop DC across RF1 so that tapx, and with it d1, sits below rf_in. This keeps MP1 out of
 * triode at 1.62 V.
-xmpu vdd_pu amp_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=12 ad=17.4 as=20.3 pd=3.48 ps=24.06 $ own switch, so no port path through vdd_s1 in power-down; 120 um keeps its drop near a twentieth of the pull-up's at 1 mA
+xmpu vdd_pu amp_on_b vdd vdd sky130_fd_pr__pfet_01v8 w=120 l=0.18 nf=6 ad=16.8 as=22.8 pd=1.68 ps=42.28 $ own switch, so no port path through vdd_s1 in power-down; 120 um keeps its drop near a twentieth of the pull-up's at 1 mA
 xrpu vdd_pu rf_in sky130_fd_pr__res_generic_po w=4 l=70.9 $ 0.87 kohm drives 1 mA through RF1, so tapx sits 0.24 V below rf_in and M1 can be nfet_01v8; 4 um wide keeps 300 uA/um at ff_hot
 
 * Darlington second stage
 * M2's drain stays off RDD2's rail. On a shared rail M2 stays on in power-down and joins rf_out
 * to rf_in through RDD2 and RF1.
-xm2 vdd_s1 d1 tapx tapx sky130_fd_pr__nfet_01v8_lvt w=440 l=0.15 nf=44 ad=63.8 as=66.7 pd=12.76 ps=33.34 $ follower in its own p-well, body on source; 440 um for its gate drop, half the old width for less capacitance on d1
+xm2 vdd_s1 d1 tapx tapx sky130_fd_pr__nfet_01v8_lvt w=440 l=0.15 nf=22 ad=61.6 as=67.6 pd=6.16 ps=46.76 $ follower in its own p-well, body on source; 440 um for its gate drop, half the old width for less capacitance on d1
 xrb2 tapx x_foot sky130_fd_pr__res_generic_po w=6 l=42.2 $ 340 ohms, 0.9 mA in M2 after the pull-up's 1 mA, whose gm sets the tap pole
-xmf3 x_foot amp_on vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=1.16 ps=21.74 $ footer of the M2 bias path, 20 ohms
-xm3 rf_out tapx s3 vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.25 nf=100 ad=145 as=147.9 pd=29 ps=49.58 $ gm 94 mS at 5.9 mA; lvt for its gate drop below tapx; L 0.25 keeps gds off the output
+xmf3 x_foot amp_on vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=2 ad=5.6 as=11.6 pd=0.56 ps=41.16 $ footer of the M2 bias path, 20 ohms
+xm3 rf_out tapx s3 vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=0.25 nf=100 ad=140 as=146 pd=28 ps=69.2 $ gm 94 mS at 5.9 mA; lvt for its gate drop below tapx; L 0.25 keeps gds off the output
 xrs2 s3 s3_foot sky130_fd_pr__res_generic_po w=24 l=2.2 $ 4.5 ohms plus MF2 sets the M3 current from the lower tapx; 10 mA at ff_hot
-xmf2 s3_foot amp_on vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=60 ad=87 as=89.9 pd=17.4 ps=37.98 $ footer, 1.3 ohms in series with RS2
+xmf2 s3_foot amp_on vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=30 ad=84 as=90 pd=8.4 ps=49 $ footer, 1.3 ohms in series with RS2
 xrdd2 vdd_s2 rf_out sky130_fd_pr__res_generic_po w=30 l=63.115 $ 101 ohms in parallel with RF2 plus RS1 gives 71 ohms; 12.4 mA at ff_hot
 
 * feedback
@@ -41,18 +41,7 @@ xrf2_5 rf2_4 rf2_5 sky130_fd_pr__res_generic_po w=12 l=10.085 $ 41-ohm unit, six
 xrf2_6 rf2_5 s1 sky130_fd_pr__res_generic_po w=12 l=10.085 $ 41-ohm unit, six equal units so that segments can be switched; 3.3 mA of DC
 
 * mute switch
-xmmn rf_out mute out_preset vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=0.58 ps=11.16 $ mute switch, small to keep capacitance off rf_out
-xmmp rf_out mute_b out_preset vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=2 ad=2.9 as=5.8 pd=0.58 ps=21.16 $ passes levels near vdd/2 with MMN
-
-* wire estimate
-* Take the compact layout's figures. Remove this group once the core is drawn and extracted.
-* The bodies of RDD2 on rf_out and RB2 on tapx are in neither this group nor the extraction.
-cwire_d1 d1 vss 45f
-cwire_d1_s1 d1 s1 40f
-cwire_d1_rf_in d1 rf_in 15f
-cwire_tapx tapx vss 130f
-cwire_rf_out rf_out vss 100f
-cwire_rf_in rf_in vss 30f
-cwire_s1 s1 vss 20f
+xmmn rf_out mute out_preset vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.4 as=2.9 pd=0.56 ps=11.16 $ mute switch, small to keep capacitance off rf_out
+xmmp rf_out mute_b out_preset vdd sky130_fd_pr__pfet_01v8 w=20 l=0.18 nf=2 ad=2.8 as=5.8 pd=0.56 ps=21.16 $ passes levels near vdd/2 with MMN
 
 .ends tavbuf_core
