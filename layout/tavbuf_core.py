@@ -6,37 +6,13 @@ from pathlib import Path
 
 import klayout.db as db
 
+from devices import (BAR_GAP, BAR_POLY, DIFF, DNWELL, HEAD, LI, LICON, LVTN, MCON, MET1, MET2, MET3,
+                     MET4, NPC, NSDM, NWELL, POLY, PSDM, RING_CLEAR, ROW_GAP, SD_END, SD_INNER,
+                     TAP_WIDTH, VIA1, VIA2, Drawing, Resistor, Wiring, centre, overlap, read_schematic,
+                     snap, tap_ring)
+
 ROOT = Path(__file__).resolve().parent.parent
 
-# layers
-DIFF, TAP, NWELL, DNWELL = (65, 20), (65, 44), (64, 20), (64, 18)
-POLY, LICON, NPC, RES_MARK = (66, 20), (66, 44), (95, 20), (66, 13)
-LI, MCON, MET1, MET1_LABEL = (67, 20), (67, 44), (68, 20), (68, 5)
-VIA1, MET2, VIA2, MET3 = (68, 44), (69, 20), (69, 44), (70, 20)
-VIA3, MET4 = (70, 44), (71, 20)
-NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
-
-# Cut size, spacing and enclosure by the metal below and above, in um
-CUTS = {
-    LICON: (0.17, 0.17, 0.08),
-    MCON: (0.17, 0.19, 0.06),
-    VIA1: (0.15, 0.17, 0.085),
-    VIA2: (0.20, 0.20, 0.085),
-    VIA3: (0.20, 0.20, 0.09),
-}
-TIGHT = {LICON: 0.08, MCON: 0.03, VIA1: 0.055, VIA2: 0.065, VIA3: 0.065}
-STACK = [LI, MET1, MET2, MET3, MET4]
-STACK_CUT = {(LI, MET1): MCON, (MET1, MET2): VIA1, (MET2, MET3): VIA2, (MET3, MET4): VIA3}
-
-# Diffusion between gates (contact and its two gate spacings), at the row ends, and the gate bar
-SD_INNER = 0.28
-SD_END = 0.29
-BAR_GAP = 0.20
-BAR_POLY = 0.27
-ROW_GAP = 2 * BAR_GAP + BAR_POLY
-HEAD = 0.69
-RING_CLEAR = 0.30
-TAP_WIDTH = 0.26
 
 # Layout finger width in um where it differs from the schematic's.
 # Gates at DC (headers, footers, MPU, MP1) take long fingers. M2's gate sees d1 through
@@ -62,116 +38,28 @@ ROWS = {"xm1": 2, "xm3": 2}
 # Longest straight resistor segment, beyond which a resistor is drawn in series segments
 SEGMENT = {"xrdd1": 19.0, "xrb2": 22.0, "xrpu": 24.0, "xrf1": 22.0}
 
+# DC current in mA at ff_hot (ff, 1.98 V, 85 C), the largest of the corners, from an
+# operating point of the schematic with its bias cell. Update it with the schematic.
+CURRENT = {
+    "xmh1": 7.9, "xmh2": 12.0, "xmpu": 1.3, "xmp1": 4.4, "xm1": 7.2, "xm2": 0.8, "xm3": 8.8,
+    "xmf1": 10.4, "xmf2": 8.8, "xmf3": 2.0, "xrdd1": 2.8, "xrdd2": 12.0, "xrpu": 1.3,
+    "xrf1": 1.3, "xrb2": 2.0, "xrs1": 10.4, "xrs2": 8.8, "xrf2": 3.3,
+}
 
-def snap(value):
-    return round(value / 0.005) * 0.005
-
-
-class Drawing:
-    def __init__(self, name):
-        self.layout = db.Layout()
-        self.layout.dbu = 0.001
-        self.top = self.layout.create_cell(name)
-        self.layers = {}
-        self.drawn = set()
-        self.placed = {}
-
-    def layer(self, spec):
-        if spec not in self.layers:
-            self.layers[spec] = self.layout.layer(*spec)
-        return self.layers[spec]
-
-    def box(self, spec, x1, y1, x2, y2):
-        x1, x2 = sorted((x1, x2))
-        y1, y2 = sorted((y1, y2))
-        self.top.shapes(self.layer(spec)).insert(db.DBox(snap(x1), snap(y1), snap(x2), snap(y2)))
-        return (x1, y1, x2, y2)
-
-    def region(self, spec, region):
-        self.top.shapes(self.layer(spec)).insert(region)
-
-    def label(self, text, x, y):
-        self.top.shapes(self.layer(MET1_LABEL)).insert(db.DText(text, snap(x), snap(y)))
-
-    def cuts(self, spec, x1, y1, x2, y2, margin_x=None, margin_y=None):
-        """Fill a rectangle with cuts, keeping the enclosure inside it."""
-        size, space, margin = CUTS[spec]
-
-        # Take the small enclosure across a narrow wire, keeping the large one along it
-        if margin_x is None and margin_y is None:
-            margin_x = margin_y = margin
-            if x2 - x1 - 2 * margin < size - 1e-6:
-                margin_x = TIGHT[spec]
-            elif y2 - y1 - 2 * margin < size - 1e-6:
-                margin_y = TIGHT[spec]
-        margin_x = margin if margin_x is None else margin_x
-        margin_y = margin if margin_y is None else margin_y
-        pitch = size + space
-        width, height = x2 - x1 - 2 * margin_x, y2 - y1 - 2 * margin_y
-        columns = int((width - size) / pitch + 1e-6) + 1
-        rows = int((height - size) / pitch + 1e-6) + 1
-        if width < size - 1e-6 or height < size - 1e-6:
-            raise SystemExit(f"no room for {spec} cuts in {x1:.3f} {y1:.3f} {x2:.3f} {y2:.3f}")
-        # Snap the first cut only, so that every pitch stays exact
-        left = snap(x1 + (x2 - x1 - (columns - 1) * pitch - size) / 2)
-        bottom = snap(y1 + (y2 - y1 - (rows - 1) * pitch - size) / 2)
-        for column in range(columns):
-            for row in range(rows):
-                x = left + column * pitch
-                y = bottom + row * pitch
-                if self.clear(spec, x, y, size, space):
-                    self.box(spec, x, y, x + size, y + size)
-
-    def clear(self, spec, x, y, size, space):
-        """Keep a cut unless it lands on or beside one already placed by another join."""
-        buckets = self.placed.setdefault(spec, {})
-        key = (int(x // 2), int(y // 2))
-        for i in (-1, 0, 1):
-            for j in (-1, 0, 1):
-                for px, py in buckets.get((key[0] + i, key[1] + j), ()):
-                    if abs(px - x) < size + space - 1e-6 and abs(py - y) < size + space - 1e-6:
-                        return False
-        buckets.setdefault(key, []).append((x, y))
-        return True
-
-    def via(self, lower, upper, x1, y1, x2, y2):
-        """Metal on every layer from lower to upper over the rectangle, with cuts between."""
-        first, last = STACK.index(lower), STACK.index(upper)
-        for index in range(first, last + 1):
-            self.box(STACK[index], x1, y1, x2, y2)
-        for index in range(first, last):
-            self.cuts(STACK_CUT[(STACK[index], STACK[index + 1])], x1, y1, x2, y2)
+# The kit's DC limits at Tj = 90 C (technology LEF of the hd library), in mA per um of
+# width and mA per cut. Feeders keep a quarter in hand for crowding at bends and cuts.
+# Finger stripes are straight and keep a tenth.
+WIRE_LIMIT = {MET1: 2.8, MET2: 2.8, MET3: 6.8, MET4: 6.8}
+CUT_LIMIT = {MCON: 0.36, VIA1: 0.29, VIA2: 0.48}
+FEEDER_MARGIN = 1.25
+STRIPE_MARGIN = 1.1
+STRIPE = 0.26
 
 
-# schematic
+def width_for(current, layer, least=0.0):
+    """Feeder width for a current, rounded up to 0.1 um."""
+    return max(least, math.ceil(current * FEEDER_MARGIN / WIRE_LIMIT[layer] * 10 - 1e-6) / 10)
 
-def read_schematic(path):
-    text = Path(path).read_text().replace("\n+", " ")
-    inside = False
-    devices = {}
-    for line in text.splitlines():
-        line = line.split("$")[0].strip()
-        low = line.lower()
-        if low.startswith(".subckt tavbuf_core"):
-            inside = True
-            continue
-        if low.startswith(".ends"):
-            inside = False
-        if not inside or not line or line.startswith("*"):
-            continue
-        words = line.split()
-        name = words[0].lower()
-        params = dict(w.lower().split("=") for w in words if "=" in w)
-        plain = [w for w in words[1:] if "=" not in w]
-        if name.startswith("c"):
-            print(f"layout: {name} is a wire estimate and is not drawn")
-            continue
-        devices[name] = {"model": plain[-1], "nodes": plain[:-1],
-                         "params": {k: float(v) for k, v in params.items()}}
-    return devices
-
-
-# devices
 
 class Mos:
     """Finger rows with gate bars above, below and between rows, S/D stripes and met2 buses."""
@@ -189,8 +77,17 @@ class Mos:
         if fingers > 1 and fingers % 2:
             fingers += 1
 
+        # Take more fingers where an inner met1 stripe, which serves two, would pass the limit
+        least = 2
+        if not set("sd") <= set(pads):
+            per_row = 2 * CURRENT.get(name, 0.0) * STRIPE_MARGIN / (STRIPE * WIRE_LIMIT[MET1]) / rows
+            least = max(2, math.ceil(per_row - 1e-9))
+            least += least % 2
+            if fingers > 1 and fingers < least:
+                fingers = least
+
         # Prefer an even count near the target that splits W exactly on the grid
-        for count in sorted(range(max(2, fingers - 6), fingers + 8, 2), key=lambda n: abs(n - fingers)):
+        for count in sorted(range(max(least, fingers - 6), fingers + 8, 2), key=lambda n: abs(n - fingers)):
             if fingers > 1 and abs(snap(width / count / rows) * count * rows - width) < 1e-6:
                 fingers = count
                 break
@@ -375,83 +272,6 @@ class Mos:
         return nf, w, ad, as_, pd, ps
 
 
-def tap_ring(drawing, box, pwell):
-    """Tap ring around a box, contacted on li1 and met1, with its outer edge and metal sides."""
-    x1, y1, x2, y2 = box
-    x1, y1, x2, y2 = x1 - RING_CLEAR, y1 - RING_CLEAR, x2 + RING_CLEAR, y2 + RING_CLEAR
-    t = TAP_WIDTH
-    sides = [(x1 - t, y1 - t, x2 + t, y1), (x1 - t, y2, x2 + t, y2 + t),
-             (x1 - t, y1, x1, y2), (x2, y1, x2 + t, y2)]
-    implant = PSDM if pwell else NSDM
-    metal = []
-    for sx1, sy1, sx2, sy2 in sides:
-        drawing.box(TAP, sx1, sy1, sx2, sy2)
-        drawing.box(implant, sx1 - 0.125, sy1 - 0.125, sx2 + 0.125, sy2 + 0.125)
-        drawing.box(LI, sx1, sy1, sx2, sy2)
-        metal.append(drawing.box(MET1, sx1 - 0.015, sy1 - 0.015, sx2 + 0.015, sy2 + 0.015))
-    # Contact the sides, keeping clear of the corners
-    for sx1, sy1, sx2, sy2 in sides[:2]:
-        ring_cuts(drawing, sx1 + 0.4, sy1, sx2 - 0.4, sy2, horizontal=True)
-    for sx1, sy1, sx2, sy2 in sides[2:]:
-        ring_cuts(drawing, sx1, sy1 + 0.4, sx2, sy2 - 0.4, horizontal=False)
-    return (x1 - t, y1 - t, x2 + t, y2 + t), dict(zip(("bottom", "top", "left", "right"), metal))
-
-
-def ring_cuts(drawing, x1, y1, x2, y2, horizontal):
-    size = 0.17
-    length = (x2 - x1) if horizontal else (y2 - y1)
-    count = int((length - size) / 0.38 + 1e-6) + 1
-    start = (length - (count - 1) * 0.38 - size) / 2
-    for k in range(count):
-        offset = snap(start + k * 0.38)
-        if horizontal:
-            cx, cy = x1 + offset, (y1 + y2) / 2 - 0.085
-        else:
-            cx, cy = (x1 + x2) / 2 - 0.085, y1 + offset
-        drawing.box(LICON, cx, cy, cx + size, cy + size)
-        drawing.box(MCON, cx, cy, cx + size, cy + size)
-
-
-class Resistor:
-    """A res_generic_po bar with contacted heads, current along y, or along x when turned."""
-
-    def __init__(self, drawing, x, y, width, length, turned=False):
-        self.d = drawing
-        self.width = snap(width)
-        self.length = snap(length)
-        self.turned = turned
-        self.x, self.y = x, y
-        rows = 2
-        self.head = HEAD
-        w, l, h = self.width, self.length, self.head
-        self.rect(POLY, 0, 0, w, 2 * h + l)
-        self.rect(RES_MARK, 0, h, w, h + l)
-
-        # Contact both heads with two rows of licons, li1, mcons and met1
-        self.ends = []
-        count = int((w - 0.16 - 0.17) / 0.34 + 1e-6) + 1
-        left = snap((w - (count - 1) * 0.34 - 0.17) / 2)
-        for near in (h - 0.1 - 0.51, h + l + 0.1):
-            for k in range(count):
-                for r in range(rows):
-                    u, v = left + k * 0.34, snap(near + r * 0.34)
-                    self.rect(LICON, u, v, u + 0.17, v + 0.17)
-            self.rect(NPC, left - 0.1, near - 0.1, left + (count - 1) * 0.34 + 0.27, near + 0.61)
-            self.rect(LI, 0, near, w, near + 0.51)
-            metal = self.rect(MET1, 0, near - 0.06, w, near + 0.57)
-            drawing.cuts(MCON, *metal)
-            self.ends.append(metal)
-        self.box = self.map(0, 0, w, 2 * h + l)
-
-    def map(self, u1, v1, u2, v2):
-        """Local (across, along) to layout coordinates."""
-        if self.turned:
-            return (self.x + v1, self.y + u1, self.x + v2, self.y + u2)
-        return (self.x + u1, self.y + v1, self.x + u2, self.y + v2)
-
-    def rect(self, layer, u1, v1, u2, v2):
-        return self.d.box(layer, *self.map(u1, v1, u2, v2))
-
 
 def segments_of(name, device):
     params = device["params"]
@@ -464,6 +284,16 @@ def chain_size(name, device, gap=0.6):
     count, piece = segments_of(name, device)
     head = HEAD
     return count * width + (count - 1) * gap, piece + 2 * head
+
+
+def joint(drawing, a, b, bottom, current):
+    """Join two resistor heads on li1 and met1, the met1 running over the bodies as the current needs."""
+    drawing.box(LI, a[0], a[1] + 0.06, b[2], a[3] - 0.06)
+    height = max(a[3] - a[1], width_for(current, MET1))
+    if bottom:
+        drawing.box(MET1, a[0], a[1], b[2], a[1] + height)
+    else:
+        drawing.box(MET1, a[0], a[3] - height, b[2], a[3])
 
 
 def resistor_chain(drawing, name, device, x, y, gap=0.6, first="bottom"):
@@ -479,9 +309,7 @@ def resistor_chain(drawing, name, device, x, y, gap=0.6, first="bottom"):
     start = 1 if first == "bottom" else 0
     for k in range(count - 1):
         end = start if k % 2 == 0 else 1 - start
-        a, b = bars[k].ends[end], bars[k + 1].ends[end]
-        drawing.box(LI, a[0], a[1] + 0.06, b[2], a[3] - 0.06)
-        drawing.box(MET1, a[0], a[1], b[2], a[3])
+        joint(drawing, bars[k].ends[end], bars[k + 1].ends[end], end == 0, CURRENT.get(name, 0.0))
     first_end = bars[0].ends[1 - start]
     last_end = bars[-1].ends[(1 - start) if count % 2 == 0 else start]
     drawing.drawn.add(name)
@@ -514,11 +342,17 @@ class Floorplan:
         D = self.devices
 
         # Make the transistors
-        wide = [("s", "low", 3.0), ("d", "high", 3.0)]
+        # MH1's drain bus carries its current to the left end along met2, since its vdd plate
+        # covers it. MH2 is turned over so that its drain bus is free for a met3 cover.
         small = [("s", "low", 1.0), ("d", "high", 1.0)]
-        mpu = self.mos("xmpu", [("d", "low", 1.0), ("s", "high", 1.0)])
-        mh1 = self.mos("xmh1", wide)
-        mh2 = self.mos("xmh2", wide)
+        # Put MPU's drain bus at the end where RPU's chain ends, since an odd count of
+        # segments ends it at the top
+        self.rpu_far_high = segments_of("xrpu", D["xrpu"])[0] % 2 == 1
+        mpu_drain = "high" if self.rpu_far_high else "low"
+        mpu_source = "low" if self.rpu_far_high else "high"
+        mpu = self.mos("xmpu", [("d", mpu_drain, 1.0), ("s", mpu_source, 1.0)])
+        mh1 = self.mos("xmh1", [("s", "low", 3.0), ("d", "high", width_for(CURRENT["xmh1"], MET2, 3.0))])
+        mh2 = self.mos("xmh2", [("s", "high", 3.0), ("d", "low", 3.0)])
         mf1 = self.mos("xmf1", [("d", "low", 3.0), ("s", "high", 3.0)])
         mf2 = self.mos("xmf2", [("s", "low", 3.0), ("d", "high", 3.0)])
         mf3 = self.mos("xmf3", small)
@@ -529,14 +363,23 @@ class Floorplan:
         # side by side couple about 100 aF/um. M2 and MP1 alternate buses every few um so that
         # li1 drops a few mV. M1 and M2 drains are contacted near their buses only, since
         # li1 beside the gates is d1's largest load and the diffusion drops under 20 mV.
-        m1 = self.mos("xm1", [("s", "low", 1.5), ("d", 0.5, 0.6)], pads="d", contact={"d": 1.0})
-        m3 = self.mos("xm3", [("s", "low", 2.0), ("d", 0.5, 1.5)], pads="d", spine="right")
+        # M1's drain bus is 0.8 um for two via1 cuts on each pad. M3's buses carry each row's
+        # current to one end. MP1's lowest drain bus also carries RDD1's current to the d1 straps.
+        m1 = self.mos("xm1", [("s", "low", 1.5), ("d", 0.5, 0.8)], pads="d", contact={"d": 1.0})
+        row_current = CURRENT["xm3"] / ROWS["xm3"]
+        m3 = self.mos("xm3", [("s", "low", width_for(row_current, MET2, 2.0)),
+                              ("d", 0.5, width_for(row_current, MET2, 1.5))], pads="d", spine="right")
         m2 = self.mos("xm2", alternate(7, edge="d"), pads="sd", contact={"d": 1.0})
-        mp1 = self.mos("xmp1", alternate(7), pads="sd")
+        mp1_buses = alternate(7)
+        low_drain = width_for(CURRENT["xrdd1"] + CURRENT["xmp1"] / 3, MET2, 1.0)
+        mp1_buses[1] = ("d", mp1_buses[1][1], low_drain)
+        mp1 = self.mos("xmp1", mp1_buses, pads="sd")
 
         # Set the bands, leaving a lane on the left for rf_in and the pins
         x0 = 4.0
-        row_y = 3.0
+        self.vss_width = width_for(sum(CURRENT[n] for n in ("xmf1", "xmf2", "xmf3")), MET3, 2.0)
+        self.vdd_width = width_for(sum(CURRENT[n] for n in ("xmh1", "xmh2", "xmpu")), MET3, 3.0)
+        row_y = self.vss_width + 1.0
         unit = D["xrf2_1"]["params"]
         row_top = row_y + unit["l"] + 2 * HEAD
         middle_y = row_top + 4.5
@@ -606,7 +449,11 @@ class Floorplan:
         self.rpu = resistor_chain(d, "xrpu", D["xrpu"], x0, band_d)
         mpu.place(x0 + rpu_size[0] + 1.5, band_d)
         self.mpu_well = (mpu.ring[0] - 0.3, top_y, mpu.ring[2] + 0.3, mpu.ring[3] + 0.3)
-        self.top = max(self.rpu[2][0].box[3], mpu.ring[3], self.rdd2[2][0].box[3])
+        # Cover RDD2's top head with met2 and met3 tall enough for its current along the head
+        head = self.rdd2[1]
+        height = CURRENT["xrdd2"] * FEEDER_MARGIN / (WIRE_LIMIT[MET2] + WIRE_LIMIT[MET3])
+        self.rdd2_plate = (head[0], head[1], head[2], max(head[3], snap(head[1] + height + 0.05)))
+        self.top = max(self.rpu[2][0].box[3], mpu.ring[3], self.rdd2_plate[3])
 
         # Place the feedback row under everything
         self.feedback_row(x0 + 1.0, row_y)
@@ -687,9 +534,9 @@ class Floorplan:
         band_top = self.top_y + self.band_height
 
         # Lay the supply rails on met3
-        w.rect(MET3, left, 0.0, right, 2.0)
-        vdd_rail = w.rect(MET3, left, self.top + 1.0, right, self.top + 4.0)
-        w.pin("vss", MET3, left, 0.2, left + 1.0, 1.8)
+        w.rect(MET3, left, 0.0, right, self.vss_width)
+        vdd_rail = w.rect(MET3, left, self.top + 1.0, right, self.top + 1.0 + self.vdd_width)
+        w.pin("vss", MET3, left, 0.2, left + 1.0, self.vss_width - 0.2)
         w.pin("vdd", MET3, left, vdd_rail[1] + 0.2, left + 1.0, vdd_rail[3] - 0.2)
 
         # Tie sources on the body net to their rings
@@ -704,7 +551,7 @@ class Floorplan:
             bus = mos.bus["s"][0]
             plate = w.rect(MET3, bus[0], bus[1], bus[2], vdd_rail[3])
             w.join(MET2, bus, MET3, plate)
-        bus = mpu.bus["s"][-1]
+        bus = mpu.bus["s"][0]
         strap = w.rect(MET3, bus[0], bus[1], bus[2], vdd_rail[3])
         w.join(MET2, bus, MET3, strap)
 
@@ -717,11 +564,22 @@ class Floorplan:
         w.rect(MET3, stack[0], stack[1], stack[2], vdd_rail[3])
 
         # Strap the footer sources and the n-fet rings down to the vss rail
+        # Cover the footers' wide buses with met3, which carries their current along them.
+        # MF1's drain cover stops short of its vss strap, which passes the drain bus.
+        vss_straps = {}
         for mos in (mf1, mf2, mf3):
             bus = mos.bus["s"][-1]
             x = mos.ring[2] - 0.6 - min(2.0, mos.width_x)
             strap = w.rect(MET3, x, 0.0, x + min(2.0, mos.width_x), bus[3])
             w.join(MET2, bus, MET3, strap)
+            vss_straps[mos.name] = strap
+        for mos in (mf1, mf2):
+            bus = mos.bus["s"][0]
+            cover = w.rect(MET3, *bus)
+            w.join(MET2, bus, MET3, cover)
+        bus = mf1.bus["d"][0]
+        self.mf1_drain_cover = w.rect(MET3, bus[0], bus[1], vss_straps["xmf1"][0] - 0.4, bus[3])
+        w.join(MET2, bus, MET3, self.mf1_drain_cover)
         for mos in (m3, mmn):
             side = mos.ring_sides["bottom"]
             x = side[0] + 0.6
@@ -748,33 +606,38 @@ class Floorplan:
             w.join(MET1, top, MET2, s1_plate)
         bottoms = [bar.ends[0] for bar in self.rs1_bars]
         foot_bus = mf1.bus["d"][0]
-        foot_plate = w.rect(MET2, bottoms[0][0], 2.4, bottoms[-1][2], bottoms[0][3])
+        foot_plate = w.rect(MET2, bottoms[0][0], self.row_y - 0.6, bottoms[-1][2], bottoms[0][3])
         for bottom in bottoms:
             w.join(MET1, bottom, MET2, foot_plate)
         foot_x = max(mf1.x0 + 0.5, bottoms[0][0] + 3.5)
-        foot_strap = w.rect(MET3, foot_x, bottoms[0][1], foot_x + 3.0, foot_bus[3])
+        foot_width = width_for(CURRENT["xrs1"], MET3, 3.0)
+        foot_strap = w.rect(MET3, foot_x, foot_plate[1], foot_x + foot_width, foot_bus[3])
         w.join(MET2, foot_plate, MET3, foot_strap)
         w.join(MET2, foot_bus, MET3, foot_strap)
         chain = [bar for _, bar in self.rf2_bars]
         for k in range(len(chain) - 1):
             end = 0 if k % 2 == 0 else 1
-            a, b = chain[k].ends[end], chain[k + 1].ends[end]
-            w.rect(LI, a[0], a[1] + 0.06, b[2], a[3] - 0.06)
-            w.rect(MET1, a[0], a[1], b[2], a[3])
+            joint(d, chain[k].ends[end], chain[k + 1].ends[end], end == 0, CURRENT["xrf2"])
         out_end = chain[-1].ends[1 if len(chain) % 2 == 0 else 0]
 
         # Take d1 from M1's drain up to MP1's drains, across to RDD1 and M2's gate
-        d1_straps = self.straps(m1, 2, 1.0)
+        # Make the d1 straps wide enough for three via2 cuts across each bus
+        d1_width = 1.5
+        d1_straps = self.straps(m1, 2, d1_width)
         for x in d1_straps:
-            strap = w.rect(MET3, x, m1.bus["d"][0][1], x + 1.0, mp1.bus["d"][-1][3])
+            strap = w.rect(MET3, x, m1.bus["d"][0][1], x + d1_width, mp1.bus["d"][-1][3])
             for bus in m1.bus["d"] + mp1.bus["d"]:
                 w.join(MET2, bus, MET3, strap)
         d1_low = mp1.bus["d"][0]
         rdd1_low = self.rdd1[0]
         spine = m2.gate_spine_left
-        d1_line = w.rect(MET2, d1_low[2], d1_low[1], rdd1_low[0] + 1.5, d1_low[3])
-        riser = w.rect(MET3, rdd1_low[0] + 0.2, d1_line[1], rdd1_low[0] + 1.4, rdd1_low[3])
+        # Cover RDD1's low head on met2 and met3 down to the line, which carries its current
+        d1_line = w.rect(MET2, d1_low[2], d1_low[1], rdd1_low[2], d1_low[3])
+        riser = w.rect(MET3, rdd1_low[0], d1_line[1], rdd1_low[2], rdd1_low[3])
         w.join(MET2, d1_line, MET3, riser)
+        head = w.rect(MET2, *rdd1_low)
+        w.join(MET1, rdd1_low, MET2, head)
+        w.join(MET2, head, MET3, riser)
         stub_y = max(rdd1_low[1], spine[1] + 0.2)
         stub = w.rect(MET2, rdd1_low[0], stub_y, spine[2], stub_y + 0.8)
         w.join(MET2, stub, MET3, riser)
@@ -782,7 +645,7 @@ class Floorplan:
         w.join(MET1, spine, MET2, stub)
 
         # Join M1's source buses and take s1 down to the row
-        for x in self.straps(m1, 2, 1.0, keep_out=[(a, a + 1.0) for a in d1_straps]):
+        for x in self.straps(m1, 2, 1.0, keep_out=[(a, a + d1_width) for a in d1_straps]):
             strap = w.rect(MET3, x, s1_plate[1], x + 1.0, m1.bus["s"][-1][3])
             for bus in m1.bus["s"]:
                 w.join(MET2, bus, MET3, strap)
@@ -791,7 +654,7 @@ class Floorplan:
         # Put MP1's sources, RDD1, M2's drains and MH1's drain on one vdd_s1 line
         s_bus = mp1.bus["s"][-1]
         vdd_s1 = w.rect(MET2, s_bus[0], s_bus[1], mh1.bus["d"][0][2], s_bus[3])
-        for x in self.straps(mp1, 2, 1.0, keep_out=[(a, a + 1.0) for a in d1_straps]):
+        for x in self.straps(mp1, 2, 1.0, keep_out=[(a, a + d1_width) for a in d1_straps]):
             strap = w.rect(MET3, x, mp1.bus["s"][0][1], x + 1.0, s_bus[3])
             for bus in mp1.bus["s"]:
                 w.join(MET2, bus, MET3, strap)
@@ -803,15 +666,27 @@ class Floorplan:
                 w.join(MET2, bus, MET3, strap)
             w.join(MET2, vdd_s1, MET3, strap)
 
-        # Take vdd_s2 from MH2's drain up the side of RDD2 to its top
+        # Cover the vdd_s1 line with met3 from MP1 to MH1, and bring MH1's drain bus out over
+        # its ring to meet it
+        bus = mh1.bus["d"][0]
+        reach = w.rect(MET2, mh1.ring[0] - 1.8, bus[1], bus[0], bus[3])
+        cover = w.rect(MET3, mp1.ring[2] + 0.4, vdd_s1[1], mh1.ring[0] - 0.2, vdd_s1[3])
+        w.join(MET2, vdd_s1, MET3, cover)
+        landing = w.rect(MET3, m2.ring[2] + 0.4, bus[1], mh1.ring[0] - 0.2, vdd_s1[3])
+        w.join(MET2, reach, MET3, landing)
+
+        # Carry vdd_s2 on met3 over MH2's drain bus, up beside RDD2 and along its top head
         bus = mh2.bus["d"][0]
-        rdd2_top = self.rdd2[1]
+        plate = self.rdd2_plate
+        rise = width_for(CURRENT["xmh2"], MET3)
         riser_x = mh2.ring[2] + 0.3
-        line = w.rect(MET2, bus[0], bus[1], riser_x + 1.5, bus[3])
-        riser = w.rect(MET3, riser_x, bus[1], riser_x + 1.5, rdd2_top[3])
-        w.join(MET2, line, MET3, riser)
-        w.stack(MET1, MET3, *overlap(rdd2_top, (riser_x, rdd2_top[1], rdd2_top[0] + 4.0, rdd2_top[3])))
-        w.rect(MET3, riser_x, rdd2_top[1], rdd2_top[0] + 4.0, rdd2_top[3])
+        cover = w.rect(MET3, bus[0], bus[1], riser_x + rise, bus[3])
+        w.join(MET2, bus, MET3, cover)
+        w.rect(MET3, riser_x, bus[1], riser_x + rise, plate[3])
+        head = w.rect(MET2, *plate)
+        w.join(MET1, self.rdd2[1], MET2, head)
+        top = w.rect(MET3, riser_x, plate[1], plate[2], plate[3])
+        w.join(MET2, head, MET3, top)
 
         # Join MPU's drain to RPU's far end
         bus = mpu.bus["d"][0]
@@ -829,10 +704,17 @@ class Floorplan:
         for bus in m3.bus["d"]:
             w.join(MET2, bus, MET3, strap)
         w.join(MET2, out_line, MET3, strap)
+        cover = w.rect(MET3, strap[0], out_line[1], rdd2_low[2], out_line[3])
+        w.join(MET2, out_line, MET3, cover)
+
+        # Cover RF2_1's end with met2, taller than the head, and drop it on met3
         x = max(out_end[0] + 1.0, rdd2_low[0] + 1.0)
-        drop = w.rect(MET3, x, out_end[1], x + 3.0, out_line[3])
+        plate = w.rect(MET2, out_end[0], out_end[1], out_end[2],
+                       out_end[1] + width_for(CURRENT["xrf2"], MET2, out_end[3] - out_end[1]))
+        w.join(MET1, out_end, MET2, plate)
+        drop = w.rect(MET3, x, plate[1], x + 3.0, out_line[3])
         w.join(MET2, out_line, MET3, drop)
-        w.stack(MET1, MET3, x, out_end[1], x + 3.0, out_end[3])
+        w.join(MET2, plate, MET3, drop)
         mute_strap = w.rect(MET3, mmn.bus["d"][0][0], mmn.bus["d"][0][1], mmn.bus["d"][0][2], mmp.bus["d"][0][3])
         w.join(MET2, mmn.bus["d"][0], MET3, mute_strap)
         w.join(MET2, mmp.bus["d"][0], MET3, mute_strap)
@@ -853,16 +735,29 @@ class Floorplan:
         d.label("mute_b", *centre(mmp.gate_spine_left))
 
         # Carry M3's sources across its ring to RS2, and RS2's far end to MF2's drain
+        # Cover both heads of RS2 on met2 and met3 along their length, since a head's own met1
+        # cannot carry the current from the bus ends. The far head's met2 stays on the head,
+        # clear of MF2's ring tie.
         near, far = sorted(self.rs2.ends, key=lambda e: -e[0])
+        clear = self.top_y - 3.2
+        near_plate = (near[0], near[1], m3.x0 - 0.3, min(near[3], clear))
+        w.rect(MET2, *near_plate)
+        w.rect(MET3, *near_plate)
+        w.join(MET1, near, MET2, near_plate, margin_x=0.055)
+        w.join(MET2, near_plate, MET3, near_plate)
         for bus in m3.bus["s"]:
-            line = w.rect(MET2, near[0], bus[1], bus[0], bus[3])
-            w.join(MET1, near, MET2, line, margin_x=0.055)
+            w.rect(MET2, near[0], bus[1], bus[0], bus[3])
         strap = w.rect(MET3, m3.x0 + 1.0, m3.bus["s"][0][1], m3.x0 + 3.0, m3.bus["s"][-1][3])
         for bus in m3.bus["s"]:
             w.join(MET2, bus, MET3, strap)
+        far_head = w.rect(MET2, far[0], far[1], far[2], min(far[3], clear))
+        w.join(MET1, far, MET2, far_head, margin_x=0.055)
+        far_plate = w.rect(MET3, mf2.ring[2] - 0.1, far[1], far[2], min(far[3], clear))
+        w.join(MET2, far_head, MET3, far_plate)
         bus = mf2.bus["d"][0]
-        line = w.rect(MET2, bus[0], bus[1], far[2], bus[3])
-        w.join(MET1, far, MET2, line, margin_x=0.055)
+        w.rect(MET2, bus[0], bus[1], far[2], bus[3])
+        cover = w.rect(MET3, bus[0], bus[1], far_plate[0], bus[3])
+        w.join(MET2, bus, MET3, cover)
 
         # Take tapx from M2's sources down to a channel line, to RF1, RB2 and M3's gate
         channel = (self.top_y - 2.9, self.top_y - 1.9)
@@ -885,7 +780,8 @@ class Floorplan:
         # Join RB2's other end to MF3's drain
         foot = self.rb2[0]
         bus = mf3.bus["d"][0]
-        line = w.rect(MET2, bus[0], foot[1], foot[2], foot[3])
+        line = w.rect(MET2, bus[0], foot[3] - width_for(CURRENT["xrb2"], MET2, foot[3] - foot[1]),
+                      foot[2], foot[3])
         w.join(MET1, foot, MET2, line)
         strap = w.rect(MET3, bus[0], bus[1], bus[2], foot[3])
         w.join(MET2, line, MET3, strap)
@@ -903,7 +799,8 @@ class Floorplan:
         rpu_near = self.rpu[0]
         edge = w.rect(MET3, left, low_line[0], left + 1.0, rpu_near[3])
         w.join(MET2, (left, low_line[0], left + 1.0, low_line[1]), MET3, edge)
-        line = w.rect(MET2, left, rpu_near[1], rpu_near[2], rpu_near[3])
+        # Run the line 0.6 um under the head, for four via2 cuts where it meets the edge
+        line = w.rect(MET2, left, rpu_near[1] - 0.6, rpu_near[2], rpu_near[3])
         w.join(MET2, line, MET3, edge)
         w.join(MET1, rpu_near, MET2, line)
         w.pin("rf_in", MET2, left, low_line[0], left + 1.0, low_line[1])
@@ -911,12 +808,15 @@ class Floorplan:
         # Run the DC gate lines on met4, amp_on_b over the n-well band, amp_on under the
         # n-fet band and pbias out to the left edge
         line = w.rect(MET4, left, band_top + 0.3, mh2.gate_spine_left[2], band_top + 1.1)
+        # Keep the headers' stacks 0.28 um above their buses, which may be over 3 um wide
         for mos in (mh1, mh2):
             spine = mos.gate_spine_left
-            stack = w.stack(MET1, MET4, spine[0], spine[3] - 0.6, spine[2], spine[3])
+            stack = w.stack(MET1, MET4, spine[0], spine[3] - 0.5, spine[2], spine[3])
             w.rect(MET4, stack[0], stack[1], stack[2], line[3])
+        # Contact MPU's spine at the end away from its drain line
         spine = mpu.gate_spine_left
-        stack = w.stack(MET1, MET4, spine[0], spine[3] - 0.6, spine[2], spine[3])
+        low = spine[3] - 0.6 if not self.rpu_far_high else spine[1]
+        stack = w.stack(MET1, MET4, spine[0], low, spine[2], low + 0.6)
         w.rect(MET4, stack[0], line[1], stack[2], stack[3])
         w.pin("amp_on_b", MET4, left + 1.5, line[1], left + 2.5, line[3])
         low = (m1.ring[1] - 0.95, m1.ring[1] - 0.35)
@@ -947,42 +847,6 @@ class Floorplan:
         d.box(NWELL, *self.mmp_well)
 
 
-CUT_BETWEEN = {(LI, MET1): MCON, (MET1, MET2): VIA1, (MET2, MET3): VIA2, (MET3, MET4): VIA3}
-
-
-def centre(rect):
-    return ((rect[0] + rect[2]) / 2, (rect[1] + rect[3]) / 2)
-
-
-def overlap(a, b):
-    x1, y1 = max(a[0], b[0]), max(a[1], b[1])
-    x2, y2 = min(a[2], b[2]), min(a[3], b[3])
-    if x2 <= x1 or y2 <= y1:
-        raise SystemExit(f"wires do not overlap: {a} {b}")
-    return (x1, y1, x2, y2)
-
-
-class Wiring:
-    """Rectangles of metal and the cuts where two of them overlap."""
-
-    def __init__(self, drawing):
-        self.d = drawing
-
-    def rect(self, layer, x1, y1, x2, y2):
-        return self.d.box(layer, x1, y1, x2, y2)
-
-    def join(self, lower_layer, lower, upper_layer, upper, **margins):
-        """Cuts over the overlap of a rectangle and the one a layer above it."""
-        self.d.cuts(CUT_BETWEEN[(lower_layer, upper_layer)], *overlap(lower, upper), **margins)
-
-    def stack(self, lower, upper, x1, y1, x2, y2):
-        self.d.via(lower, upper, x1, y1, x2, y2)
-        return (x1, y1, x2, y2)
-
-    def pin(self, name, layer, x1, y1, x2, y2):
-        """A met1 pad with the port's label, stacked up to the layer that carries the net."""
-        self.stack(MET1, layer, x1, y1, x2, y2)
-        self.d.label(name, (x1 + x2) / 2, (y1 + y2) / 2)
 
 
 def main():
@@ -992,7 +856,7 @@ def main():
     args = parser.parse_args()
 
     print(f"layout: reading {args.schematic}")
-    devices = read_schematic(args.schematic)
+    devices = read_schematic(args.schematic, "tavbuf_core")
     plan = Floorplan(devices)
     drawing = plan.build()
 
