@@ -11,7 +11,7 @@ export TMPDIR ?= /tmp
 WAKE_CASES := wake_keeper_high wake_keeper_low wake_clock_stop
 WAKE_ROWS := wake_empty wake_reenable
 
-all: seq-cosim seq-netlist layout
+all: seq-cosim seq-netlist layout extracted
 
 include mk/logic.mk
 include mk/layout.mk

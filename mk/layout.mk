@@ -5,9 +5,15 @@ BIAS_GDS := build/gds/tavbuf_bias.gds
 LAYOUT_PNG := doc/layout.png
 PYTHON_EXE ?= python3
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png node-caps extracted
 
 layout: $(LAYOUT_GDS) $(BIAS_GDS)
+
+# The project's own extraction, Magic's netlist with the gate stripes merged, for the transient
+# benches. Magic gives one device per stripe, which makes the wake runs three times as long.
+EXTRACTED := build/extracted/tavbuf_core_merged.spice build/extracted/tavbuf_bias_merged.spice
+
+extracted: $(EXTRACTED)
 
 # Draw the core from the schematic's sizes
 $(LAYOUT_GDS): layout/tavbuf_core.py layout/devices.py cells/tavbuf_core.spice
@@ -25,3 +31,15 @@ $(BIAS_GDS): layout/tavbuf_bias.py layout/devices.py cells/tavbuf_bias.spice
 layout-png: $(LAYOUT_GDS) layout/render.py
 	@echo "layout: plotting $(LAYOUT_PNG)"
 	$(PYTHON_EXE) layout/render.py --gds $(LAYOUT_GDS) --out $(LAYOUT_PNG)
+
+# Print the extracted node capacitance against the estimates
+node-caps: $(LAYOUT_GDS) $(BIAS_GDS)
+	@echo "layout: extracting the core with signoff"
+	signoff run signoff/tavbuf_core.toml --only pex
+	$(PYTHON_EXE) layout/node_caps.py --netlist build/signoff/tavbuf_core/netlists/tavbuf_core.spice
+
+# Extract a drawn cell with signoff and merge its stripes
+build/extracted/%_merged.spice: build/gds/%.gds cells/%.spice layout/merge_stripes.py
+	@echo "layout: extracting $*"
+	signoff extract signoff/tavbuf_core.toml $*
+	$(PYTHON_EXE) layout/merge_stripes.py --netlist build/extracted/$*.spice --out $@
