@@ -124,3 +124,116 @@ listed in ``signoff/pending``.
      - medium
      - en low clears the synchroniser, state, counter and ready asynchronously.
      - sequencer test in ``make seq-test``; logic bench in a later part
+
+Review of the first circuit
+---------------------------
+
+The first circuit was then read at a review as a designer reads it: its netlists, its sp
+curves, its wake waveforms at the five corners, and a clean-clone CI run. Measurement cases of
+known answer were put through its measurement and sizing code, and the core's sensitivity to
+layout capacitance was found by adding capacitance node by node at ss_hot. Findings 17 to 20
+come from a review of the plan for the drawn core. Figures in the fixes come from ``signoff
+sim`` runs on the schematic unless the row names the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - The output mute switch presets nothing while the amplifier runs. At amp_on the load
+       stepped +110 mV at tt, because RDD2's rail came up while the bias and M3 were still
+       off, and it spiked -100 mV at the charge release.
+     - high
+     - The sequencer has a bias_on output that rises with the synchronised en, 30 ns before
+       the headers and footers open, so MP1 and M3 conduct when RDD2's rail comes up. The
+       bias is parked at ground in power-down and settles within 25 ns. The switch stays a DC
+       preset.
+     - ``load_step`` row of ``signoff/tavbuf.toml`` (at most 60 mV) at every corner; the
+       startup bench in the sequencer's order of edges; ``make seq-test``
+   * - 12
+     - The gain overshot after unmute and was still moving when called settled, 0.64 dB of the
+       1 dB window at tt.
+     - medium
+     - The cause was the charge that the amp_on step displaced on the output capacitor, which
+       relaxed through 1 nF and about 100 ohms. With the bias started first the overshoot went
+       with the step. The charge window stays 60 ns, because the input capacitor charges
+       through its 50-ohm source in 50 ns. The wake measurement prints window_db and fails
+       where the settled window drifts more than 0.05 dB per 100 ns.
+     - ``wake`` rows; ``tests/test_wake.py`` drifting windows in both signs
+   * - 13
+     - Bandwidth and match margins sat where layout bites. At ss_hot S11 near 490 MHz was
+       -11.2 dB and the bandwidth 892 MHz, and d1 cost 72 MHz and 1.2 dB per 100 fF.
+     - high
+     - Stage 1 resized (finding 14) in the same change that raised the wire estimates. The
+       schematic with the raised estimates reached -12.7 dB and 1202 MHz at ss_hot, and the
+       extracted core -12.5 dB and 1203 MHz. The drawn d1 extracts at 111 fF against its
+       115 fF estimate (``make node-caps``).
+     - ``bandwidth`` and ``match`` rows at ss_hot on the extracted core; ``layout/node_caps.py``
+   * - 14
+     - The sizing did not apply the technique. T = 0.61, Q = 0.39, and the stage-1 pole sat at
+       0.34 GHz against 2.9 GHz, a dominant-pole amplifier.
+     - high
+     - M1 is 220 um of nfet_01v8 and RDD1 sets most of the stage-1 load. The resistors are
+       solved for a maximally flat response. RF1 at M3's gate closes a shunt loop around both
+       stage poles that equations (19) and (20) leave out, so the loop gain budget is read as
+       T + T_sh (1.11 at typical, 0.80 to 1.32 over the corners), and the stage poles are
+       1.12 GHz and above at typical.
+     - ``make sizing`` against the sp bench at typical; ``python3 -m tavbuf.sizing --corners``;
+       ``tests/test_meyer.py`` case whose real poles differ from (19) and (20)
+   * - 15
+     - Some garbled outputs still gave figures: a repeated scale point, a first row of overflow
+       fields taken as a header, and exchanged forward and reverse sp files.
+     - medium
+     - The reader requires a strictly increasing scale and takes a header only where the deck
+       sets wr_vecnames, whose names it checks.
+     - ``tests/test_wrdata.py``, ``tests/test_ports.py``, ``tests/test_decks.py``
+   * - 16
+     - The input pull-up's switch dropped 0.24 V at ss_hot, a third of the pull-up, and RPU
+       carried about 0.58 mA in 1 um.
+     - low
+     - RPU is 4 um wide (at most 300 uA per um at ff_hot, under the kit's 500) and MPU is
+       120 um, a thirtieth of the pull-up's drop.
+     - ``make headroom``; sp rows
+   * - 17
+     - A mute figure from the per-period fit counts a DC step as tone. A tone-free 60 mV step
+       reads 5 dB.
+     - high
+     - mute_db is taken only over whole periods with no control edge, and is printed, not
+       judged.
+     - ``tests/test_wake.py`` tone-free step that reads as no tone
+   * - 18
+     - A low-impedance output preset that starts with amp_on is overrun while the bias starts,
+       and forces its replica's level error onto the running amplifier.
+     - high
+     - No low-impedance output preset. The turn-on order and the keepers hold the load step.
+     - ``load_step`` row at every corner
+   * - 19
+     - The raised wire estimates alone fail the match row at ss_hot.
+     - high
+     - Stage 1 was resized in the same change.
+     - ``match`` row at ss_hot
+   * - 20
+     - CI time was under-budgeted about three times, because the extracted core has one device
+       per gate stripe.
+     - medium
+     - The layout uses wide fingers where gate resistance allows, and Magic's netlist of the
+       core still has 338 transistor stripes. A wake run at tt on it did not finish within
+       signoff's 10 minutes. Every bench of ``signoff/tavbuf.toml`` therefore runs on the
+       project's own extraction (``make extracted``), Magic's netlist with each transistor's
+       stripes merged and all of its capacitors kept, where a wake run at tt takes 5 minutes.
+       The drawn core's own configuration runs core_sp on Magic's netlist. Planted faults aim
+       at sp and LVS.
+     - CI wall time in the README
+   * - 21
+     - The stage-1 current spread over the corners (-50 to +65 %) was outside the headroom
+       plan's 25 % budget.
+     - low
+     - The headroom report holds at every corner. After the resize the open-loop gain from
+       the nodal solution is -33 % at ss_cold and -30 % at ss_hot against the architecture's
+       30 % window, and ``signoff/pending`` keeps the row with these figures.
+     - ``make sizing``, ``python3 -m tavbuf.sizing --corners``, ``make headroom``

@@ -53,6 +53,15 @@ Stage-1 current over corners (open)
    a 25% budget. S21 still holds, because M1's gm times RDD1 tracks. A share of current with a
    negative temperature coefficient narrowed the spread to -28% and +39%, but it put MP1 in
    triode at ss_cold and showed signs of a second operating point, so it was taken out.
+   A strong-inversion version of the reference (L = 1 um units and a larger RB) left MP1 47 to
+   53 % low at ss_cold and 17 % low at ss_hot, no better, so it was not taken. After the
+   resize the open-loop gain is within 30 % of typical except at ss_cold (-32 %).
+
+Slow bias start
+   With pbias parked at vdd in power-down, MNC's 0.2 mA slewed about 4 pF of filter and MP1
+   gate, and MP1's current took 22 to 39 ns to settle after enable. pbias is now parked at
+   ground, MPD pulls it up with its full diode current, and the current settles within 10 to
+   25 ns at the five corners (a transient of the bias driving a copy of MP1).
 
 Bias noise in the first stage
    The noise figure at 300 MHz came out near 20 dB at typical. A per-device breakdown of the
@@ -73,13 +82,68 @@ Bias filter capacitor on the wrong terminals
    the noise figure fell from 6.87 to 6.73 dB, and the bandwidth fell from 1275 to 1228 MHz
    (at ss_hot from 942 to 892 MHz), from ``signoff sim`` on the schematic.
 
-Stage poles far apart (open)
-   The sizing script reads the built core at typical as T = 0.61 with Q = 0.39, a stage-1 pole
-   at 0.34 GHz and a second pole at 2.9 GHz, against equal stage poles of at least 1.1 GHz in
-   the small-signal plan. Bandwidth and peaking still meet their rows.
+Stage poles far apart
+   The sizing script read the first circuit at typical as T = 0.61 with Q = 0.39, a stage-1 pole
+   at 0.34 GHz and a second pole at 2.9 GHz, a dominant-pole amplifier. MP1's 500 um of drain,
+   a 600 um M1 and a 2 kohm RDD1 loaded d1. The core was resized with a 220 um M1 and a
+   350-ohm RDD1 carrying most of the stage-1 load, which puts the first stage pole at 1.12 GHz
+   at typical (``python3 -m tavbuf.sizing --corners``, schematic).
+
+Shunt loop missing from the equations
+   With RF1 tapped at M3's gate, RF1 closes a second loop around both stage poles through the
+   source resistance. Equations (19) and (20) leave it out. On a hand-solved network they give
+   w0 = 1.633e10 rad/s and Q = 0.653 where the real poles give 2.156e10 rad/s and 0.902. The
+   script adds the shunt loop gain T_sh to the equations and solves the nodal network, and the
+   test covers this case. For a matched input T_sh is near 0.85 at typical, so the loop gain
+   budget is read as T + T_sh.
+
+Flat solve on the lowest pole pair
+   Solving the lowest pole pair for Q = 0.707 drove RF2 to several kilohms, because the other
+   poles already round the response off. The script now solves for a maximally flat response
+   (the second-order term of the squared magnitude at zero).
+
+Resistor values at the corners
+   ngspice reports a poly resistor at its nominal temperature, so the script's corner values
+   were 5 to 6 % off. It applies the model's tc1 and tc2 itself.
+
+Stage-1 pole with a wide nfet_01v8 M1
+   With a 600 um M1, the stage-1 pole stayed near 0.45 to 0.6 GHz, set by M1's Miller
+   capacitance. A 220 um M1 at L = 0.18 um fixed the pole. At 330 um the pole fell to
+   0.89 GHz, and at L = 0.15 um its gds doubled and S21 fell 1.3 dB.
+
+M1 made lvt against the specification
+   The resize first made M1 an nfet_01v8_lvt, whose 0.1 V lower gate drive gave MP1 its
+   headroom. The specification asks for an nfet_01v8 first stage. With nfet_01v8 and the
+   2.8 kohm pull-up MP1 went 10 to 12 mV into triode at the slow corners. The pull-up was
+   raised to 1 mA (0.87 kohm behind a 120 um switch), so tapx sits 0.24 V below rf_in, and
+   MP1 has 107 mV at ss_cold. The noise figure at typical rose from 5.9 to 6.8 dB, mostly
+   M1's flicker noise at 300 MHz.
+
+Open-loop gain outside its window
+   With small footers, RS1 and RS2 followed the transistor corner, and M1's output
+   resistance set much of the stage-1 load, so A was 38 % low at ss_hot. The footers are
+   600 um (1.3 ohm), RS1 and RS2 are mostly poly, and RDD1 sets most of the load.
+
+Poly current density
+   The first circuit's RPU carried about 0.58 mA in 1 um at typical, over the kit model's
+   500 uA per um. Every resistor is now at most 500 uA per um at ff_hot (RPU 300, RS2 413).
 
 Logic and presets
 -----------------
+
+Output step at amp_on and gain overshoot after unmute
+   The bias, the headers and the footers started together. MP1 stayed off until pbias came
+   down about 20 ns later, so d1 collapsed, M3 turned off and RDD2 pulled the output up. The
+   load stepped +110 mV at typical, and the displaced charge on the output capacitor relaxed
+   through 1 nF and about 100 ohms, holding the gain 0.64 dB high 10 ns after unmute. The
+   sequencer now starts the bias with the synchronised en, ahead of the headers, and the bias
+   filter's bypass follows mute. On the first circuit at typical the load step fell to 6 mV
+   and the gain settled within 0.02 dB (wake bench, schematic).
+
+Charge window too short for the input capacitor
+   Starting the amplifier 20 ns later first shortened the charge window to 40 ns. The input
+   capacitor charges through the 50-ohm source in 50 ns, so an input started 30 mV off kept
+   45 % of its error at release, and the gain stood 0.58 dB high. The window is back to 60 ns.
 
 Power-on charge never ended
    The end of the power-on charge was decoded from the next count, which the same branch had
@@ -137,6 +201,30 @@ Keeper levels over corners (open)
    The input keeper is 33 mV high at ff_hot against 30 mV. The wake still settles within
    150 ns at every corner in the wake bench, so the fix waits for the corner work.
 
+Layout
+------
+
+Stage-1 drain at 227 fF
+   The first drawing ran full-length met1 over the source and drain stripes of M1, MP1 and M2,
+   and d1 extracted at 227 fF with 24 fF to rf_in, against an estimate of 115 fF. Signal drains
+   now stay on li1 with met1 only under their buses, the buses alternate sides, and M1's and
+   M2's drains are contacted near their buses only. d1 extracted at 126 fF at the first
+   circuit's sizes and at 100 fF after the resize.
+
+Shorts from fixed strap offsets
+   Straps placed at fixed offsets shorted vdd_s1 to M2's source buses, MPU's drain to vdd, M1's
+   ring tie to rf_in and s1 to a vss tie, which LVS reported. Strap positions are now derived
+   from the device geometry with keep-out zones.
+
+Overlapping via arrays
+   Cut arrays from separate joins overlapped, and rounding moved cuts off their pitch, which
+   KLayout's via2 rules reported. The cut filler skips cuts next to those already placed, and
+   only the array origin is snapped to the grid.
+
+Feeders over the metal current limit
+   The vdd_s1 feeder was 1 um of met2 at 4.3 mA. The feeders are sized to the kit's 2.8 mA per
+   um on met1 and met2, with 2 um buses on MP1 and M2 and a 3 um rf_out line.
+
 Measurements
 ------------
 
@@ -156,3 +244,12 @@ Power-on charge judged as an amplifier awake before en
    power-on charge runs the muted amplifier there, about 2 dB of gain, so a working wake read
    as the whole run length. Only the five periods just before the enable edge are now judged,
    which still catches an amplifier that is on when it should be off.
+
+Wake too slow on the per-stripe extraction
+   Magic extracts each gate stripe as its own transistor, 338 in the core. A wake run at tt
+   on that netlist did not finish within signoff's 10 minutes (``signoff sim`` wake at tt,
+   twice). ``layout/merge_stripes.py`` merges each transistor's stripes into one device with
+   the summed width, areas and perimeters and keeps every capacitor, and the wake at tt then
+   takes 5 minutes. On sp the merged netlist gives 30 to 50 MHz less bandwidth than the
+   per-stripe one at the five corners and the same S21, so the merged figures are the
+   conservative ones.

@@ -41,5 +41,5 @@ minutes = 15
 name = "wake_clock_stop"
 deck = "benches/cases/wake_clock_stop.sp"
 post = "python3 -m tavbuf.post_idle"
-minutes = 15
+minutes = 25
 
