@@ -60,12 +60,18 @@ wake-cases: all
 
 # crossings of the specification's ranges, outside CI
 CROSSINGS := ss_cold,ff_hot_lowv,ss_rc_low,ff_rc_high
+NETLIST_NOTE := The core and the bias are the extracted netlists of make extracted, and the \
+  preset and gate drives are schematic, which is why signoff labels the runs schematic.
+CROSSINGS_NOTE := These figures come from make crossings, one run of each bench at each corner. \
+  $(NETLIST_NOTE) The stretch bandwidth row binds at tt only.
+MISMATCH_NOTE := These figures come from make mismatch-ss-hot, with the fixed seeds of signoff. \
+  $(NETLIST_NOTE)
 crossings: all
 	@echo "running sp, startup and wake at $(CROSSINGS)"
 	signoff sim benches/crossings/crossings.toml sp startup wake --corner $(CROSSINGS) \
 	  --samples 0 --out build/crossings | tee build/crossings.txt
 	$(PYTHON) mk/values_table.py build/crossings/spec/values.csv doc/crossings.rst \
-	  "Crossings" "These figures come from make crossings, one run of each bench at each corner."
+	  "Crossings" "$(CROSSINGS_NOTE)" build/crossings.txt
 
 # mismatch at ss_hot, outside CI
 # Each mismatch row keeps its own sample count (20 for sp, 10 for wake) and fixed seeds.
@@ -73,7 +79,7 @@ mismatch-ss-hot: all
 	@echo "running the sp and wake mismatch rows at ss_hot"
 	signoff sim $(CONFIG) sp wake --corner ss_hot --out build/mismatch | tee build/mismatch.txt
 	$(PYTHON) mk/values_table.py build/mismatch/spec/values.csv doc/mismatch_ss_hot.rst \
-	  "Mismatch at ss_hot" "These figures come from make mismatch-ss-hot, with the fixed seeds of signoff."
+	  "Mismatch at ss_hot" "$(MISMATCH_NOTE)" build/mismatch.txt
 
 # sign-off
 signoff: all

@@ -2,39 +2,65 @@
 
 .subckt tavbuf_preset rf_in tapx out_preset amp_on amp_on_b charge charge_b vdd vss
 
-* Input level reference
-* The core's input sits at tapx plus the pull-up's share of RF1, so it rises with the supply
-* and hardly moves with temperature. A long diode near its zero-temperature-coefficient point
-* gives the flat part and a three-leg network adds the supply share.
-xr_in_diode_feed vdd input_diode vss sky130_fd_pr__res_high_po w=0.35 l=1992 $ 2 Mohm, about 0.45 uA at tt, 0.1 uA of it on to the level network
-xm_in_diode input_diode input_diode vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel runs near its temperature-flat point at 0.35 uA
-xr_in_from_diode input_diode input_level vss sky130_fd_pr__res_high_po w=0.35 l=320 $ 320 kohm, 0.78 of the level from the diode
-xr_in_from_supply vdd input_level vss sky130_fd_pr__res_high_po w=0.35 l=2789 $ 2.8 Mohm, 0.09 of the level from the supply
-xr_in_to_ground input_level vss vss sky130_fd_pr__res_high_po w=0.35 l=1873 $ 1.9 Mohm, the rest to ground, 250 kohm in all
+* Input level
+* Feed a long lvt diode from the supply through a divider whose midpoint is the input level.
+* The diode stands for the core's tap and runs a little above its zero-temperature-coefficient
+* current. That current follows the supply and the poly corner, and at the locked corners
+* (ss at 1.62 V, ff at 1.98 V) this cancels the diode's process spread, as the core's tap
+* shows little of either. The resistor ratios are fitted over the five locked corners.
+xr_pullup vdd input_level vss sky130_fd_pr__res_high_po w=0.35 l=3698 $ 3.70 Mohm, 0.3 uA at ff_hot
+xr_feedback input_level reference vss sky130_fd_pr__res_high_po w=0.35 l=417 $ 417 kohm, sets the input level a tenth of the way from the diode to the supply
+xm_reference_top reference reference reference_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series make L 32, longer than one device may be
+xm_reference_bottom reference_mid reference vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, the same type as M3
 
-* Output level reference
-* Copy the second stage at 1/10000 of its current. The replica's drain drops a current set by
-* an lvt gate drive over a source resistor, and a follower brings it out at low impedance.
-* The replica current does not yet rise with temperature as M3's does, so this level is
-* outside 60 mV of the core's output at ss_cold and ff_hot.
-xr_out_load vdd replica_drain vss sky130_fd_pr__res_high_po w=0.35 l=1100 $ RDD2 in kind, 1.1 Mohm
-xm_out_replica replica_drain input_level replica_source vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ M3's type in weak inversion
-xr_out_source replica_source vss vss sky130_fd_pr__res_high_po w=0.35 l=1000 $ RS2 in kind, 1 Mohm
-xm_out_follower vdd replica_drain output_level vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 150 kohm source impedance at 0.2 uA
-xr_out_follower output_level vss vss sky130_fd_pr__res_high_po w=0.35 l=3900 $ 3.9 Mohm, 0.2 uA of follower current
+* Gate level
+xr_gate reference gate_level vss sky130_fd_pr__res_high_po w=0.35 l=2599 $ 2.60 Mohm, the gate level is 0.79 of the diode's
+xr_gate_ground gate_level vss vss sky130_fd_pr__res_high_po w=0.35 l=9889 $ 9.89 Mohm
+
+* Output level
+* Copy stage 2 at about 1/12000 of its current. The output is the supply less the copy's
+* current through a load that stands for RDD2 in parallel with RF2, and the current is the
+* gate level less the copy's V_GS over a source resistor, as M3's is with RS2 and MF2. The
+* copy is long lvt, which at M3's current density turns on about 85 mV lower than M3 at
+* L 0.25 and follows M3's V_GS within 6 mV over the corners, so it also follows M3's rise in
+* current with temperature. The three resistors start from M3's values scaled by 14000 and
+* are fitted over the locked corners.
+xm_stage2_a output_level gate_level stage2_source vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=4.2 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ W/L 1/14000 of M3's in two units, in moderate inversion as M3 is
+xm_stage2_b output_level gate_level stage2_source vss sky130_fd_pr__nfet_01v8_lvt w=0.6 l=4.2 ad=0.17 as=0.17 pd=1.78 ps=1.78 $ second unit, W 0.6 because it tracks M3 better than 0.42 or 1
+xr_stage2_source stage2_source vss vss sky130_fd_pr__res_high_po w=0.35 l=123 $ 123 kohm, RS2 and MF2 in kind
+xr_stage2_load vdd output_level vss sky130_fd_pr__res_high_po w=0.35 l=1481 $ 1.48 Mohm, RDD2 in kind, 0.9 uA at ff_hot
+xr_stage2_feedback output_level vss vss sky130_fd_pr__res_high_po w=0.35 l=5966 $ 5.97 Mohm, RF2 and RS1 in kind
+
+* Input buffer
+* A unity-gain transconductor with its tail copied from the reference diode. Its gm times
+* the 100-kohm keeper stays under one, so the port capacitance behind the keeper cannot make
+* the loop ring.
+xm_input_plus input_mirror input_level input_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt leaves the tail about 0.3 V at the lowest level
+xm_input_minus input_drive input_drive input_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the plus side
+xm_input_mirror input_mirror input_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ lvt, so that the plus side keeps 0.5 V at ss_cold
+xm_input_load input_drive input_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the mirror diode
+xm_input_tail_top input_tail reference input_tail_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copies the reference diode
+xm_input_tail_bottom input_tail_mid reference vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ copies the reference diode
+
+* Output buffer
+xm_output_plus output_mirror output_level output_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input buffer
+xm_output_minus output_drive output_drive output_tail vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the plus side
+xm_output_mirror output_mirror output_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as the input buffer
+xm_output_load output_drive output_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matched to the mirror diode
+xm_output_tail_top output_tail reference output_tail_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=16 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the diode, which halves the output resistance against the output's larger leakage
+xm_output_tail_bottom output_tail_mid reference vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=16 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ twice the diode
 
 * Keepers
-* Size them against the core's port leakage at ff_hot, about 25 nA at the input and 60 nA at
-* the output, which must stay under 10 mV across the keeper.
-xr_keep_in input_level rf_in vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
-xr_keep_out output_level out_preset vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
+xr_keep_in input_drive rf_in vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, limits the pull on the core while it wakes
+xr_keep_out output_drive out_preset vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 
 * Input charge target
 * Replicate the pull-up and RF1 at 20 times their resistance, so the midpoint is the level that
-* the pull-up sets on rf_in with the core's own tapx.
-xm_target_switch target_supply charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.18 ad=0.15 as=0.15 pd=1.58 ps=1.58 $ the pull-up header at 1/20 of its width
-xr_target_top target_supply charge_target sky130_fd_pr__res_generic_po w=1 l=430.88 $ the pull-up, same width, 20 times its length
-xr_target_bottom charge_target tapx sky130_fd_pr__res_generic_po w=2 l=225.86 $ RF1, same width, 20 times its length
+* the pull-up sets on rf_in with the core's own tapx. Both halves share one width, so the
+* kit's width correction leaves their ratio alone.
+xm_target_switch target_supply charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.18 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ MPU at 1/20 of its width
+xr_target_top target_supply charge_target sky130_fd_pr__res_generic_po w=2 l=709 $ RPU at 20 times its resistance, half its width
+xr_target_bottom charge_target tapx sky130_fd_pr__res_generic_po w=2 l=195.75 $ RF1 at 20 times its resistance, half its width, so the two keep their ratio
 
 * Buffer tail
 xm_tail_feed tail_feed charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ switches the reference on while charge is high

@@ -152,7 +152,9 @@ sim`` runs on the schematic unless the row names the extracted core.
      - The sequencer has a bias_on output that rises with the synchronised en, 30 ns before
        the headers and footers open, so MP1 and M3 conduct when RDD2's rail comes up. The
        bias is parked at ground in power-down and settles within 25 ns. The switch stays a DC
-       preset.
+       preset. The keepers copy stage 2 with a long lvt device and hold the input within
+       10 mV and the output within 23 mV at the five corners. At the crossing ff_hot_lowv the
+       output keeper is 193 mV high, which ``signoff/pending`` keeps open.
      - ``load_step`` row of ``signoff/tavbuf.toml`` (at most 60 mV) at every corner; the
        startup bench in the sequencer's order of edges; ``make seq-test``
    * - 12

@@ -201,6 +201,39 @@ Keeper levels over corners (open)
    The input keeper is 33 mV high at ff_hot against 30 mV. The wake still settles within
    150 ns at every corner in the wake bench, so the fix waits for the corner work.
 
+Keeper levels off after the resize
+   With the resized core the first keepers missed badly, the output by -320 mV at ss_cold,
+   -188 mV at ff_cold and +124 mV at ff_hot, and the input by about -60 mV at every corner
+   (operating points of the whole circuit, enabled against powered down). The output
+   reference copied stage 2 in weak inversion, which does not follow M3's rise in current
+   with temperature. The new output reference copies stage 2 with a long lvt device at M3's
+   current density, which follows M3's V_GS within 6 mV over the corners, and the input
+   reference is a long lvt diode fed from the supply. The keepers now hold the input within
+   10 mV and the output within 23 mV at the five corners, with 1.85 uA at ff_hot.
+
+Replica nodes pulled by port leakage
+   The replica nodes are 1 to 4 Mohm, so the core's port leakage at ff_hot (23 nA at the
+   input and 45 nA at the output) pulled the kept levels off by tens of mV. Each keeper is now
+   driven by a unity-gain transconductor whose gm times the 100 kohm keeper stays under one, so
+   the port capacitance cannot make the loop ring.
+
+Keeper buffer without headroom
+   The buffers' mirrors were first pfet_01v8, whose 1.15 V of V_SG at 0.1 uA at ss_cold left
+   the output buffer's input device 40 mV across it. The mirrors are pfet_01v8_lvt.
+
+Levels read in the wrong simulator mode
+   The first keeper levels were read in plain ngspice, without the compatibility mode that
+   signoff's runs set, and the running output at ss_cold read 0.883 V instead of 0.931 V. All
+   levels were read again in signoff's mode.
+
+Keepers at fast devices with a low supply
+   No reference of passives and diodes follows tapx over the supply, because tapx hardly moves
+   with supply, process or temperature. The input reference cancels its process spread only
+   because ss comes with 1.62 V and ff with 1.98 V at the locked corners. At the crossing
+   ff_hot_lowv the output keeper holds 193 mV high and the input 30 mV low. This stays open in
+   ``signoff/pending``. With mismatch at tt (12 seeds) the output keeper's error has a sigma
+   of about 36 mV, of which 25 mV is the core's own running level.
+
 Layout
 ------
 

@@ -92,12 +92,23 @@ the sequencer's 500 ns power-on charge runs first after reset.
 
 After reset is released, the sequencer runs the amplifier muted for 500 ns with the
 fast-charge path on, which charges both external capacitors from empty, and then powers it
-down. ready stays low until then. When en rises, the sequencer
-synchronises it (up to 30 ns), turns on the amplifier with charge and mute, releases charge at
-90 ns and mute at 100 ns, and raises ready at 150 ns. When en falls, mute rises and charge
-falls at once without the clock, and amp_on falls a few nanoseconds later through a kit-cell
-delay, so the amplifier powers down even when the clock has stopped. A new rising edge of en
-restarts the sequence from the off state.
+down. ready stays low until then. When en rises, the sequencer synchronises it in two flops
+and starts the bias at once. The times below run from the rising edge of en, which the wake
+bench places just after a clock edge.
+
+| Time after en | Event |
+|---|---|
+| 20 ns | bias_on rises, the bias leaves its parked state |
+| 50 ns | amp_on and charge rise, the headers and footers open and the input buffer drives rf_in |
+| 110 ns | charge falls, the input is left to the amplifier's own loop |
+| 120 ns | mute falls, the output is released from its preset |
+| 150 ns | ready rises |
+
+The bias starts 30 ns ahead of the headers so that MP1 and M3 conduct when RDD2's rail comes
+up, which keeps the load's DC level steady at amp_on. When en falls, mute rises and charge
+falls at once without the clock, and amp_on and bias_on fall a few nanoseconds later through
+a kit-cell delay, so the amplifier powers down even when the clock has stopped. A new rising
+edge of en restarts the sequence from the off state.
 
 ## Running it
 
