@@ -183,8 +183,11 @@ sim`` runs on the schematic unless the row names the extracted core.
      - M1 is 220 um of nfet_01v8 and RDD1 sets most of the stage-1 load. The resistors are
        solved for a maximally flat response. RF1 at M3's gate closes a shunt loop around both
        stage poles that equations (19) and (20) leave out, so the loop gain budget is read as
-       T + T_sh (1.11 at typical, 0.80 to 1.32 over the corners), and the stage poles are
-       1.12 GHz and above at typical.
+       T + T_sh (1.13 at typical, 0.80 to 1.44 over the corners). In the nodal solution the
+       lower stage pole is 1.23 GHz at typical and 1.07 GHz at ss_hot, and the response's Q is
+       0.74 at typical and 0.69 to 0.77 over the corners. The script prints the equations'
+       figures beside the nodal solution's, and at typical the nodal bandwidth reads 1750 MHz
+       against 1763 MHz from its own ngspice deck.
      - ``make sizing`` against the sp bench at typical; ``python3 -m tavbuf.sizing --corners``;
        ``tests/test_meyer.py`` case whose real poles differ from (19) and (20)
    * - 15

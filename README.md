@@ -10,9 +10,10 @@ second stage of nfet_01v8_lvt with RS2 and a load RDD2. RF1 returns current from
 stage to the input, and RF2 returns voltage from the output to the first stage's source.
 
 Power-down keeps both external blocking capacitors charged. Supply headers and ground footers
-cut every DC path from a port, micro-power keepers hold each port near its running level, and
-a fast-charge buffer and an output mute switch preset the ports while the amplifier wakes. A
-SystemVerilog sequencer, clocked at 100 MHz, drives enable, fast-charge and unmute.
+cut every DC path from a port, micro-power keepers hold each port near its running level from
+a buffered copy of the input tap and of stage 2, and a fast-charge buffer and an output mute
+switch preset the ports while the amplifier wakes. A SystemVerilog sequencer, clocked at
+100 MHz, starts the bias, then the amplifier with fast-charge, and then unmutes it.
 
 ```
               +------------------------ tavbuf_core ------------------------+
@@ -26,41 +27,63 @@ SystemVerilog sequencer, clocked at 100 MHz, drives enable, fast-charge and unmu
 
 ## Results
 
-The figures below are from the schematic, with estimated wire capacitance and no layout. They
-come from `signoff run signoff/tavbuf.toml` as `.ci/run` ran it on a clean clone of commit
-5cd2219, and each is the worst over the five corners unless the row says otherwise.
+The figures below come from `signoff run signoff/tavbuf.toml` as `.ci/run` ran it on a clean
+clone of commit a9e5f88. The core and the bias are the drawn cells' extracted netlists
+(`make extracted`), and the preset, the gate drives and the sequencer are schematic, so
+signoff labels the runs schematic. Each figure is the worst over the five corners unless the
+row says otherwise.
 
 | Figure | Limit | Worst | Where |
 |---|---|---|---|
-| S21 at 100 MHz | at least 12 dB | 13.42 dB | ss_hot |
-| upper -3 dB frequency | at least 800 MHz | 892 MHz | ss_hot |
-| upper -3 dB frequency at typical (stretch) | at least 1500 MHz | 1228 MHz, missed | tt |
-| worse of S11 and S22, 50 to 500 MHz | at most -10 dB | -11.18 dB | ss_hot |
+| S21 at 100 MHz | at least 12 dB | 12.87 dB | ss_cold |
+| upper -3 dB frequency | at least 800 MHz | 1203 MHz | ss_hot |
+| upper -3 dB frequency at typical (stretch) | at least 1500 MHz | 1596 MHz, met | tt |
+| worse of S11 and S22, 50 to 500 MHz | at most -10 dB | -12.46 dB | ss_hot |
 | peaking above the 100 MHz gain | at most 1 dB | 0.12 dB | ff_cold |
-| least Edwards-Sinsky mu, 10 MHz to 5 GHz | at least 1 | 1.235 | ss_cold |
-| noise figure at 300 MHz (stretch) | at most 5 dB | 6.73 dB, missed | tt |
-| wake time | at most 150 ns | 99.75 ns | all five |
-| settled gain after wake | at least 12 dB | 13.26 dB | ss_hot |
-| supply power, running | at most 45 mW | 21.4 mW | tt |
-| supply current, en low | at most 5 uA | 4.41 uA | ss_hot |
-| start-up error against the enabled operating point | at most 2 % | 0.49 % | ss_cold |
-| S21 at 100 MHz over mismatch samples | at least 12 dB | 14.08 dB | tt |
-| worse match over mismatch samples | at most -10 dB | -19.5 dB | tt |
-| wake time over mismatch samples | at most 150 ns | 99.75 ns | tt |
-| wake time from empty capacitors at power-on | at most 150 ns | 99.75 ns | all five |
-| wake time after 10 us of power-down | at most 150 ns | 99.75 ns | tt, ff_cold, ff_hot |
+| least Edwards-Sinsky mu, 10 MHz to 5 GHz | at least 1 | 1.263 | ss_cold |
+| noise figure at 300 MHz (stretch) | at most 5 dB | 6.76 dB, missed | tt |
+| wake time | at most 150 ns | 109.75 ns | all five |
+| settled gain after wake | at least 12 dB | 12.67 dB | ss_cold |
+| supply power, running | at most 45 mW | 27.8 mW | tt |
+| supply current, en low | at most 5 uA | 4.65 uA | ss_hot |
+| start-up error against the enabled operating point | at most 2 % | 0.012 % | ss_hot |
+| load's DC step after en (the project's own row) | at most 60 mV | 10.6 mV | ss_hot |
+| S21 at 100 MHz over mismatch samples | at least 12 dB | 14.59 dB | tt |
+| worse match over mismatch samples | at most -10 dB | -19.32 dB | tt |
+| wake time over mismatch samples | at most 150 ns | 109.75 ns | tt |
+| wake time from empty capacitors at power-on | at most 150 ns | 109.75 ns | all five |
+| wake time after 10 us of power-down | at most 150 ns | 119.75 ns | all five |
 
-The model, logic bench and flow rows are not built yet, and `signoff/pending` lists them.
+The wake bench also prints mute_db, the tone while amp_on and mute are both high against the
+settled gain, and window_db, the largest distance of the period gain from its settled value
+from 150 ns after en.
 
-The wake cases below ran at typical on the schematic with `make wake-cases`.
+| Corner | t_settle (ns) | gain (dB) | load_step (mV) | mute_db (dB) | window_db (dB) |
+|---|---|---|---|---|---|
+| tt | 109.75 | 14.97 | 7.8 | -16.3 | 0.053 |
+| ss_cold | 109.75 | 12.67 | 5.7 | -13.9 | 0.086 |
+| ss_hot | 109.75 | 13.56 | 10.6 | -13.3 | 0.039 |
+| ff_cold | 109.75 | 15.55 | 10.1 | -18.4 | 0.076 |
+| ff_hot | 109.75 | 15.15 | 6.4 | -15.9 | 0.071 |
 
-| Case | Wake time | Settled gain | Current with en low |
-|---|---|---|---|
-| external capacitors started at the high keeper tolerance | 99.75 ns | 14.31 dB | |
-| external capacitors started at the low keeper tolerance | 89.75 ns | 14.31 dB | |
-| clock stopped after en falls | | | 1.51 uA |
-| both capacitors empty at power-on | 99.75 ns | 14.31 dB | |
-| running, 10 us of power-down, then re-enabled | 99.75 ns | 14.27 dB | |
+The model, logic bench and flow rows are not built yet, and `signoff/pending` lists them with
+the other open items. `signoff run signoff/tavbuf_core.toml` on the same clone ended SIGNOFF
+PASS, with DRC clean in KLayout and Magic, LVS matched, and the core alone at 12.88 dB worst
+on core_sp. CI took 2208 s (37 minutes) on 8 cores, against an aim of 30. Under the load
+of the full run each bench took the time below a corner, and the power-on and re-enable wakes
+start last, so they set most of the wall time.
+
+| Bench | Runs | Time a run under load (s) |
+|---|---|---|
+| sp | 25 with the mismatch samples | 2 to 3 |
+| noise | 1 | 2 |
+| wake | 15 with the mismatch samples | about 510 |
+| idle | 5 | 800 to 840 |
+| startup | 5 | 100 to 115 |
+| wake_empty | 5 | about 335 |
+| wake_reenable | 5 | 520 to 545 |
+
+WAKE_CASES_TABLE
 
 The idle bench runs for 1000 ns and averages the supply current over its last 200 ns, because
 the sequencer's 500 ns power-on charge runs first after reset.
@@ -110,12 +133,39 @@ falls at once without the clock, and amp_on and bias_on fall a few nanoseconds l
 a kit-cell delay, so the amplifier powers down even when the clock has stopped. A new rising
 edge of en restarts the sequence from the off state.
 
+## Layout
+
+The amplifier core and its bias are drawn by klayout.db scripts, `layout/tavbuf_core.py` and
+`layout/tavbuf_bias.py`, from the sizes in their schematics. `make layout` writes
+build/gds/tavbuf_core.gds and build/gds/tavbuf_bias.gds, and `make layout-png` redraws
+doc/layout.png. The core is 16373 um2 and the bias 2358 um2. `signoff run
+signoff/tavbuf_core.toml` judges DRC in KLayout and Magic, LVS, and the core alone on the
+core_sp bench with Magic's extraction. The preset cell and the gate drives are not drawn.
+
+Magic extracts each gate stripe as its own transistor, 338 in the core, and a wake run on
+that netlist takes over 10 minutes. `make extracted` therefore writes the project's own
+extraction, Magic's netlist with the stripes of each transistor merged and all of its
+capacitors kept, and every bench of `signoff/tavbuf.toml` runs on it. On sp the merged
+netlist gives 30 to 50 MHz less bandwidth than Magic's own, and the same gain.
+
+`make node-caps` prints the extracted capacitance of the sensitive nodes against the wire
+estimates that the sizing used. The resistor bodies, which Magic does not extract, are listed
+beside them.
+
+| Node | Extracted (fF) | Estimate (fF) | Resistor bodies, not extracted (fF) |
+|---|---|---|---|
+| d1, Miller coupling to rf_in counted twice | 115 | 115 | 17 |
+| tapx | 175 | 130 | 22 |
+| rf_out | 153 | 100 | 117 |
+| rf_in | 38 | 30 | 25 |
+
 ## Running it
 
 You need the sign-off tool `signoff`, installed on the machine, which this project uses for
 every judged figure. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending`, which CI prints. The other tools are ngspice
-45, Icarus Verilog, Yosys, Python 3 with numpy, and the SKY130 kit under `$PDK_ROOT`.
+45, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module ($PYTHON_EXE), Python 3 with
+numpy, and the SKY130 kit under `$PDK_ROOT`.
 
 To run the benches at typical and print their figures:
 
@@ -126,14 +176,25 @@ To run the tests:
     make test
 
 `make signoff` runs `signoff run` on every configuration in `signoff/`, as CI does
-(`.ci/run`). `make headroom` prints every transistor's distance from triode at the five
-corners, and `make sizing` runs the sizing script, which solves the feedback resistors from an
-ngspice operating point and prints its prediction against the S-parameter bench.
+(`.ci/run`). The other targets run outside CI.
+
+| Target | What it does |
+|---|---|
+| `make headroom` | every transistor's distance from triode at the five corners |
+| `make sizing` | the sizing script at typical, equations and nodal solution side by side against the sp bench |
+| `python3 -m tavbuf.sizing --corners` | the same figures at the five corners |
+| `make node-caps` | extracted node capacitance against the estimates |
+| `make wake-cases` | the wake cases below at typical |
+| `make crossings` | sp, startup and wake at the crossings of the specification's ranges, written to doc/crossings.rst |
+| `make mismatch-ss-hot` | the sp and wake mismatch rows at ss_hot, written to doc/mismatch_ss_hot.rst |
 
 ## Documents
 
 | Document | Contents |
 |---|---|
-| doc/design_review.rst | review findings on the plan, their fixes and the runs that cover them |
+| doc/design_review.rst | review findings on the plan and on the first circuit, their fixes and the runs that cover them |
 | doc/failures.rst | design failures met on the way, with cause and fix |
+| doc/crossings.rst | figures at the crossings of the specification's ranges |
+| doc/mismatch_ss_hot.rst | the mismatch samples at ss_hot |
+| doc/layout.png | the drawn core |
 | signoff/pending | every figure not yet met and every part not yet built |
