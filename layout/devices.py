@@ -48,6 +48,14 @@ class Drawing:
         self.drawn = set()
         self.placed = {}
 
+    def write(self, path):
+        """Write the GDS and report the cell's size."""
+        out = Path(path)
+        out.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(out))
+        box = self.top.dbbox()
+        print(f"layout: wrote {out}, {box.width():.1f} x {box.height():.1f} um")
+
     def layer(self, spec):
         if spec not in self.layers:
             self.layers[spec] = self.layout.layer(*spec)

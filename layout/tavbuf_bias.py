@@ -591,11 +591,7 @@ def main():
             print(f"layout: {name:11} {params['w']:<6g} {params.get('nf', 1):<13g} {drawn:8} {entry['nf']:<4d} "
                   f"{ad:<7.4g} {as_:<7.4g} {pd:<7.4g} {ps:<7.4g}")
 
-    out = Path(args.out)
-    out.parent.mkdir(parents=True, exist_ok=True)
-    drawing.layout.write(str(out))
-    box = drawing.top.dbbox()
-    print(f"layout: wrote {out}, {box.width():.1f} x {box.height():.1f} um")
+    drawing.write(args.out)
 
 
 if __name__ == "__main__":
