@@ -69,9 +69,9 @@ from 150 ns after en.
 The model, logic bench and flow rows are not built yet, and `signoff/pending` lists them with
 the other open items. `signoff run signoff/tavbuf_core.toml` on the same clone ended SIGNOFF
 PASS, with DRC clean in KLayout and Magic, LVS matched, and the core alone at 12.88 dB worst
-on core_sp. CI took 2208 s (37 minutes) on 8 cores, against an aim of 30. Under the load
-of the full run each bench took the time below a corner, and the power-on and re-enable wakes
-start last, so they set most of the wall time.
+on core_sp. CI took 2208 s (37 minutes) on 8 cores, against an aim of 30. The run used 261
+CPU minutes, so 8 cores cannot finish it in under 33 minutes, and the power-on and re-enable
+wakes start last. Under the load of the full run each bench took the time below a corner.
 
 | Bench | Runs | Time a run under load (s) |
 |---|---|---|
@@ -83,7 +83,21 @@ start last, so they set most of the wall time.
 | wake_empty | 5 | about 335 |
 | wake_reenable | 5 | 520 to 545 |
 
-WAKE_CASES_TABLE
+The wake cases below ran at typical with `make wake-cases`, on the same netlists. In the two
+keeper cases both external capacitors start charged off their level, the input by 30 mV and
+the output by 60 mV, beyond the keepers' tolerances of 30 and 45 mV. The input capacitor
+charges through the 50-ohm source with a time constant of about 50 ns, so the 60 ns charge
+window leaves part of the input error. The rest relaxes through 1 nF and about 100 ohms
+after the release, and moves the gain by up to 0.5 dB after 150 ns (window_db) while the
+wake time holds.
+
+| Case | Wake time | Settled gain | load_step | window_db | Current with en low |
+|---|---|---|---|---|---|
+| external capacitors started at the high keeper tolerance | 109.75 ns | 14.98 dB | 42.5 mV | 0.33 dB | |
+| external capacitors started at the low keeper tolerance | 109.75 ns | 14.96 dB | 43.1 mV | 0.51 dB | |
+| clock stopped after en falls | | | | | 1.78 uA |
+| both capacitors empty at power-on | 109.75 ns | 14.97 dB | 12.3 mV | 0.05 dB | |
+| running, 10 us of power-down, then re-enabled | 119.75 ns | 14.92 dB | 9.2 mV | 0.05 dB | |
 
 The idle bench runs for 1000 ns and averages the supply current over its last 200 ns, because
 the sequencer's 500 ns power-on charge runs first after reset.
