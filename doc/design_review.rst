@@ -165,7 +165,8 @@ sim`` runs on the schematic unless the row names the extracted core.
        relaxed through 1 nF and about 100 ohms. With the bias started first the overshoot went
        with the step. The charge window stays 60 ns, because the input capacitor charges
        through its 50-ohm source in 50 ns. The wake measurement prints window_db and fails
-       where the settled window drifts more than 0.05 dB per 100 ns.
+       where the settled window drifts more than 0.05 dB per 100 ns. On the extracted core
+       window_db is 0.04 to 0.09 dB at the five corners (CI run).
      - ``wake`` rows; ``tests/test_wake.py`` drifting windows in both signs
    * - 13
      - Bandwidth and match margins sat where layout bites. At ss_hot S11 near 490 MHz was
