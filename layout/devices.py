@@ -56,6 +56,12 @@ class Drawing:
         box = self.top.dbbox()
         print(f"layout: wrote {out}, {box.width():.1f} x {box.height():.1f} um")
 
+    def check_drawn(self, devices):
+        """Stop where a schematic device has not been drawn."""
+        missing = sorted(set(devices) - self.drawn)
+        if missing:
+            raise SystemExit(f"layout: not drawn: {' '.join(missing)}")
+
     def layer(self, spec):
         if spec not in self.layers:
             self.layers[spec] = self.layout.layer(*spec)
@@ -149,6 +155,15 @@ def read_schematic(path, cell):
         devices[name] = {"model": plain[-1], "nodes": plain[:-1],
                          "params": {k: float(v) for k, v in params.items()}}
     return devices
+
+
+def report_fingers(devices, entries):
+    """Print the drawn fingers and junctions of each transistor, for the schematic to model."""
+    print("layout: device      W      schematic nf  drawn       nf   ad      as      pd      ps")
+    for name, drawn, nf, ad, as_, pd, ps in entries:
+        params = devices[name]["params"]
+        print(f"layout: {name:11} {params['w']:<6g} {params.get('nf', 1):<13g} {drawn:11} {nf:<4d} "
+              f"{ad:<7.4g} {as_:<7.4g} {pd:<7.4g} {ps:<7.4g}")
 
 
 # devices

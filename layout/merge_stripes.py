@@ -10,6 +10,7 @@ from pathlib import Path
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
 SUMMED = ("w", "ad", "as", "pd", "ps")
+SWAPPED = {"w": "w", "ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 
 
 def parse(line):
@@ -54,7 +55,7 @@ def merge(lines):
         # Keep drain and source areas on their own nets where a stripe runs the other way
         swapped = drain != channel[0]
         for parameter in SUMMED:
-            target = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}.get(parameter, parameter) if swapped else parameter
+            target = SWAPPED[parameter] if swapped else parameter
             group["sums"][target] += params.get(parameter, 0.0)
     merged = []
     for (model, length, gate, body, channel), group in groups.items():

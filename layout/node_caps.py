@@ -59,7 +59,7 @@ def resistor_bodies(schematic):
 
 def main():
     parser = argparse.ArgumentParser(description="Extracted node capacitance of the Tavbuf core")
-    parser.add_argument("--netlist", default=str(ROOT / "build/signoff/tavbuf_core/netlists/tavbuf_core.spice"))
+    parser.add_argument("--netlist", default=str(ROOT / "build/extracted/tavbuf_core.spice"))
     parser.add_argument("--schematic", default=str(ROOT / "cells/tavbuf_core.spice"))
     args = parser.parse_args()
 

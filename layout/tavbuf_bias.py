@@ -6,7 +6,7 @@ from pathlib import Path
 
 from devices import (BAR_GAP, BAR_POLY, DIFF, HEAD, LI, LICON, LVTN, MCON, MET1, MET2, MET3, NPC, NSDM, NWELL,
                      POLY, PSDM, RES_MARK, RING_CLEAR, RPM, SD_END, SD_INNER, TAP_WIDTH, VIA1, Drawing,
-                     Resistor, Wiring, read_schematic, snap, tap_ring)
+                     Resistor, Wiring, read_schematic, report_fingers, snap, tap_ring)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -575,21 +575,15 @@ def main():
     plan = Floorplan(devices, read_ports(args.schematic, "tavbuf_bias"))
     drawing = plan.build()
 
-    # Check that every schematic device is drawn
-    missing = sorted(set(devices) - drawing.drawn)
-    if missing:
-        raise SystemExit(f"layout: not drawn: {' '.join(missing)}")
+    drawing.check_drawn(devices)
 
-    # Report the drawn fingers and junctions, for the schematic to model
-    print("layout: device      W      schematic nf  drawn    nf   ad      as      pd      ps")
+    # Report the drawn fingers and junctions
+    entries = []
     for row in plan.rows:
         for name, entry in sorted(row.report().items()):
-            params = devices[name]["params"]
-            ad, pd = entry["d"]
-            as_, ps = entry["s"]
-            drawn = f"{entry['nf']}x{row.finger:g}"
-            print(f"layout: {name:11} {params['w']:<6g} {params.get('nf', 1):<13g} {drawn:8} {entry['nf']:<4d} "
-                  f"{ad:<7.4g} {as_:<7.4g} {pd:<7.4g} {ps:<7.4g}")
+            (ad, pd), (as_, ps) = entry["d"], entry["s"]
+            entries.append((name, f"{entry['nf']}x{row.finger:g}", entry["nf"], ad, as_, pd, ps))
+    report_fingers(devices, entries)
 
     drawing.write(args.out)
 

@@ -9,7 +9,7 @@ import klayout.db as db
 from devices import (BAR_GAP, BAR_POLY, DIFF, DNWELL, HEAD, LI, LICON, LVTN, MCON, MET1, MET2, MET3,
                      MET4, NPC, NSDM, NWELL, POLY, PSDM, RING_CLEAR, ROW_GAP, SD_END, SD_INNER,
                      TAP_WIDTH, VIA1, VIA2, Drawing, Resistor, Wiring, centre, overlap, read_schematic,
-                     snap, tap_ring)
+                     report_fingers, snap, tap_ring)
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -860,19 +860,14 @@ def main():
     plan = Floorplan(devices)
     drawing = plan.build()
 
-    # Check that every schematic device is drawn
-    missing = sorted(set(devices) - drawing.drawn)
-    if missing:
-        raise SystemExit(f"layout: not drawn: {' '.join(missing)}")
+    drawing.check_drawn(devices)
 
-    # Report the drawn fingers and junctions, for the schematic to model
-    print("layout: device  W      schematic nf  drawn       nf   ad      as      pd      ps")
+    # Report the drawn fingers and junctions
+    entries = []
     for mos in plan.parts.values():
         nf, finger, ad, as_, pd, ps = mos.report()
-        params = devices[mos.name]["params"]
-        drawn = f"{mos.rows}x{mos.fingers}x{finger:g}"
-        print(f"layout: {mos.name:7} {params['w']:<6g} {params.get('nf', 1):<13g} {drawn:11} {nf:<4d} "
-              f"{ad:<7.4g} {as_:<7.4g} {pd:<7.4g} {ps:<7.4g}")
+        entries.append((mos.name, f"{mos.rows}x{mos.fingers}x{finger:g}", nf, ad, as_, pd, ps))
+    report_fingers(devices, entries)
 
     drawing.write(args.out)
 

@@ -10,7 +10,7 @@ PYTHON_EXE ?= python3
 layout: $(LAYOUT_GDS) $(BIAS_GDS)
 
 # The project's own extraction, Magic's netlist with the gate stripes merged, for the transient
-# benches. Magic gives one device per stripe, which makes the wake runs three times as long.
+# benches. Magic gives one device per stripe, on which a wake run takes over twice as long.
 EXTRACTED := build/extracted/tavbuf_core_merged.spice build/extracted/tavbuf_bias_merged.spice
 
 extracted: $(EXTRACTED)
@@ -32,11 +32,9 @@ layout-png: $(LAYOUT_GDS) layout/render.py
 	@echo "layout: plotting $(LAYOUT_PNG)"
 	$(PYTHON_EXE) layout/render.py --gds $(LAYOUT_GDS) --out $(LAYOUT_PNG)
 
-# Print the extracted node capacitance against the estimates
-node-caps: $(LAYOUT_GDS) $(BIAS_GDS)
-	@echo "layout: extracting the core with signoff"
-	signoff run signoff/tavbuf_core.toml --only pex
-	$(PYTHON_EXE) layout/node_caps.py --netlist build/signoff/tavbuf_core/netlists/tavbuf_core.spice
+# Print the extracted node capacitance against the estimates, from Magic's own netlist
+node-caps: build/extracted/tavbuf_core_merged.spice
+	$(PYTHON_EXE) layout/node_caps.py --netlist build/extracted/tavbuf_core.spice
 
 # Extract a drawn cell with signoff and merge its stripes
 build/extracted/%_merged.spice: build/gds/%.gds cells/%.spice layout/merge_stripes.py
