@@ -286,3 +286,11 @@ Wake too slow on the per-stripe extraction
    takes 5 minutes. On sp the merged netlist gives 30 to 50 MHz less bandwidth than the
    per-stripe one at the five corners and the same S21, so the merged figures are the
    conservative ones.
+
+Idle bench over its time-out on the extracted core
+   With the layout key in, an idle run at tt did not finish within its 10 minutes
+   (``signoff sim`` idle at tt). A 250 ns cut of the same deck took 139 s of analysis on the
+   merged netlist and 124 s on the schematic, so the extraction adds little. Most of the time
+   goes to the sequencer on kit-cell transistors at about 11 time points a nanosecond. The
+   idle and wake benches now get 20 minutes, and under the load of the full CI run an idle
+   run took 800 to 840 s. CI took 37 minutes against its aim of 30.
