@@ -15,9 +15,12 @@ all: seq-cosim seq-netlist layout extracted
 
 include mk/logic.mk
 include mk/layout.mk
+include mk/model.mk
+include mk/flow.mk
+include mk/datasheet.mk
 
 # tests
-test: all seq-test
+test: all seq-test model-test
 	$(PYTHON) -m pytest -q tests
 
 # Run the sequencer self-check in Icarus, failing on any miss or unknown output

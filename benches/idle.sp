@@ -28,7 +28,7 @@ rload load_side 0 50
 
 .control
 set num_threads=1
-tran 100p 1000n
+tran 1n 1000n
 set wr_vecnames
 wrdata idle.txt i(vdd)
 .endc

@@ -294,3 +294,13 @@ Idle bench over its time-out on the extracted core
    goes to the sequencer on kit-cell transistors at about 11 time points a nanosecond. The
    idle and wake benches now get 20 minutes, and under the load of the full CI run an idle
    run took 800 to 840 s. CI took 37 minutes against its aim of 30.
+
+Idle bench timed out in CI
+   A clean-clone CI run stopped at ff_cold, where the idle run had not finished after its
+   20 minutes. A cut to 300 ns read 28 mA at ff_cold (``signoff sim`` idle at ff_cold), because
+   the sequencer's 500 ns power-on charge still runs the amplifier there, so the record must
+   reach past it. The deck now keeps its 1000 ns and lets ngspice take steps of up to 1 ns in
+   place of 100 ps, while the clock's edges still set breakpoints. At ss_hot this read
+   4.664 uA in 146 s against 4.65 uA in about 800 s with the 100 ps steps. The supply current
+   still falls slowly at the end of the record (4.69 uA from 800 to 850 ns, 4.64 uA from
+   900 to 950 ns), so the 800 to 1000 ns window reads a little high.

@@ -9,9 +9,30 @@ from .post import environment_float, main_guard, report, run_dir
 NAMES = ("v(en)", "v(source_open)", "v(load_open)", "i(vdd)",
          "v(xdut.amp_on)", "v(xdut.charge)", "v(xdut.mute)")
 
+# The wake bench also writes ready last, for the datasheet, and the wake cases do not
+READY = "v(ready)"
+
+
+def names_in(path):
+    """The vector names that a wake file's header announces, with or without ready."""
+    # Choose by the header's length alone, so that the reader still checks every name
+    try:
+        with open(path, encoding="ascii") as handle:
+            header = handle.readline().split()
+    except (OSError, UnicodeDecodeError):
+        return NAMES
+    return NAMES + (READY,) if len(header) == len(NAMES) + 2 else NAMES
+
+
+def read(path):
+    """Time and vectors of a wake file, ready last where the file holds it."""
+    names = names_in(path)
+    return names, *wrdata.read(path, names=names, single_scale=True, scale="time")
+
 
 def figures(folder, vdd, after=0.0):
-    time, vectors = wrdata.read(folder / "wake.txt", names=NAMES, single_scale=True, scale="time")
+    _, time, vectors = read(folder / "wake.txt")
+    vectors = vectors[:len(NAMES)]
 
     # Keep the record from the given time on
     keep = time >= after

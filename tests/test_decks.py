@@ -15,7 +15,7 @@ EXPECTED = {
     "benches/idle.sp": {"idle.txt": (post_idle.NAMES, False)},
     "benches/startup.sp": {"startup_op.txt": (post_startup.NAMES, False),
                            "startup.txt": (post_startup.NAMES, False)},
-    "benches/wake.sp": {"wake.txt": (post_wake.NAMES, True)},
+    "benches/wake.sp": {"wake.txt": (post_wake.NAMES + (post_wake.READY,), True)},
     "benches/cases/wake_empty.sp": {"wake.txt": (post_wake.NAMES, True)},
     "benches/cases/wake_reenable.sp": {"wake.txt": (post_wake.NAMES, True)},
     "benches/cases/wake_keeper_high.sp": {"wake.txt": (post_wake.NAMES, True)},

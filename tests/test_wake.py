@@ -335,6 +335,40 @@ def test_post_wake_fails_on_bad_file(tmp_path, case):
     assert " = " not in result.stdout
 
 
+def with_ready(text, name=post_wake.READY):
+    """The wake bench's form of a wake file, with ready written last."""
+    header, *rows = text.splitlines()
+    ready = [f" {VDD if index > len(rows) // 2 else 0.0: .10e}" for index in range(len(rows))]
+    lines = [header + f" {name:<17}"] + [row.rstrip() + level for row, level in zip(rows, ready)]
+    return "\n".join(lines) + "\n"
+
+
+def test_post_wake_reads_ready(tmp_path):
+    waveform = record(stepped({770: -12.0, 860: 0.3}), offset=plateaus((730, 760, -0.045)))
+    (tmp_path / "wake.txt").write_text(wake_text(waveform))
+    without = run_post(tmp_path)
+    (tmp_path / "wake.txt").write_text(with_ready(wake_text(waveform)))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == without.stdout
+
+    # Read ready itself
+    names, time, vectors = post_wake.read(tmp_path / "wake.txt")
+    assert names[-1] == post_wake.READY
+    assert len(vectors) == len(post_wake.NAMES) + 1
+    assert vectors[-1][0] == 0.0 and vectors[-1][-1] == VDD
+
+
+@pytest.mark.parametrize("case", ["other_name", "truncated"])
+def test_post_wake_fails_on_bad_ready(tmp_path, case):
+    text = with_ready(wake_text(record()), "v(xdut.ready)" if case == "other_name" else post_wake.READY)
+    (tmp_path / "wake.txt").write_text(text[:-30] if case == "truncated" else text)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert result.stderr.startswith("error: ")
+    assert " = " not in result.stdout
+
+
 def test_post_wake_fails_on_missing_file(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0

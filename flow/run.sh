@@ -1,0 +1,108 @@
+#!/bin/bash
+# Wake sequencer through the stock OpenROAD flow
+
+set -euo pipefail
+
+# Check the environment
+for name in FLOW_HOME PDK_ROOT SIGNOFF_DIR; do
+    if [ -z "${!name:-}" ]; then
+        echo "flow: $name is not set" >&2
+        exit 1
+    fi
+done
+for tool in make yosys openroad python3; do
+    command -v "$tool" > /dev/null || { echo "flow: $tool is not installed" >&2; exit 1; }
+done
+
+root=$(cd "$(dirname "$0")/.." && pwd)
+mkdir -p "$SIGNOFF_DIR"
+work=$(cd "$SIGNOFF_DIR" && pwd)
+logs=$work/logs/sky130hd/tavbuf_seq/base
+results=$work/results/sky130hd/tavbuf_seq/base
+
+# Start from an empty work folder
+rm -rf "$work/logs" "$work/objects" "$work/reports" "$work/results" "$work/runtime" "$work/flow.log"
+
+# Give the flow's image writer a private runtime folder
+mkdir -m 700 "$work/runtime"
+export XDG_RUNTIME_DIR=$work/runtime
+
+# Run the stages in order
+# Every stage runs in the work folder, and the whole make output goes to flow.log.
+start=$SECONDS
+cd "$work"
+for stage in synth floorplan place cts route finish; do
+    echo "flow: running $stage"
+    stage_start=$SECONDS
+    if ! make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" \
+        WORK_HOME="$work" "$stage" >> "$work/flow.log" 2>&1; then
+        echo "flow: $stage failed, see $work/flow.log" >&2
+        tail -n 20 "$work/flow.log" >&2
+        exit 1
+    fi
+    echo "flow: $stage done in $((SECONDS - stage_start)) s"
+done
+echo "flow: whole flow done in $((SECONDS - start)) s"
+
+# Check the final netlist for the chain and the clock gate
+netlist=$results/6_final.v
+[ -f "$netlist" ] || { echo "flow: no final netlist $netlist" >&2; exit 1; }
+missing=0
+for cell in delay_fast:dlygate4sd3_1 delay_0:dlygate4sd3_1 delay_1:dlygate4sd3_1 \
+    delay_2:dlygate4sd3_1 delay_3:dlygate4sd3_1 delay_4:dlygate4sd3_1 \
+    delay_5:dlygate4sd3_1 clock_gate:dlclkp_1; do
+    name=${cell%%:*}
+    type=${cell##*:}
+    if ! grep -Eq "^ *sky130_fd_sc_hd__$type +$name +\\(" "$netlist"; then
+        echo "flow: $name ($type) is missing from the final netlist" >&2
+        missing=1
+    fi
+done
+[ "$missing" = 0 ] || exit 1
+echo "flow: final netlist holds the delay chain and the clock gate"
+
+# Read the figures
+# The metrics are in the flow's time unit, which the floorplan's metrics name.
+python3 - "$logs" <<'PYTHON'
+import json
+import math
+import sys
+
+logs = sys.argv[1]
+
+def load(name):
+    path = f"{logs}/{name}"
+    try:
+        with open(path) as handle:
+            return json.load(handle), path
+    except (OSError, ValueError) as error:
+        sys.exit(f"flow: cannot read {path}: {error}")
+
+def number(metrics, key, path):
+    if key not in metrics:
+        sys.exit(f"flow: {key} is missing from {path}")
+    value = metrics[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        sys.exit(f"flow: {key} in {path} is {value!r}, not a number")
+    return value
+
+# Convert the time unit to ns
+floorplan, floorplan_path = load("2_1_floorplan.json")
+unit = floorplan.get("run__flow__platform__time_units")
+to_ns = {"1ns": 1.0, "1ps": 1e-3}.get(unit)
+if to_ns is None:
+    sys.exit(f"flow: time unit {unit!r} in {floorplan_path} is not understood")
+print(f"flow: metrics are in {unit}")
+
+report, report_path = load("6_report.json")
+route, route_path = load("5_2_route.json")
+setup = number(report, "finish__timing__setup__ws", report_path) * to_ns
+hold = number(report, "finish__timing__hold__ws", report_path) * to_ns
+violations = number(route, "detailedroute__route__drc_errors", route_path)
+if violations != int(violations) or violations < 0:
+    sys.exit(f"flow: detailedroute__route__drc_errors in {route_path} is {violations!r}, not a count")
+
+print(f"setup_slack_ns = {setup:.3f}")
+print(f"hold_slack_ns = {hold:.3f}")
+print(f"route_violations = {int(violations)}")
+PYTHON

@@ -1,0 +1,129 @@
+// Tavbuf real-number model
+
+`timescale 1ns / 1ps
+
+module tavbuf_model #(
+    parameter real SOURCE_OHMS = 50.0,
+    parameter real LOAD_OHMS = 50.0,
+    parameter real INPUT_OHMS = 50.0,
+    parameter real OUTPUT_OHMS = 50.0,
+    parameter real GAIN = 8.0,
+    parameter real NATURAL_HZ = 1.75e9,
+    parameter real Q = 0.74,
+    parameter real SATURATION_V = 0.5,
+    parameter real OFF_DB = -40.0,
+    parameter real MUTE_DB = -16.0,
+    parameter real RELEASE_DB = -2.0,
+    parameter real RELEASE_NS = 4.0
+) (
+    input real rf_in,
+    output real rf_out,
+    input logic en,
+    input logic clk,
+    input logic rst_n,
+    output logic ready
+);
+
+    // Solver step
+    // The model steps at odd multiples of STEP_NS / 2, off the grid of round
+    // times on which a bench drives its inputs, so that no sample races a
+    // driver. A bench should update a tone on rf_in every STEP_NS.
+    localparam real STEP_NS = 0.01;
+    localparam real PI = 3.141592653589793;
+
+    logic bias_on;
+    logic amp_on;
+    logic charge;
+    logic mute;
+
+    real v_port;
+    real v_stage;
+    real v_pole;
+    real v_open;
+    real wake_db;
+    real now_ns;
+    real release_ns;
+
+    real b0, b1, b2, a1, a2;
+    real pole_state1, pole_state2;
+
+    // Wake sequencer
+    tavbuf_seq sequencer (
+        .clk,
+        .rst_n,
+        .en,
+        .bias_on,
+        .amp_on,
+        .charge,
+        .mute,
+        .ready
+    );
+
+    // Note the charge release
+    initial release_ns = 0.0;
+
+    always @(negedge charge) release_ns = $realtime;
+
+    // Gain of the wake relative to the settled gain, in dB
+    // The fast-charge switches hold both ports while charge is high, and the tone passes
+    // again once they let go. mute only presets the output's DC level, so it leaves the
+    // gain alone.
+    function automatic real wake_gain_db(input logic amp_on_now, input logic charge_now, input real at_ns);
+        if (amp_on_now !== 1'b1) return OFF_DB;
+        if (charge_now !== 1'b0) return MUTE_DB;
+        return RELEASE_DB * $exp(-(at_ns - release_ns) / RELEASE_NS);
+    endfunction
+
+    // Derive the pole pair
+    // H(s) = w0^2 / (s^2 + s w0 / Q + w0^2) by the bilinear transform, with
+    // s = k (1 - 1/z) / (1 + 1/z) and k prewarped so that the response at
+    // NATURAL_HZ is exact.
+    function automatic void derive_poles();
+        real w0, k, a0;
+
+        w0 = 2.0 * PI * NATURAL_HZ;
+        k = w0 / $tan(w0 * STEP_NS * 1.0e-9 / 2.0);
+        a0 = k * k + k * w0 / Q + w0 * w0;
+        b0 = w0 * w0 / a0;
+        b1 = 2.0 * w0 * w0 / a0;
+        b2 = w0 * w0 / a0;
+        a1 = 2.0 * (w0 * w0 - k * k) / a0;
+        a2 = (k * k - k * w0 / Q + w0 * w0) / a0;
+    endfunction
+
+    // Signal path, one step
+    initial begin
+        derive_poles();
+        pole_state1 = 0.0;
+        pole_state2 = 0.0;
+        rf_out = 0.0;
+        #(STEP_NS / 2.0);
+
+        forever begin
+
+            // Divide at the input port
+            v_port = rf_in * INPUT_OHMS / (SOURCE_OHMS + INPUT_OHMS);
+
+            // Compress softly
+            v_stage = SATURATION_V * $tanh(GAIN * v_port / SATURATION_V);
+
+            // Filter through the two poles
+            v_pole = b0 * v_stage + pole_state1;
+            pole_state1 = b1 * v_stage - a1 * v_pole + pole_state2;
+            pole_state2 = b2 * v_stage - a2 * v_pole;
+
+            // Scale by the wake state
+            // Copy the time first, because Verilator 5.046 truncates $realtime to
+            // whole time units inside a product.
+            now_ns = $realtime;
+            wake_db = wake_gain_db(amp_on, charge, now_ns);
+            v_open = v_pole * 10.0 ** (wake_db / 20.0);
+
+            // Divide at the output port
+            rf_out = v_open * LOAD_OHMS / (OUTPUT_OHMS + LOAD_OHMS);
+
+            #(STEP_NS);
+        end
+    end
+
+endmodule

@@ -1,0 +1,373 @@
+"""Model bench"""
+
+# Runs the transistors at one corner (AC, a tone at two levels and a wake from
+# power-down), fits the real-number model's parameters, writes them as
+# tavbuf_model_params.svh in the run folder, runs the model in Verilator and
+# Icarus, and prints the figures. Every step runs in $SIGNOFF_DIR.
+
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import measure, model_fit, model_run, wrdata
+from .measure import MeasureError
+from .model_run import ModelRunError
+from .wrdata import WrdataError
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "model"
+FREQUENCY = 100e6
+PERIOD = 1.0 / FREQUENCY
+
+# Tone levels as open-circuit source amplitudes
+# -30 dBm is the wake bench's level and -18 dBm lies near the input's 1 dB
+# compression point at tt. The model's own S21 is taken far below both.
+SMALL_V = 0.02
+LARGE_V = 0.08
+MODEL_V = 0.002
+TONE_STOP = "30n"
+
+# Wake timing of the transistor run
+# en rises after six periods of power-down, and the run ends 20 settled periods
+# after the slowest release seen, so the settled window is flat.
+EN_AT_NS = 60.2
+WAKE_STOP_NS = 400.0
+SETTLED_PERIODS = 10
+
+# Model wake run, in ns, with en after the sequencer's power-on charge
+MODEL_EN_NS = 700.2
+MODEL_STOP_NS = 1100.0
+
+SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
+SPICE_FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|fatal",
+                           re.IGNORECASE | re.MULTILINE)
+EDGE = re.compile(r"^edge (\w+) (rise|fall) (-?\d+\.\d+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def log(message):
+    print(f"model: {message}", flush=True)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set")
+    return value
+
+
+# ngspice
+
+def spice_environment(folder):
+    """Start-up file for the kit, in a folder of the bench's own."""
+    init = folder / "spice_init"
+    init.mkdir(exist_ok=True)
+    (init / ".spiceinit").write_text("\n".join(SPICE_INIT) + "\n")
+    return {**os.environ, "SPICE_USERINIT_DIR": str(init)}
+
+
+def write_deck(name, folder, fields):
+    text = (DECKS / f"{name}.sp").read_text()
+    for key, value in fields.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise BenchError(f"{name}.sp keeps unfilled fields {', '.join(sorted(set(left)))}")
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    return path
+
+
+def run_spice(deck, folder, spice_env):
+    log(f"running {deck.name}")
+    with open(folder / f"{deck.stem}.log", "w") as handle:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=spice_env,
+                                stdout=handle, stderr=subprocess.STDOUT)
+    text = (folder / f"{deck.stem}.log").read_text(errors="replace")
+    failure = SPICE_FAILURE.search(text)
+    if result.returncode != 0 or failure:
+        reason = failure.group(0).strip() if failure else f"exit status {result.returncode}"
+        raise BenchError(f"{deck.name} failed ({reason}); see {deck.stem}.log")
+
+
+# Sequencer edges
+
+def sequencer_edges(folder):
+    """Output edges of the sequencer's RTL after en rises, in ns from en."""
+    image = folder / "seq_edges.vvp"
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(image), str(ROOT / "rtl" / "tavbuf_seq.sv"),
+                            str(DECKS / "seq_edges.sv")], cwd=folder, capture_output=True, text=True)
+    if build.returncode != 0 or build.stderr.strip():
+        raise BenchError(f"iverilog failed on the edge bench:\n{build.stdout}{build.stderr}")
+    result = subprocess.run(["vvp", "-n", str(image)], cwd=folder, capture_output=True, text=True)
+    if result.returncode != 0:
+        raise BenchError(f"the edge bench failed:\n{result.stdout}{result.stderr}")
+    edges = {}
+    for line in result.stdout.splitlines():
+        match = EDGE.match(line.strip())
+        if match:
+            name, direction, time = match.groups()
+            edges.setdefault(name, []).append((float(time), direction == "rise"))
+        elif line.startswith("edge"):
+            raise BenchError(f"unparsed edge line {line!r}")
+    for name in ("bias_on", "amp_on", "charge", "mute", "ready"):
+        if name not in edges:
+            raise BenchError(f"the edge bench printed no edge of {name}")
+    return edges
+
+
+def sequencer_standin(edges, folder):
+    """The sequencer as a digital source at the RTL's edges, through the wake bench's bridges."""
+    names = ("bias_on", "amp_on", "charge", "mute", "ready")
+    levels = {"bias_on": False, "amp_on": False, "charge": False, "mute": True, "ready": False}
+    changes = sorted({time for name in names for time, _ in edges[name]})
+
+    # Write one row for the start and one for each edge time
+    rows = [_vector_row(0.0, levels, names)]
+    for time in changes:
+        for name in names:
+            for edge_time, rising in edges[name]:
+                if edge_time == time:
+                    if rising == levels[name]:
+                        raise BenchError(f"{name} {'rises' if rising else 'falls'} twice")
+                    levels[name] = rising
+        rows.append(_vector_row(EN_AT_NS + time, levels, names))
+    (folder / "seq_vectors.txt").write_text("".join(rows))
+
+    text = (DECKS / "seq_vectors.spice").read_text()
+    path = folder / "seq_wake.spice"
+    path.write_text(text)
+    return path
+
+
+def _vector_row(time_ns, levels, names):
+    return f"{time_ns:.3f}n " + " ".join("1s" if levels[name] else "0s" for name in names) + "\n"
+
+
+# Transistor runs
+
+AC_NAMES = {"fwd": ("v(src_in)", "v(port_in)", "v(port_out)"),
+            "rev": ("v(src_out)", "v(port_in)", "v(port_out)")}
+TONE_NAMES = ("v(source_open)", "v(load_side)")
+WAKE_NAMES = ("v(en)", "v(source_open)", "v(load_side)", "i(vdd)",
+              "v(xdut.amp_on)", "v(xdut.charge)", "v(xdut.mute)")
+
+
+def small_signal(folder):
+    """S-parameters of the AC run."""
+    scale, forward = wrdata.read(folder / "ac_fwd.txt", names=AC_NAMES["fwd"], complex_values=True,
+                                 scale="frequency")
+    reverse_scale, reverse = wrdata.read(folder / "ac_rev.txt", names=AC_NAMES["rev"],
+                                         complex_values=True, scale="frequency")
+    if len(scale) != len(reverse_scale) or np.any(scale != reverse_scale):
+        raise MeasureError("forward and reverse sweeps differ")
+    return scale, measure.s_parameters(forward, reverse)
+
+
+def complex_at(frequency, values, target):
+    return complex(measure.value_at(frequency, values.real, target),
+                   measure.value_at(frequency, values.imag, target))
+
+
+def tone_gain(path):
+    """Transducer gain of the last two periods of a tone run."""
+    time, (source, load) = wrdata.read(path, names=TONE_NAMES, single_scale=True, scale="time")
+    _, source_amplitude, _ = measure.period_fit(time, source, FREQUENCY)
+    _, load_amplitude, _ = measure.period_fit(time, load, FREQUENCY)
+    if source_amplitude.size < 3:
+        raise MeasureError(f"{path.name} holds under three periods")
+    gain = measure.db(load_amplitude / (0.5 * source_amplitude))
+    return float(np.mean(gain[-2:]))
+
+
+def wake_periods(folder, vdd):
+    """Period gains of the wake run and the figures of the wake measurement."""
+    time, vectors = wrdata.read(folder / "wake.txt", names=WAKE_NAMES, single_scale=True, scale="time")
+    enable, source, load, _, amp_on, charge, mute = vectors
+    ends, source_amplitude, _ = measure.period_fit(time, source, FREQUENCY)
+    _, load_amplitude, _ = measure.period_fit(time, load, FREQUENCY)
+    gain = measure.db(load_amplitude / (0.5 * source_amplitude))
+    # Take the settled gain over ten periods, flat or not
+    # The record ends 340 ns after en, where the gain at ss_cold still creeps up about
+    # 0.05 dB per 100 ns as the input level settles. The wake bench judges flatness over
+    # its full window, and this bench prints the drift as a figure.
+    figures = measure.wake(time, enable, source, load, vdd, amp_on, charge, mute,
+                           settled_periods=SETTLED_PERIODS, flat_db=math.inf)
+    settled_ends = ends[-SETTLED_PERIODS:]
+    figures["drift_db"] = float(np.polyfit(settled_ends - settled_ends[0], gain[-SETTLED_PERIODS:], 1)[0]
+                                * 100e-9)
+    edge = measure.crossing(time, enable, 0.5 * vdd)
+    amp_on_rise = measure.crossing(time, amp_on, 0.5 * vdd, rising=True)
+    release = measure.crossing(time, charge, 0.5 * vdd, rising=False)
+    return ends, gain, figures, edge, amp_on_rise, release
+
+
+# Fit
+
+def fit(folder, vdd):
+    frequency, (s11, s21, s12, s22) = small_signal(folder)
+    s21_db = float(measure.value_at(frequency, measure.db(s21), FREQUENCY))
+    input_ohms = model_fit.port_resistance(complex_at(frequency, s11, FREQUENCY))
+    output_ohms = model_fit.port_resistance(complex_at(frequency, s22, FREQUENCY))
+    natural_hz, q = model_fit.fit_two_pole(frequency, s21)
+    factor = model_fit.transducer_factor(input_ohms, output_ohms)
+    response = abs(complex(model_fit.two_pole(FREQUENCY, natural_hz, q)))
+    gain = 10.0 ** (s21_db / 20.0) / (factor * response)
+    log(f"S21 {s21_db:.3f} dB, ports {input_ohms:.1f} and {output_ohms:.1f} ohm, "
+        f"poles at {natural_hz / 1e9:.3f} GHz with Q {q:.3f}, gain {gain:.3f}")
+
+    # Compression between the two tone levels
+    small_db = tone_gain(folder / "tone_small.txt")
+    large_db = tone_gain(folder / "tone_large.txt")
+    divider = input_ohms / (model_fit.REFERENCE + input_ohms)
+    saturation = model_fit.fit_saturation(SMALL_V * divider, LARGE_V * divider, small_db - large_db, gain)
+    p1db = model_fit.input_p1db_dbm(saturation, gain, input_ohms)
+    write_points(folder, ((SMALL_V, small_db), (LARGE_V, large_db)))
+    log(f"tone gain {small_db:.3f} dB at -30 dBm and {large_db:.3f} dB at -18 dBm, "
+        f"saturation {saturation:.4f} V, input P1dB {p1db:.2f} dBm")
+
+    # Wake states
+    ends, period_gain, wake, edge, amp_on_rise, release = wake_periods(folder, vdd)
+    settled = wake["gain_db"]
+    off = ends <= edge
+    off_db = float(np.max(period_gain[off][-5:]) - settled)
+    muted = (ends - PERIOD > amp_on_rise) & (ends < release)
+    if not np.any(muted):
+        raise MeasureError("no whole period between amp_on and the charge release")
+    mute_db = float(np.max(period_gain[muted]) - settled)
+    after = ends > release
+    release_db, release_s = model_fit.fit_release(ends[after], period_gain[after], settled, release, PERIOD)
+    log(f"wake from power-down settles in {wake['t_settle'] * 1e9:.2f} ns at {settled:.3f} dB, "
+        f"off {off_db:.1f} dB, muted {mute_db:.1f} dB, release error {release_db:.2f} dB "
+        f"over {release_s * 1e9:.2f} ns")
+
+    parameters = {
+        "INPUT_OHMS": input_ohms, "OUTPUT_OHMS": output_ohms, "GAIN": gain,
+        "NATURAL_HZ": natural_hz, "Q": q, "SATURATION_V": saturation,
+        "OFF_DB": off_db, "MUTE_DB": mute_db, "RELEASE_DB": release_db, "RELEASE_NS": release_s * 1e9,
+    }
+    transistors = {
+        "s21_transistor_db": s21_db,
+        "bw_transistor_mhz": measure.bandwidth(frequency, s21) / 1e6,
+        "compression_db": small_db - large_db,
+        "wake_transistor_ns": wake["t_settle"] * 1e9,
+        "drift_transistor_db": wake["drift_db"],
+    }
+    return parameters, transistors
+
+
+def available_dbm(amplitude):
+    """Available power of an open-circuit source amplitude behind 50 ohms."""
+    return 10.0 * math.log10((0.5 * amplitude) ** 2 / (2.0 * model_fit.REFERENCE) / 1e-3)
+
+
+def write_points(folder, points):
+    """The transistors' tone points, as input and output power, for the compression plot."""
+    rows = ["pin_dbm,pout_dbm,source"]
+    rows += [f"{available_dbm(amplitude):.4f},{available_dbm(amplitude) + gain_db:.4f},transistors"
+             for amplitude, gain_db in points]
+    (folder / "compression_points.csv").write_text("\n".join(rows) + "\n")
+
+
+def write_parameters(parameters, folder, corner):
+    body = ", \\\n    ".join(f".{name}({value:.6g})" for name, value in parameters.items())
+    text = (f"// Tavbuf model parameters at {corner}\n"
+            f"// Written by the model bench (python3 -m tavbuf.model_bench) from its transistor runs.\n"
+            f"`define TAVBUF_MODEL_PARAMS \\\n    {body}\n")
+    path = folder / model_run.PARAMETER_FILE
+    path.write_text(text)
+    return path
+
+
+# Model runs
+
+def model_figures(folder, simulator):
+    """S21 at 100 MHz and the wake time of the model in one simulator.
+
+    One wake run serves both: en rises after the sequencer's power-on charge,
+    and S21 is the mean of the last ten periods, far below compression.
+    """
+    work = folder / simulator
+    command = model_run.build(simulator, folder, work)
+    record = model_run.run(command, FREQUENCY, MODEL_V, MODEL_EN_NS, MODEL_STOP_NS, work / "wake.txt")
+    time = record["time"]
+    ends, source_amplitude, _ = measure.period_fit(time, record["rf_in"], FREQUENCY)
+    _, load_amplitude, _ = measure.period_fit(time, record["rf_out"], FREQUENCY)
+    s21 = float(np.mean(measure.db(load_amplitude[-10:] / (0.5 * source_amplitude[-10:]))))
+    wake = measure.wake(time, record["en"], record["rf_in"], record["rf_out"], 1.0,
+                        record["amp_on"], record["charge"], record["mute"], start=0.0, flat_db=math.inf)
+    log(f"{simulator}: S21 {s21:.3f} dB, wake {wake['t_settle'] * 1e9:.2f} ns at {wake['gain_db']:.3f} dB")
+    return s21, wake["t_settle"] * 1e9
+
+
+def main():
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        corner = environment("SIGNOFF_CORNER")
+        vdd = float(environment("SIGNOFF_VDD"))
+        fields = {"HEADER": environment("SIGNOFF_HEADER"), "NETLIST": environment("SIGNOFF_NETLIST"),
+                  "ROOT": ROOT}
+        spice_env = spice_environment(folder)
+
+        # Transistor runs
+        log(f"corner {corner}, running the transistors")
+        edges = sequencer_edges(folder)
+        running = folder / "seq_running.spice"
+        running.write_text((DECKS / "seq_running.spice").read_text())
+        wake_standin = sequencer_standin(edges, folder)
+        run_spice(write_deck("ac", folder, {**fields, "SEQUENCER": running}), folder, spice_env)
+        run_spice(write_deck("tone", folder, {**fields, "SEQUENCER": running, "SMALL": SMALL_V,
+                                              "LARGE": LARGE_V, "STOP": TONE_STOP}), folder, spice_env)
+        run_spice(write_deck("wake", folder, {**fields, "SEQUENCER": wake_standin,
+                                              "EN_START": f"{EN_AT_NS - 0.05:.2f}n",
+                                              "EN_END": f"{EN_AT_NS + 0.05:.2f}n",
+                                              "STOP": f"{WAKE_STOP_NS:g}n"}), folder, spice_env)
+
+        # Fit and write
+        parameters, transistors = fit(folder, vdd)
+        path = write_parameters(parameters, folder, corner)
+        log(f"wrote {path.name}")
+
+        # Model runs
+        results = {simulator: model_figures(folder, simulator) for simulator in model_run.SIMULATORS}
+    except (BenchError, MeasureError, WrdataError, ModelRunError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
+
+    # Report
+    s21 = transistors["s21_transistor_db"]
+    errors = {simulator: abs(model_s21 - s21) for simulator, (model_s21, _) in results.items()}
+    figures = {
+        "s21_error_db": max(errors.values()),
+        "s21_model_db": min(model_s21 for model_s21, _ in results.values()),
+        **transistors,
+        **{f"s21_{simulator}_db": model_s21 for simulator, (model_s21, _) in results.items()},
+        "wake_model_ns": max(wake for _, wake in results.values()),
+        "bw_model_mhz": model_fit.two_pole_bandwidth(parameters["NATURAL_HZ"], parameters["Q"]) / 1e6,
+        "p1db_model_dbm": model_fit.input_p1db_dbm(parameters["SATURATION_V"], parameters["GAIN"],
+                                                   parameters["INPUT_OHMS"]),
+        "input_ohms": parameters["INPUT_OHMS"],
+        "output_ohms": parameters["OUTPUT_OHMS"],
+        "gain": parameters["GAIN"],
+        "natural_mhz": parameters["NATURAL_HZ"] / 1e6,
+        "q": parameters["Q"],
+        "saturation_v": parameters["SATURATION_V"],
+        "off_db": parameters["OFF_DB"],
+        "mute_db": parameters["MUTE_DB"],
+        "release_db": parameters["RELEASE_DB"],
+        "release_ns": parameters["RELEASE_NS"],
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    main()
