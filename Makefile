@@ -32,11 +32,14 @@ seq-test:
 	@grep -qx "unknown_outputs = 0" build/seq/tb_tavbuf_seq.log
 
 # benches at typical
+# Run every bench of the configuration at tt side by side, then print each row with its limit.
+TYPICAL_BENCHES := sp noise wake idle startup wake_empty wake_reenable model logic flow
 typical: all
-	@for bench in $(BENCHES); do \
-	  echo "running $$bench at tt"; \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^row ' || exit 1; \
-	done
+	@echo "running $(TYPICAL_BENCHES) at tt"
+	signoff sim $(CONFIG) $(TYPICAL_BENCHES) --corner tt --samples 0 -j 4 --out build/typical \
+	  | tee build/typical.txt
+	@echo "rows at tt (build/typical/spec/values.csv)"
+	@$(PYTHON) mk/results_table.py build/typical/spec/values.csv --corner tt
 
 # design reports
 headroom:

@@ -57,6 +57,18 @@ Stage-1 current over corners (open)
    53 % low at ss_cold and 17 % low at ss_hot, no better, so it was not taken. After the
    resize the open-loop gain is within 30 % of typical except at ss_cold (-32 %).
 
+Stage-1 current, three attempts (open)
+   The architecture holds the open-loop gain A within 30 % of typical at every corner, so that
+   the loop gain stays in its window. Three changes were tried, each read with the sizing
+   script's nodal solution at the five corners. A share of current with a negative
+   temperature coefficient in the reference narrowed the stage-1 current to -28 % and +39 %,
+   but put MP1 in triode at ss_cold and showed a second operating point, so it was taken out.
+   A strong-inversion reference left the current 47 to 53 % low at ss_cold, no better. Large
+   footers with RS1, RS2 and RDD1 mostly poly made A follow the poly rather than the
+   transistors, and left A at -33 % at ss_cold and -30 % at ss_hot, the best figure so far.
+   S21 still holds at ss_cold with 0.87 dB of margin in the sp bench. The item stays in
+   signoff/pending with its best figure.
+
 Slow bias start
    With pbias parked at vdd in power-down, MNC's 0.2 mA slewed about 4 pF of filter and MP1
    gate, and MP1's current took 22 to 39 ns to settle after enable. pbias is now parked at
@@ -167,7 +179,8 @@ Fast-charge buffer leakage at ff_hot
 Output reference kicked by the driver
    The replica nodes are 300 kohm to 1 Mohm, and the driver's input pair coupled its tail step
    onto them, so out_preset followed a level 0.2 V high for about 100 ns. A 10 pF MIM capacitor
-   holds each replica node.
+   then held each replica node. Both went when the output driver was taken out (Output driver
+   fighting the core at start-up), and the replica nodes now drive only unity-gain buffers.
 
 Buffer tail reference twenty times too strong
    The tail's reference resistor was written as about 1 kohm of res_generic_po instead of
@@ -233,6 +246,20 @@ Keepers at fast devices with a low supply
    ff_hot_lowv the output keeper holds 193 mV high and the input 30 mV low. This stays open in
    ``signoff/pending``. With mismatch at tt (12 seeds) the output keeper's error has a sigma
    of about 36 mV, of which 25 mV is the core's own running level.
+
+Keepers from a supply-independent current (attempt)
+   The output replica moves 0.13 V per volt of supply where rf_out moves 0.63, because the
+   pull-up lifts the gate level with the supply and the copy's gain of about 5 cancels most of
+   its load's 0.8. A try fed the gate level from a weak-inversion loop, its current through
+   res_high_po, and refitted the resistors over the locked corners and ff_hot_lowv. On the
+   extracted core the keepers then held the output within 65 mV and the input within 31 mV at
+   all six conditions, against 45 and 30, with 0.88 uA at ss_hot and 1.46 uA at ff_hot
+   (operating points). The gate level is then PTAT (0.34 to 0.52 V) and the copy does not
+   cancel it, so the cell is unchanged. Holding the output within 45 mV needs a gate level
+   within about 9 mV over supply, process and temperature, a bandgap-grade reference at tens
+   of nA. With the weak-inversion replica, the long lvt replica and this try, three attempts
+   are recorded, and the best figure at ff_hot_lowv stays 193 mV at the output and 30 mV at
+   the input with the five locked corners held.
 
 Layout
 ------
@@ -304,3 +331,42 @@ Idle bench timed out in CI
    4.664 uA in 146 s against 4.65 uA in about 800 s with the 100 ps steps. The supply current
    still falls slowly at the end of the record (4.69 uA from 800 to 850 ns, 4.64 uA from
    900 to 950 ns), so the 800 to 1000 ns window reads a little high.
+
+Model
+-----
+
+Model bench wake stopped at the bias turn-on
+   The model bench's short wake starts from the power-down operating point and plays the
+   sequencer's edges into the gate drives. With 20 ps print steps ngspice stopped with
+   timestep too small at the first edge that turned something on (bias_on at 80 ns, or amp_on
+   at 110 ns), whether the edges came from PWL sources, from a d_source through the wake
+   bench's dac_bridge, with gear integration, a larger itl4, a smaller gmin or a shunt
+   resistance (``ngspice -b`` on the bench's deck at tt, in signoff's mode). With 25 ps steps
+   the run passes at all five corners and takes under a minute. The edges now come from a
+   d_source through the same bridges as the wake bench.
+
+Model wake keyed on the wrong control
+   The model's wake first held the tone at MUTE_DB until mute fell. The transistors pass the
+   tone again as soon as charge falls (the tt wake from power-down reads 13.9 dB in the period
+   after the charge release, against 15.0 dB settled), because the mute switch only presets
+   the output's DC level. The model now mutes while charge is high and fits the error after
+   the charge release.
+
+Release error fitted as the mean of dB
+   A first fit of the gain error after the charge release took each period's gain as the mean
+   of its dB value. At ff_cold the release period reads 1.09 dB low and the next ones 0.1 dB
+   high, and the fit ran to its shortest time constant with an error of 55 dB. The fit now
+   reads a period as the mean of its linear amplitude, as the period fit does, and bounds the
+   time constant to 0.5 ns and the error to 40 dB. The model's release period still reads
+   within 1 dB at ff_cold where the transistors' reads 1.09 dB low, so the model's wake time
+   there is 109.8 ns against 119.8 ns for the transistors' short wake (the wake bench reads
+   109.75 ns).
+
+Compressed tone read low with a slope in the fit
+   The period fit (cosine, sine, offset and slope) read the model's tone at its 1 dB
+   compression point 0.17 dB below the model's own equation. A slope column is not orthogonal
+   to the harmonics that compression makes, so part of the third harmonic leaks into the
+   fundamental. The model bench and the compression sweep now fit offset, slope and the first
+   five harmonics. The wake bench keeps the architecture's fit. Its tone is 12 dB below the
+   compression point, and the third harmonic falls with the square of the level, which puts
+   the error near 0.01 dB by the model's tanh (an estimate, not a run).

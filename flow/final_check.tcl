@@ -39,3 +39,6 @@ foreach inst [$block getInsts] {
 }
 puts "flow: final layout holds $total instances, $logic of them logic cells"
 puts "flow: chain and clock gate present, every supply pin connected"
+
+# Measure the disable order
+source [file join [file dirname [info script]] disable_order.tcl]

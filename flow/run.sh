@@ -102,7 +102,21 @@ violations = number(route, "detailedroute__route__drc_errors", route_path)
 if violations != int(violations) or violations < 0:
     sys.exit(f"flow: detailedroute__route__drc_errors in {route_path} is {violations!r}, not a count")
 
+# Read the disable order at each corner of config.mk
+# Both arrivals count from en's fall at its port (flow/disable_order.tcl).
+margins = []
+for corner in ("slow", "fast"):
+    clear = number(report, f"finish__timing__disable__clear_arrival__corner:{corner}", report_path) * to_ns
+    outputs = number(report, f"finish__timing__disable__output_arrival__corner:{corner}", report_path) * to_ns
+    if clear <= 0 or outputs <= 0:
+        sys.exit(f"flow: the disable arrivals at {corner} in {report_path} are not both positive")
+    print(f"flow: at {corner}, en's fall reaches the amp_on clear after {clear:.3f} ns, "
+          f"mute and charge after {outputs:.3f} ns")
+    margins.append(clear - outputs)
+margin = min(margins)
+
 print(f"setup_slack_ns = {setup:.3f}")
 print(f"hold_slack_ns = {hold:.3f}")
 print(f"route_violations = {int(violations)}")
+print(f"disable_margin_ns = {margin:.3f}")
 PYTHON

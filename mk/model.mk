@@ -21,3 +21,16 @@ compression: all
 	signoff sim signoff/tavbuf.toml model --corner tt --samples 0 --out $(MODEL_BUILD)/signoff
 	$(PYTHON) -m tavbuf.model_compression --run $(MODEL_BUILD)/signoff/spec/model/tt \
 	  --out $(MODEL_BUILD)/compression.csv
+
+# Corner parameter files for the model's users
+# Copy the files that the model bench wrote in a signoff run, CI's by default.
+MODEL_RUNS ?= build/signoff/tavbuf
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+.PHONY: model-params
+model-params:
+	@for corner in $(MODEL_CORNERS); do \
+	  source=$(MODEL_RUNS)/spec/model/$$corner/tavbuf_model_params.svh; \
+	  test -f $$source || { echo "model-params: $$source is missing"; exit 1; }; \
+	  echo "model-params: $$corner from $$source"; \
+	  cp $$source model/params/$$corner.svh; \
+	done

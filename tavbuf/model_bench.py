@@ -178,14 +178,14 @@ def complex_at(frequency, values, target):
 
 
 def tone_gain(path):
-    """Transducer gain of the last two periods of a tone run."""
+    """Transducer gain over the last two periods of a tone run."""
     time, (source, load) = wrdata.read(path, names=TONE_NAMES, single_scale=True, scale="time")
-    _, source_amplitude, _ = measure.period_fit(time, source, FREQUENCY)
-    _, load_amplitude, _ = measure.period_fit(time, load, FREQUENCY)
-    if source_amplitude.size < 3:
+    stop = float(time[-1])
+    start = stop - 2.0 * PERIOD
+    if stop - time[0] < 2.99 * PERIOD:
         raise MeasureError(f"{path.name} holds under three periods")
-    gain = measure.db(load_amplitude / (0.5 * source_amplitude))
-    return float(np.mean(gain[-2:]))
+    return float(measure.db(model_fit.tone_amplitude(time, load, FREQUENCY, start, stop)
+                            / (0.5 * model_fit.tone_amplitude(time, source, FREQUENCY, start, stop))))
 
 
 def wake_periods(folder, vdd):
@@ -299,13 +299,20 @@ def model_figures(folder, simulator):
     command = model_run.build(simulator, folder, work)
     record = model_run.run(command, FREQUENCY, MODEL_V, MODEL_EN_NS, MODEL_STOP_NS, work / "wake.txt")
     time = record["time"]
-    ends, source_amplitude, _ = measure.period_fit(time, record["rf_in"], FREQUENCY)
-    _, load_amplitude, _ = measure.period_fit(time, record["rf_out"], FREQUENCY)
-    s21 = float(np.mean(measure.db(load_amplitude[-10:] / (0.5 * source_amplitude[-10:]))))
+    s21 = model_tone_gain(record)
     wake = measure.wake(time, record["en"], record["rf_in"], record["rf_out"], 1.0,
                         record["amp_on"], record["charge"], record["mute"], start=0.0, flat_db=math.inf)
     log(f"{simulator}: S21 {s21:.3f} dB, wake {wake['t_settle'] * 1e9:.2f} ns at {wake['gain_db']:.3f} dB")
     return s21, wake["t_settle"] * 1e9
+
+
+def model_tone_gain(record, periods=10):
+    """Transducer gain of a model record over its last periods."""
+    time = record["time"]
+    stop = float(time[-1])
+    start = stop - periods * PERIOD
+    return float(measure.db(model_fit.tone_amplitude(time, record["rf_out"], FREQUENCY, start, stop)
+                            / (0.5 * model_fit.tone_amplitude(time, record["rf_in"], FREQUENCY, start, stop))))
 
 
 def main():

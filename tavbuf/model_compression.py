@@ -10,9 +10,9 @@ from pathlib import Path
 
 import numpy as np
 
-from . import measure, model_run
+from . import model_run
 from .measure import MeasureError
-from .model_bench import FREQUENCY, MODEL_EN_NS, MODEL_STOP_NS, available_dbm
+from .model_bench import FREQUENCY, MODEL_EN_NS, MODEL_STOP_NS, model_tone_gain
 from .model_run import ModelRunError
 
 LEVELS_DBM = np.arange(-40.0, -4.9, 2.5)
@@ -29,10 +29,8 @@ def sweep(run_folder, work, simulator="verilator"):
     for dbm in LEVELS_DBM:
         record = model_run.run(command, FREQUENCY, source_amplitude(dbm), MODEL_EN_NS, MODEL_STOP_NS,
                                work / "tone.txt")
-        _, source, _ = measure.period_fit(record["time"], record["rf_in"], FREQUENCY)
-        _, load, _ = measure.period_fit(record["time"], record["rf_out"], FREQUENCY)
-        gain = float(np.mean(measure.db(load[-10:] / (0.5 * source[-10:]))))
-        rows.append((available_dbm(source[-1]), available_dbm(source[-1]) + gain))
+        gain = model_tone_gain(record)
+        rows.append((float(dbm), float(dbm) + gain))
         print(f"model_compression: {dbm:6.1f} dBm in, gain {gain:.3f} dB", flush=True)
     return rows
 

@@ -85,6 +85,29 @@ def two_pole_bandwidth(natural_hz, q, reference=100e6):
     return float(math.exp(math.log(low) + (low_db - level) / (low_db - high_db) * math.log(high / low)))
 
 
+# Tone amplitude
+
+def tone_amplitude(time, signal, frequency, start, stop, harmonics=5):
+    """Amplitude of a tone's fundamental from start to stop.
+
+    Fits offset, slope and the first harmonics by least squares. The slope's
+    column is not orthogonal to the harmonics, so a fit of the fundamental
+    with a slope alone reads a compressed tone's amplitude low.
+    """
+    time = np.asarray(time, dtype=float)
+    window = (time >= start) & (time <= stop)
+    if np.count_nonzero(window) < 4 * (harmonics + 2):
+        raise MeasureError(f"under {4 * (harmonics + 2)} samples from {start:.4g} to {stop:.4g} s")
+    t = time[window] - 0.5 * (start + stop)
+    columns = [np.ones_like(t), t / (stop - start)]
+    for k in range(1, harmonics + 1):
+        phase = 2.0 * math.pi * k * frequency * t
+        columns += [np.cos(phase), np.sin(phase)]
+    coefficients, *_ = np.linalg.lstsq(np.column_stack(columns), np.asarray(signal, dtype=float)[window],
+                                       rcond=None)
+    return float(math.hypot(coefficients[2], coefficients[3]))
+
+
 # Compression
 
 def tanh_describing(drive, points=2048):

@@ -153,3 +153,19 @@ def test_available_power():
     # 20 mV open circuit behind 50 ohms is -30 dBm available
     assert model_bench.available_dbm(0.02) == pytest.approx(-30.0, abs=0.01)
     assert db(2.0) == pytest.approx(6.0206, abs=1e-4)
+
+
+# Tone amplitude
+
+def test_tone_amplitude_with_harmonics_and_drift():
+    time = np.linspace(0.0, 30e-9, 3001)
+    phase = 2.0 * math.pi * 100e6 * time
+    signal = 0.2 * np.sin(phase + 0.3) + 0.03 * np.sin(3.0 * phase) + 0.01 * np.cos(2.0 * phase) \
+        + 0.5 + 2e6 * time
+    assert model_fit.tone_amplitude(time, signal, 100e6, 10e-9, 30e-9) == pytest.approx(0.2, rel=1e-6)
+
+
+def test_tone_amplitude_needs_samples():
+    time = np.linspace(0.0, 30e-9, 11)
+    with pytest.raises(MeasureError):
+        model_fit.tone_amplitude(time, np.sin(time), 100e6, 10e-9, 30e-9)

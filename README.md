@@ -173,19 +173,39 @@ beside them.
 | rf_out | 153 | 100 | 117 |
 | rf_in | 38 | 30 | 25 |
 
+## Model, logic and flow
+
+model/tavbuf_model.sv is a real-number SystemVerilog model of the IP for the radio's top-level
+simulation, with the sequencer's own RTL inside. It runs in Verilator and Icarus from the same
+source. The model bench (`model` in signoff/tavbuf.toml) runs the transistors at each corner
+(AC, a tone at -30 and -18 dBm, and a wake from power-down), fits the model's parameters,
+writes them as tavbuf_model_params.svh in its run folder, and runs the model in both
+simulators. model/params/CORNER.svh holds the parameters of CI's run at each corner. The
+datasheet (doc/datasheet.rst) says how to use the model.
+
+The logic bench (`logic`) is a self-checking testbench around the model and the sequencer in
+Icarus. It checks the wake against the model's gain, disables with the clock running and
+stopped, a re-enable while charging, reset in the middle of a wake and en glitches shorter
+than a clock period, and a reset test counts unknown outputs. The flow bench (`flow`) takes
+the sequencer through the stock OpenROAD flow on sky130hd with flow/run.sh, with a 10 ns
+clock, the slow and fast corners and a 5 % derate, and keeps the hand-placed delay chain and
+clock gate.
+
 ## Running it
 
 You need the sign-off tool `signoff`, installed on the machine, which this project uses for
 every judged figure. Only its last line SIGNOFF PASS means signed off. SIGNOFF OPEN means that
 every failing item is listed in `signoff/pending`, which CI prints. The other tools are ngspice
-45, Icarus Verilog, Yosys, Magic, Netgen, KLayout's Python module ($PYTHON_EXE), Python 3 with
-numpy, and the SKY130 kit under `$PDK_ROOT`.
+45, Icarus Verilog, Verilator, Yosys, OpenROAD-flow-scripts (`$FLOW_HOME`), Magic, Netgen,
+KLayout's Python module (`$PYTHON_EXE`), and the SKY130 kit under `$PDK_ROOT`. Python 3 needs
+numpy, matplotlib for the datasheet's curves, and scikit-rf, the S-parameter library that
+writes the Touchstone files. `.ci/run` installs the Python packages with pip.
 
-To run the benches at typical and print their figures:
+To run every bench at typical and print each row with its limit:
 
     make typical
 
-To run the tests:
+To run the tests, including the model's known-answer check in both simulators:
 
     make test
 
@@ -201,14 +221,24 @@ To run the tests:
 | `make wake-cases` | the wake cases below at typical |
 | `make crossings` | sp, startup and wake at the crossings of the specification's ranges, written to doc/crossings.rst |
 | `make mismatch-ss-hot` | the sp and wake mismatch rows at ss_hot, written to doc/mismatch_ss_hot.rst |
+| `make model-test` | tones through the model in Verilator and Icarus against its own equations |
+| `make compression` | the model bench at tt, then the source power swept through the model (build/model/compression.csv) |
+| `make model-params` | copies the model bench's parameter files of a signoff run into model/params |
+| `make flow` | the sequencer's OpenROAD flow in build/flow |
+| `make touchstone` | a two-port .s2p file for each corner from the sp runs, in build/touchstone |
+| `make noise-sweep` | the noise bench's deck swept from 3 MHz to 3 GHz at tt |
+| `make datasheet` | the datasheet's curves in doc/plots from signoff's runs |
+| `make results` | doc/results.rst, the rows of signoff's values at the five corners |
 
 ## Documents
 
 | Document | Contents |
 |---|---|
+| doc/datasheet.rst | the user guide: operation, connection, the model, every figure at the five corners, curves and departures from the published design |
+| doc/results.rst | the rows at the five corners from CI's run, written by `make results` |
 | doc/design_review.rst | review findings on the plan and on the first circuit, their fixes and the runs that cover them |
 | doc/failures.rst | design failures met on the way, with cause and fix |
 | doc/crossings.rst | figures at the crossings of the specification's ranges |
 | doc/mismatch_ss_hot.rst | the mismatch samples at ss_hot |
-| doc/layout.png | the drawn core |
+| doc/layout.png, doc/plots | the drawn core and the datasheet's curves |
 | signoff/pending | every figure not yet met and every part not yet built |
