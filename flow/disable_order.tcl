@@ -61,11 +61,11 @@ proc disable_clear_pins {register} {
 
 # Give a path's arrival counted from its start
 # The start is en's fall at the port, at the input delay of the path's kind.
-proc disable_path_delay {path_end} {
+proc disable_path_delay {path_end source_port} {
     set points [get_property $path_end points]
     set start [lindex $points 0]
-    if {[get_full_name [get_property $start pin]] ne "en"} {
-        utl::error FLW 915 "a path starts at [get_full_name [get_property $start pin]], not at en"
+    if {[get_full_name [get_property $start pin]] ne $source_port} {
+        utl::error FLW 915 "a path starts at [get_full_name [get_property $start pin]], not at $source_port"
     }
     return [expr {[get_property [lindex $points end] arrival] - [get_property $start arrival]}]
 }
@@ -124,7 +124,7 @@ foreach corner $::env(CORNERS) {
             if {[$path_end end_transition] ne "v"} {
                 utl::error FLW 919 "en's fall reaches [get_full_name $pin] as a rise at $corner"
             }
-            set delay [disable_path_delay $path_end]
+            set delay [disable_path_delay $path_end [get_full_name $disable_source]]
             if {$clear eq {} || $delay < $clear} {
                 set clear $delay
                 set clear_pin [get_full_name [$path_end pin]]
@@ -142,7 +142,7 @@ foreach corner $::env(CORNERS) {
             utl::error FLW 920 "no path from en to $port at $corner"
         }
         foreach path_end $ends {
-            set delay [disable_path_delay $path_end]
+            set delay [disable_path_delay $path_end [get_full_name $disable_source]]
             if {$outputs eq {} || $delay > $outputs} {
                 set outputs $delay
                 set outputs_port [get_full_name [$path_end pin]]

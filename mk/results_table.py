@@ -85,7 +85,8 @@ def main():
         if not figures:
             cells = ["not run"] * len(corners)
         bench = row["figure"].split(".")[0]
-        lines.append([row["name"], limit(row), *cells, SOURCES.get(bench, bench)])
+        source = "model against extracted" if row["figure"] == "model.s21_error_db" else SOURCES.get(bench, bench)
+        lines.append([row["name"], limit(row), *cells, source])
 
     # Print
     if arguments.rst:

@@ -189,7 +189,9 @@ stopped, a re-enable while charging, reset in the middle of a wake and en glitch
 than a clock period, and a reset test counts unknown outputs. The flow bench (`flow`) takes
 the sequencer through the stock OpenROAD flow on sky130hd with flow/run.sh, with a 10 ns
 clock, the slow and fast corners and a 5 % derate, and keeps the hand-placed delay chain and
-clock gate.
+clock gate. Besides setup and hold slack and routing violations it prints the disable margin:
+when en falls, mute and the charge release must leave the sequencer before the delay chain
+clears amp_on, a minimum delay between two paths that the setup and hold checks do not test.
 
 ## Running it
 
