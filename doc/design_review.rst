@@ -243,3 +243,27 @@ sim`` runs on the schematic unless the row names the extracted core.
        the nodal solution is -33 % at ss_cold and -30 % at ss_hot against the architecture's
        30 % window, and ``signoff/pending`` keeps the row with these figures.
      - ``make sizing``, ``python3 -m tavbuf.sizing --corners``, ``make headroom``
+   * - 22
+     - The load swings about +200 mV and -430 mV for about 4 ns when amp_on and charge rise at
+       tt, and no wake figure counts it, because the offset is fitted per period and a period
+       that holds a control edge is left out of mute_db.
+     - low
+     - None in the circuit. The ports are still held by the charge switches for the next
+       60 ns, and the datasheet states the glitch so that a following stage ignores its
+       input until the charge release.
+     - the wake curve in doc/plots/wake.png, read from the tt wake record of CI's run
+   * - 23
+     - When en falls, mute and the charge release must leave the sequencer before the delay
+       chain clears amp_on. That is a minimum delay between two paths from the en pin, which
+       the flow's setup and hold checks do not test, and the RTL's behavioural delays time
+       neither library corner.
+     - medium
+     - The flow bench measures the margin on the routed sequencer at both corners.
+     - ``flow_disable`` row (1.98 ns at the fast corner)
+   * - 24
+     - The model's wake first muted the tone until mute fell, where the transistors pass it
+       from the charge release on, so the model's gain after the release was wrong for 10 ns.
+     - low
+     - The model mutes while charge is high and fits the error after the charge release from
+       the transistors' wake at each corner.
+     - model bench at every corner, ``model_wake`` row

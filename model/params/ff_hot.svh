@@ -1,0 +1,13 @@
+// Tavbuf model parameters at ff_hot
+// Written by the model bench (python3 -m tavbuf.model_bench) from its transistor runs.
+`define TAVBUF_MODEL_PARAMS \
+    .INPUT_OHMS(51.2051), \
+    .OUTPUT_OHMS(40.8258), \
+    .GAIN(10.3449), \
+    .NATURAL_HZ(1.44208e+09), \
+    .Q(0.782767), \
+    .SATURATION_V(0.584069), \
+    .OFF_DB(-44.5072), \
+    .MUTE_DB(-15.8955), \
+    .RELEASE_DB(-3.94781), \
+    .RELEASE_NS(2.37416)

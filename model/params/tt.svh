@@ -1,0 +1,13 @@
+// Tavbuf model parameters at tt
+// Written by the model bench (python3 -m tavbuf.model_bench) from its transistor runs.
+`define TAVBUF_MODEL_PARAMS \
+    .INPUT_OHMS(51.9471), \
+    .OUTPUT_OHMS(46.0508), \
+    .GAIN(10.6725), \
+    .NATURAL_HZ(1.43442e+09), \
+    .Q(0.793577), \
+    .SATURATION_V(0.640245), \
+    .OFF_DB(-47.2986), \
+    .MUTE_DB(-16.2689), \
+    .RELEASE_DB(-1.78527), \
+    .RELEASE_NS(4.22191)

@@ -27,61 +27,101 @@ switch preset the ports while the amplifier wakes. A SystemVerilog sequencer, cl
 
 ## Results
 
-The figures below come from `signoff run signoff/tavbuf.toml` as `.ci/run` ran it on a clean
-clone of commit a9e5f88. The core and the bias are the drawn cells' extracted netlists
-(`make extracted`), and the preset, the gate drives and the sequencer are schematic, so
-signoff labels the runs schematic. Each figure is the worst over the five corners unless the
-row says otherwise.
+The figures below come from `.ci/run` on a clean clone of commit 2d6d528, which ended with
+status 0 in 2484 s (41 minutes on 8 cores, against an aim of 30). `signoff run
+signoff/tavbuf.toml` ended SIGNOFF PASS, and `signoff run signoff/tavbuf_core.toml` ended
+SIGNOFF PASS with DRC clean in KLayout and Magic, LVS matched, and the core alone at 12.88 dB
+worst on core_sp. In the column "from", extracted means that the core and the bias are the
+drawn cells' extracted netlists (`make extracted`) while the preset, the gate drives and the
+sequencer are schematic or RTL, which is why signoff labels those runs schematic. Model rows
+come from the real-number model at parameters that the model bench fitted at that corner. A
+mismatch row gives its worst sample at tt. `make results` writes the same table into
+doc/results.rst, and `make typical` prints its tt column.
 
-| Figure | Limit | Worst | Where |
-|---|---|---|---|
-| S21 at 100 MHz | at least 12 dB | 12.87 dB | ss_cold |
-| upper -3 dB frequency | at least 800 MHz | 1203 MHz | ss_hot |
-| upper -3 dB frequency at typical (stretch) | at least 1500 MHz | 1596 MHz, met | tt |
-| worse of S11 and S22, 50 to 500 MHz | at most -10 dB | -12.46 dB | ss_hot |
-| peaking above the 100 MHz gain | at most 1 dB | 0.12 dB | ff_cold |
-| least Edwards-Sinsky mu, 10 MHz to 5 GHz | at least 1 | 1.263 | ss_cold |
-| noise figure at 300 MHz (stretch) | at most 5 dB | 6.76 dB, missed | tt |
-| wake time | at most 150 ns | 109.75 ns | all five |
-| settled gain after wake | at least 12 dB | 12.67 dB | ss_cold |
-| supply power, running | at most 45 mW | 27.8 mW | tt |
-| supply current, en low | at most 5 uA | 4.65 uA | ss_hot |
-| start-up error against the enabled operating point | at most 2 % | 0.012 % | ss_hot |
-| load's DC step after en (the project's own row) | at most 60 mV | 10.6 mV | ss_hot |
-| S21 at 100 MHz over mismatch samples | at least 12 dB | 14.59 dB | tt |
-| worse match over mismatch samples | at most -10 dB | -19.32 dB | tt |
-| wake time over mismatch samples | at most 150 ns | 109.75 ns | tt |
-| wake time from empty capacitors at power-on | at most 150 ns | 109.75 ns | all five |
-| wake time after 10 us of power-down | at most 150 ns | 119.75 ns | all five |
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
+|---|---|---|---|---|---|---|---|
+| s21_100m | at least 12 dB | 15.07 | 12.87 | 13.68 | 15.65 | 15.22 | extracted |
+| bandwidth | at least 800 MHz | 1596 | 1460 | 1203 | 2075 | 1586 | extracted |
+| bandwidth_stretch | at least 1500 MHz (stretch), met | 1596 | | | | | extracted |
+| match | at most -10 dB | -19.52 | -17.39 | -12.46 | -15.91 | -17.36 | extracted |
+| peaking | at most 1 dB | 0.019 | 0.001 | 0.001 | 0.121 | 0.013 | extracted |
+| stability (mu) | at least 1 | 1.293 | 1.263 | 1.272 | 1.304 | 1.323 | extracted |
+| noise_stretch | at most 5 dB (stretch), missed | 6.76 | | | | | extracted |
+| wake | at most 150 ns | 109.75 | 109.75 | 109.75 | 109.75 | 109.75 | extracted |
+| function (settled gain) | at least 12 dB | 14.97 | 12.67 | 13.56 | 15.55 | 15.15 | extracted |
+| power | at most 45 mW | 27.83 | | | | | extracted |
+| power_down | at most 5 uA | 2.23 | 1.93 | 4.66 | 2.58 | 3.02 | extracted |
+| startup | at most 2 % | 0.008 | 0.005 | 0.012 | 0.005 | 0.010 | extracted |
+| s21_mismatch | at least 12 dB | 14.59 | | | | | extracted |
+| match_mismatch | at most -10 dB | -19.32 | | | | | extracted |
+| wake_mismatch | at most 150 ns | 109.75 | | | | | extracted |
+| wake_power_on | at most 150 ns | 109.75 | 109.75 | 109.75 | 109.75 | 109.75 | extracted |
+| wake_after_disable | at most 150 ns | 119.75 | 119.75 | 119.75 | 119.75 | 119.75 | extracted |
+| load_step (own row) | at most 60 mV | 7.8 | 5.7 | 10.6 | 10.1 | 6.4 | extracted |
+| model_agreement | at most 0.5 dB | 0.0006 | 0.0014 | 0.0075 | 0.0008 | 0.0007 | model against extracted |
+| model_gain (own row) | at least 12 dB | 15.07 | 12.87 | 13.68 | 15.65 | 15.22 | model |
+| model_bandwidth (own row) | at least 800 MHz | 1586 | 1453 | 1199 | 2057 | 1578 | model |
+| model_wake (own row) | at most 150 ns | 109.8 | 109.8 | 109.8 | 109.8 | 109.8 | model |
+| logic_bench | at most 0 failures | 0 | | | | | RTL |
+| logic_reset | at most 0 unknown outputs | 0 | | | | | RTL |
+| flow_setup | at least 0 ns | 0.360 | | | | | routed sequencer |
+| flow_hold | at least 0 ns | 0.175 | | | | | routed sequencer |
+| flow_route | at most 0 violations | 0 | | | | | routed sequencer |
+| flow_disable (own row) | at least 0 ns | 1.982 | | | | | routed sequencer |
+
+The flow rows are the worst of the slow and fast corners. Three planted faults were caught:
+the synchroniser's asynchronous clear dropped (logic_bench, 2 failures), RS1 drawn at half its
+length (s21_100m, 11.71 dB at ss_cold) and MNC drawn with four fingers in place of seven
+(model_gain, 10.81 dB at ss_cold). In signoff/tavbuf_core.toml an RF2 unit shorted in the
+layout was caught by LVS.
 
 The wake bench also prints mute_db, the tone while amp_on and mute are both high against the
 settled gain, and window_db, the largest distance of the period gain from its settled value
 from 150 ns after en.
 
-| Corner | t_settle (ns) | gain (dB) | load_step (mV) | mute_db (dB) | window_db (dB) |
-|---|---|---|---|---|---|
-| tt | 109.75 | 14.97 | 7.8 | -16.3 | 0.053 |
-| ss_cold | 109.75 | 12.67 | 5.7 | -13.9 | 0.086 |
-| ss_hot | 109.75 | 13.56 | 10.6 | -13.3 | 0.039 |
-| ff_cold | 109.75 | 15.55 | 10.1 | -18.4 | 0.076 |
-| ff_hot | 109.75 | 15.15 | 6.4 | -15.9 | 0.071 |
+| Corner | t_settle (ns) | gain (dB) | load_step (mV) | mute_db (dB) | window_db (dB) | power (mW) |
+|---|---|---|---|---|---|---|
+| tt | 109.75 | 14.97 | 7.8 | -16.3 | 0.053 | 27.8 |
+| ss_cold | 109.75 | 12.67 | 5.7 | -13.9 | 0.086 | 16.2 |
+| ss_hot | 109.75 | 13.56 | 10.6 | -13.3 | 0.039 | 19.2 |
+| ff_cold | 109.75 | 15.55 | 10.1 | -18.4 | 0.076 | 38.2 |
+| ff_hot | 109.75 | 15.15 | 6.4 | -15.9 | 0.071 | 44.4 |
 
-The model, logic bench and flow rows are not built yet, and `signoff/pending` lists them with
-the other open items. `signoff run signoff/tavbuf_core.toml` on the same clone ended SIGNOFF
-PASS, with DRC clean in KLayout and Magic, LVS matched, and the core alone at 12.88 dB worst
-on core_sp. CI took 2208 s (37 minutes) on 8 cores, against an aim of 30. The run used 261
-CPU minutes, so 8 cores cannot finish it in under 33 minutes, and the power-on and re-enable
-wakes start last. Under the load of the full run each bench took the time below a corner.
+The model bench printed these fitted parameters and figures in the same run. The input 1 dB
+compression point is the model's, from its tanh fitted to the transistors' tones at -30 and
+-18 dBm.
+
+| Corner | input / output ohm | natural frequency (MHz) | Q | input P1dB (dBm) | error after the charge release |
+|---|---|---|---|---|---|
+| tt | 51.9 / 46.1 | 1434 | 0.79 | -17.5 | -1.79 dB over 4.2 ns |
+| ss_cold | 57.6 / 55.6 | 1395 | 0.74 | -19.7 | -0.30 dB over 34 ns |
+| ss_hot | 68.8 / 57.5 | 1160 | 0.73 | -19.4 | -0.09 dB over 89 ns |
+| ff_cold | 41.0 / 38.1 | 1756 | 0.86 | -18.3 | -19.2 dB over 0.84 ns |
+| ff_hot | 51.2 / 40.8 | 1442 | 0.78 | -18.0 | -3.95 dB over 2.4 ns |
+
+signoff/pending holds two items, each with three recorded attempts in doc/failures.rst and its
+best figure: the keepers at the crossing ff_hot_lowv (output 193 mV high against 45 mV, every
+locked row still met there) and the stage-1 open-loop gain at ss_cold (-33 % against the
+architecture's 30 % window, S21 still met). Under the load of the full run each bench took the
+time below a run.
 
 | Bench | Runs | Time a run under load (s) |
 |---|---|---|
-| sp | 25 with the mismatch samples | 2 to 3 |
-| noise | 1 | 2 |
-| wake | 15 with the mismatch samples | about 510 |
-| idle | 5 | 800 to 840 |
-| startup | 5 | 100 to 115 |
-| wake_empty | 5 | about 335 |
-| wake_reenable | 5 | 520 to 545 |
+| sp | 25 with the mismatch samples | 3 to 5 |
+| noise | 1 | 1 |
+| wake | 15 with the mismatch samples | 393 to 463 |
+| idle | 5 | 274 to 564 |
+| startup | 5 | 83 to 107 |
+| wake_empty | 5 | 385 to 461 |
+| wake_reenable | 5 | 442 to 552 |
+| model | 5 | 178 to 209 |
+| logic | 1 | 15 |
+| flow | 1 | 200 |
+
+The times are read from the run folders' file times. The spec check took 2029 s and the
+three faults 332 s, most of it the model bench at five corners on the drawn bias with MNC's
+slip. The 30-minute aim would need the wake benches shorter, and their records are what the
+wake rows judge, so they were left as they are.
 
 The wake cases below ran at typical with `make wake-cases`, on the same netlists. In the two
 keeper cases both external capacitors start charged off their level, the input by 30 mV and
@@ -99,8 +139,8 @@ wake time holds.
 | both capacitors empty at power-on | 109.75 ns | 14.97 dB | 12.3 mV | 0.05 dB | |
 | running, 10 us of power-down, then re-enabled | 119.75 ns | 14.92 dB | 9.2 mV | 0.05 dB | |
 
-The idle bench runs for 1000 ns and averages the supply current over its last 200 ns, because
-the sequencer's 500 ns power-on charge runs first after reset.
+The idle bench runs for 1000 ns, with steps of up to 1 ns, and averages the supply current over
+its last 200 ns, because the sequencer's 500 ns power-on charge runs first after reset.
 
 ## Ports
 
@@ -124,6 +164,7 @@ the sequencer's 500 ns power-on charge runs first after reset.
 | tavbuf_ctrl | cells/tavbuf_ctrl.spice | kit cells that buffer the sequencer outputs into gate drives |
 | tavbuf | cells/tavbuf.spice | top level |
 | tavbuf_seq | rtl/tavbuf_seq.sv | wake sequencer |
+| tavbuf_model | model/tavbuf_model.sv | real-number model for the radio's top level, with the sequencer inside |
 
 ## Operation
 
