@@ -211,7 +211,67 @@ in both simulators, and ``make compression`` sweeps the source power through the
 Figures
 -------
 
+The table gives every row of the specification and the project's own rows at the five
+corners, from the clean-clone CI run of commit 2d6d528 (``signoff run signoff/tavbuf.toml``,
+written into this folder by ``make results``). Extracted means that the core and the bias are
+their extracted layout while the preset, the gate drives and the sequencer are schematic or
+RTL. Model rows come from the real-number model at the parameters that the model bench fitted
+at that corner. A mismatch row gives its worst sample at tt, and the flow rows the worse of
+the slow and fast corners. Of the two stretch rows, the bandwidth at tt is met (1596 MHz
+against 1500) and the noise figure at 300 MHz is missed (6.76 dB against 5, from .noise at
+27 C).
+
 .. include:: results.rst
+
+The model bench fitted these parameters in the same run. The input 1 dB compression point is
+the model's, from its tanh fitted to the transistors' tones at -30 and -18 dBm.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input / output (ohm)
+     - Natural frequency (MHz)
+     - Q
+     - Input P1dB (dBm)
+     - Error after the charge release
+   * - tt
+     - 51.9 / 46.1
+     - 1434
+     - 0.79
+     - -17.5
+     - -1.79 dB over 4.2 ns
+   * - ss_cold
+     - 57.6 / 55.6
+     - 1395
+     - 0.74
+     - -19.7
+     - -0.30 dB over 34 ns
+   * - ss_hot
+     - 68.8 / 57.5
+     - 1160
+     - 0.73
+     - -19.4
+     - -0.09 dB over 89 ns
+   * - ff_cold
+     - 41.0 / 38.1
+     - 1756
+     - 0.86
+     - -18.3
+     - -19.2 dB over 0.84 ns
+   * - ff_hot
+     - 51.2 / 40.8
+     - 1442
+     - 0.78
+     - -18.0
+     - -3.95 dB over 2.4 ns
+
+At ff_cold the release error is a notch of under a nanosecond. It stands for the transistors'
+release period, which reads 1.09 dB low in the model bench's wake from power-down. The fit
+takes a period's gain as the mean of its linear amplitude, while the period fit of a tone
+weighs a notch by the tone's phase, so the model's own wake reads that period within 1 dB.
+Its wake time at ff_cold is 109.8 ns against 119.8 ns for the transistors' short wake, and
+the wake bench reads 109.75 ns there.
 
 Curves
 ------
