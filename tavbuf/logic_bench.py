@@ -1,8 +1,5 @@
 """Tavbuf logic bench"""
 
-# Builds the self-checking logic testbench around the model and the wake
-# sequencer in Icarus, runs it in $SIGNOFF_DIR, and prints its two figures.
-
 import argparse
 import re
 import subprocess

@@ -1,10 +1,5 @@
 """Model bench"""
 
-# Runs the transistors at one corner (AC, a tone at two levels and a wake from
-# power-down), fits the real-number model's parameters, writes them as
-# tavbuf_model_params.svh in the run folder, runs the model in Verilator and
-# Icarus, and prints the figures. Every step runs in $SIGNOFF_DIR.
-
 import math
 import os
 import re

@@ -1,8 +1,5 @@
 """Tavbuf model known-answer check"""
 
-# Runs tones through the model in each simulator and holds the measured
-# transducer gain to the model's own equations at its parameters.
-
 import argparse
 import math
 import sys

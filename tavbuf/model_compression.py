@@ -1,9 +1,5 @@
 """Model compression sweep"""
 
-# Sweeps the source power through the model at the parameters that a model
-# bench run fitted, and writes the output power beside the transistors' two
-# tone points of the same run, for the datasheet's compression curve.
-
 import argparse
 import sys
 from pathlib import Path

@@ -1,8 +1,7 @@
 """Model parameter fit"""
 
-# Fits the real-number model's parameters to the transistor runs of the model
-# bench. Frequencies are in Hz, times in seconds and levels in volts. A fit
-# that cannot be made from its input raises MeasureError.
+# Frequencies are in Hz, times in seconds and levels in volts. A fit that
+# cannot be made from its input raises MeasureError.
 
 import math
 

@@ -1,8 +1,7 @@
 """Tavbuf model runner"""
 
-# The model and its tone testbench are built once for a simulator and a
-# folder that holds tavbuf_model_params.svh, then run once per tone. Times
-# on the command line and in the testbench are in ns, and in the record in s.
+# Times on the command line and in the testbench are in ns, and in the
+# record in s.
 
 import argparse
 import math
