@@ -12,6 +12,7 @@ import numpy as np
 from . import measure, model_fit, model_run, wrdata
 from .measure import MeasureError
 from .model_run import ModelRunError
+from .post_sp import read_sweeps
 from .wrdata import WrdataError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -149,22 +150,9 @@ def _vector_row(time_ns, levels, names):
 
 # Transistor runs
 
-AC_NAMES = {"fwd": ("v(src_in)", "v(port_in)", "v(port_out)"),
-            "rev": ("v(src_out)", "v(port_in)", "v(port_out)")}
 TONE_NAMES = ("v(source_open)", "v(load_side)")
 WAKE_NAMES = ("v(en)", "v(source_open)", "v(load_side)", "i(vdd)",
               "v(xdut.amp_on)", "v(xdut.charge)", "v(xdut.mute)")
-
-
-def small_signal(folder):
-    """S-parameters of the AC run."""
-    scale, forward = wrdata.read(folder / "ac_fwd.txt", names=AC_NAMES["fwd"], complex_values=True,
-                                 scale="frequency")
-    reverse_scale, reverse = wrdata.read(folder / "ac_rev.txt", names=AC_NAMES["rev"],
-                                         complex_values=True, scale="frequency")
-    if len(scale) != len(reverse_scale) or np.any(scale != reverse_scale):
-        raise MeasureError("forward and reverse sweeps differ")
-    return scale, measure.s_parameters(forward, reverse)
 
 
 def complex_at(frequency, values, target):
@@ -172,15 +160,20 @@ def complex_at(frequency, values, target):
                    measure.value_at(frequency, values.imag, target))
 
 
+def window_gain(time, source, load, periods):
+    """Transducer gain over the last periods of a record, source open-circuit."""
+    stop = float(time[-1])
+    start = stop - periods * PERIOD
+    return float(measure.db(model_fit.tone_amplitude(time, load, FREQUENCY, start, stop)
+                            / (0.5 * model_fit.tone_amplitude(time, source, FREQUENCY, start, stop))))
+
+
 def tone_gain(path):
     """Transducer gain over the last two periods of a tone run."""
     time, (source, load) = wrdata.read(path, names=TONE_NAMES, single_scale=True, scale="time")
-    stop = float(time[-1])
-    start = stop - 2.0 * PERIOD
-    if stop - time[0] < 2.99 * PERIOD:
+    if time[-1] - time[0] < 2.99 * PERIOD:
         raise MeasureError(f"{path.name} holds under three periods")
-    return float(measure.db(model_fit.tone_amplitude(time, load, FREQUENCY, start, stop)
-                            / (0.5 * model_fit.tone_amplitude(time, source, FREQUENCY, start, stop))))
+    return window_gain(time, source, load, 2)
 
 
 def wake_periods(folder, vdd):
@@ -208,7 +201,7 @@ def wake_periods(folder, vdd):
 # Fit
 
 def fit(folder, vdd):
-    frequency, (s11, s21, s12, s22) = small_signal(folder)
+    frequency, (s11, s21, s12, s22) = read_sweeps(folder / "ac_fwd.txt", folder / "ac_rev.txt")
     s21_db = float(measure.value_at(frequency, measure.db(s21), FREQUENCY))
     input_ohms = model_fit.port_resistance(complex_at(frequency, s11, FREQUENCY))
     output_ohms = model_fit.port_resistance(complex_at(frequency, s22, FREQUENCY))
@@ -264,6 +257,11 @@ def available_dbm(amplitude):
     return 10.0 * math.log10((0.5 * amplitude) ** 2 / (2.0 * model_fit.REFERENCE) / 1e-3)
 
 
+def source_amplitude(dbm):
+    """Open-circuit amplitude behind 50 ohms for an available power, the inverse of available_dbm."""
+    return 2.0 * np.sqrt(2.0 * model_fit.REFERENCE * 1e-3 * 10.0 ** (np.asarray(dbm) / 10.0))
+
+
 def write_points(folder, points):
     """The transistors' tone points, as input and output power, for the compression plot."""
     rows = ["pin_dbm,pout_dbm,source"]
@@ -303,11 +301,7 @@ def model_figures(folder, simulator):
 
 def model_tone_gain(record, periods=10):
     """Transducer gain of a model record over its last periods."""
-    time = record["time"]
-    stop = float(time[-1])
-    start = stop - periods * PERIOD
-    return float(measure.db(model_fit.tone_amplitude(time, record["rf_out"], FREQUENCY, start, stop)
-                            / (0.5 * model_fit.tone_amplitude(time, record["rf_in"], FREQUENCY, start, stop))))
+    return window_gain(record["time"], record["rf_in"], record["rf_out"], periods)
 
 
 def main():

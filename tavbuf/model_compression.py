@@ -8,15 +8,10 @@ import numpy as np
 
 from . import model_run
 from .measure import MeasureError
-from .model_bench import FREQUENCY, MODEL_EN_NS, MODEL_STOP_NS, model_tone_gain
+from .model_bench import FREQUENCY, MODEL_EN_NS, MODEL_STOP_NS, model_tone_gain, source_amplitude
 from .model_run import ModelRunError
 
 LEVELS_DBM = np.arange(-40.0, -4.9, 2.5)
-
-
-def source_amplitude(dbm):
-    """Open-circuit amplitude behind 50 ohms for an available power."""
-    return 2.0 * np.sqrt(2.0 * 50.0 * 1e-3 * 10.0 ** (dbm / 10.0))
 
 
 def sweep(run_folder, work, simulator="verilator"):

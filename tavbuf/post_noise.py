@@ -16,9 +16,9 @@ def figures(folder):
     return {"nf_300m_db": measure.noise_figure(total[0], source[0])}
 
 
-def main():
+def main(figures_of=figures):
     def body():
-        result = figures(run_dir())
+        result = figures_of(run_dir())
         temperature = os.environ.get("SIGNOFF_TEMP", "the deck's")
         print(f"noise figure against the source resistor at the simulation temperature ({temperature} C)")
         report(result)

@@ -1,11 +1,8 @@
 """Swept noise-figure post step"""
 
-import os
-
 import numpy as np
 
-from . import measure, wrdata
-from .post import main_guard, report, run_dir
+from . import measure, post_noise, wrdata
 from .post_noise import NAMES
 
 
@@ -25,12 +22,7 @@ def figures(folder):
 
 
 def main():
-    def body():
-        result = figures(run_dir())
-        temperature = os.environ.get("SIGNOFF_TEMP", "the deck's")
-        print(f"noise figure against the source resistor at the simulation temperature ({temperature} C)")
-        report(result)
-    main_guard(body)
+    post_noise.main(figures)
 
 
 if __name__ == "__main__":

@@ -9,14 +9,18 @@ FORWARD = ("v(src_in)", "v(port_in)", "v(port_out)")
 REVERSE = ("v(src_out)", "v(port_in)", "v(port_out)")
 
 
-def figures(folder):
-    scale, forward = wrdata.read(folder / "sp_fwd.txt", names=FORWARD, complex_values=True,
-                                 scale="frequency")
-    reverse_scale, reverse = wrdata.read(folder / "sp_rev.txt", names=REVERSE, complex_values=True,
+def read_sweeps(forward_path, reverse_path):
+    """Frequency and (S11, S21, S12, S22) from the forward and reverse AC files."""
+    scale, forward = wrdata.read(forward_path, names=FORWARD, complex_values=True, scale="frequency")
+    reverse_scale, reverse = wrdata.read(reverse_path, names=REVERSE, complex_values=True,
                                          scale="frequency")
     if len(scale) != len(reverse_scale) or (scale != reverse_scale).any():
-        raise measure.MeasureError("forward and reverse sweeps differ")
-    s11, s21, s12, s22 = measure.s_parameters(forward, reverse)
+        raise measure.MeasureError(f"{forward_path} and {reverse_path}: forward and reverse sweeps differ")
+    return scale, measure.s_parameters(forward, reverse)
+
+
+def figures(folder):
+    scale, (s11, s21, s12, s22) = read_sweeps(folder / "sp_fwd.txt", folder / "sp_rev.txt")
     return {
         "s21_100m_db": float(measure.value_at(scale, measure.db(s21), 100e6)),
         "bw_mhz": measure.bandwidth(scale, s21) / 1e6,

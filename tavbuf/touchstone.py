@@ -9,7 +9,7 @@ import numpy as np
 import skrf
 
 from . import measure, wrdata
-from .post_sp import FORWARD, REVERSE
+from .post_sp import read_sweeps
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 IMPEDANCE = 50.0
@@ -91,13 +91,7 @@ def netlist_note(folder):
 def s_parameters(folder):
     """Frequency and the S matrix at each point, from a run's sp_fwd.txt and sp_rev.txt."""
     folder = Path(folder)
-    frequency, forward = wrdata.read(folder / "sp_fwd.txt", names=FORWARD, complex_values=True,
-                                     scale="frequency")
-    reverse_frequency, reverse = wrdata.read(folder / "sp_rev.txt", names=REVERSE,
-                                             complex_values=True, scale="frequency")
-    if frequency.shape != reverse_frequency.shape or np.any(frequency != reverse_frequency):
-        raise measure.MeasureError(f"{folder}: forward and reverse sweeps differ")
-    s11, s21, s12, s22 = measure.s_parameters(forward, reverse)
+    frequency, (s11, s21, s12, s22) = read_sweeps(folder / "sp_fwd.txt", folder / "sp_rev.txt")
     matrix = np.empty((len(frequency), 2, 2), dtype=complex)
     matrix[:, 0, 0] = s11
     matrix[:, 0, 1] = s12
