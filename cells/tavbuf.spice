@@ -3,7 +3,8 @@
 .subckt tavbuf rf_in rf_out en clk rst_n ready vdd vss
 
 * wake sequencer
-xseq clk rst_n en bias_on_in amp_on_in charge_in mute_in ready vdd vss tavbuf_seq
+* The fixed IP runs at code 0, so its gain inputs are tied low and the code outputs go nowhere.
+xseq clk rst_n en vss vss bias_on_in amp_on_in charge_in mute_in ready code0_unused code1_unused vdd vss tavbuf_seq
 
 * gate drives
 xctrl bias_on_in amp_on_in charge_in mute_in bias_on bias_on_b amp_on amp_on_b charge charge_b mute mute_b vdd vss tavbuf_ctrl
