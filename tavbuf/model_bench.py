@@ -1,5 +1,6 @@
 """Model bench"""
 
+import argparse
 import math
 import os
 import re
@@ -43,6 +44,9 @@ SPICE_INIT = ["set num_threads=1", "set ng_nomodcheck", "set ngbehavior=hsa"]
 SPICE_FAILURE = re.compile(r"timestep too small|simulation\(s\) aborted|^\s*error\b|fatal",
                            re.IGNORECASE | re.MULTILINE)
 EDGE = re.compile(r"^edge (\w+) (rise|fall) (-?\d+\.\d+)$")
+
+# Top cells, with the variant's gain pins tied to code 0
+GAIN_PINS = {"tavbuf": "", "tavbuf_pga": "vss vss "}
 
 
 class BenchError(RuntimeError):
@@ -305,12 +309,16 @@ def model_tone_gain(record, periods=10):
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--top", choices=sorted(GAIN_PINS), default="tavbuf",
+                        help="top cell whose transistors the model is fitted to")
+    arguments = parser.parse_args()
     try:
         folder = Path(environment("SIGNOFF_DIR"))
         corner = environment("SIGNOFF_CORNER")
         vdd = float(environment("SIGNOFF_VDD"))
         fields = {"HEADER": environment("SIGNOFF_HEADER"), "NETLIST": environment("SIGNOFF_NETLIST"),
-                  "ROOT": ROOT}
+                  "ROOT": ROOT, "TOP": arguments.top, "GAIN_PINS": GAIN_PINS[arguments.top]}
         spice_env = spice_environment(folder)
 
         # Transistor runs

@@ -2,7 +2,7 @@ Tavbuf model bench, tone at two levels
 
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/tavbuf.spice
+.include @ROOT@/cells/@TOP@.spice
 .include @SEQUENCER@
 
 * supply and inputs
@@ -13,7 +13,7 @@ vrst rst_n 0 {vdd}
 vclk clk 0 0
 
 * amplifier and pads
-xdut rf_in rf_out en clk rst_n ready vdd vss tavbuf
+xdut rf_in rf_out en clk rst_n @GAIN_PINS@ready vdd vss @TOP@
 cload_ready ready vss 5f
 cpad_in rf_in vss 1p
 cpad_out rf_out vss 1p

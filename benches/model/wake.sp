@@ -4,7 +4,7 @@ Tavbuf model bench, wake from power-down
 * drives the gate drives at the edge times of the sequencer's RTL.
 .include @HEADER@
 .include @NETLIST@
-.include @ROOT@/cells/tavbuf.spice
+.include @ROOT@/cells/@TOP@.spice
 .include @SEQUENCER@
 
 * supply and inputs
@@ -21,7 +21,7 @@ cblock_in source_side rf_in 1n
 cpad_in rf_in vss 1p
 
 * amplifier and load
-xdut rf_in rf_out en clk rst_n ready vdd vss tavbuf
+xdut rf_in rf_out en clk rst_n @GAIN_PINS@ready vdd vss @TOP@
 cload_ready ready vss 5f
 cpad_out rf_out vss 1p
 cblock_out rf_out load_side 1n
