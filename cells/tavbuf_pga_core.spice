@@ -51,22 +51,22 @@ xrf2_6 rf2_5 s1 sky130_fd_pr__res_generic_po w=12 l=10.085 $ 41-ohm unit, six eq
 * Each part's gate goes to tapx while it amplifies, and to the quiet node, a filtered copy of
 * tapx, while it is out. The tapx switches sit in isolated p-wells with the body on tapx,
 * which removes their body effect and a junction from tapx.
-xms1 gate1 step1_b tapx tapx sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 12 % of its part's width, since a wider switch costs code 0 more match at ss_hot than it gives in bandwidth
-xms2 gate2 step2_b tapx tapx sky130_fd_pr__nfet_01v8_lvt w=30 l=0.15 nf=3 ad=5.8 as=5.8 pd=41.16 ps=41.16 $ 12 % of its part's width, as xms1
-xms3 gate3 step3_b tapx tapx sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16 $ 14 % of its part's width, the nearest whole finger
-xmq1 gate1 step1 quiet vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a few hundred ohms against the gate's 2.9 kohm at 100 MHz
+xms1 gate1 step1_b tapx tapx sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ about 30 ohms at ss_hot, a tenth of its part's gate at 1 GHz, so the pole stays near 10 GHz
+xms2 gate2 step2_b tapx tapx sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ as xms1 for its part's smaller gate
+xms3 gate3 step3_b tapx tapx sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as xms1 for its part's smaller gate
+xmq1 gate1 step1 quiet vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 320 ohms at ss_cold against the gate's 2.9 kohm at 100 MHz
 xmq2 gate2 step2 quiet vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmq1
 xmq3 gate3 step3 quiet vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmq1
 
 * quiet node
-* The filter corner sits near 160 kHz, because a part's residual drive at 10 MHz reads as
+* The filter corner sits near 270 kHz, because a part's residual drive at 10 MHz reads as
 * peaking against the 100 MHz gain. The charge switch sets the node within the charge
 * window, since tapx moves by about 0.24 V at a wake and the filter alone takes 1 us.
 xrq tapx quiet vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, no DC current, so the quiet node holds the DC level of tapx
-xcq1 vdd quiet vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ gate capacitor to the supply, inverted at every corner with the gate near 0.7 V
-xcq2 vdd quiet vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second of three, about 10 pF in all, 50 times a part's gate-drain capacitance
+xcq1 vdd quiet vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.9 pF gate capacitor to the supply, inverted at every corner with the gate near 0.7 V
+xcq2 vdd quiet vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second of three, about 6 pF in all, 70 times a part's gate-drain overlap
 xcq3 vdd quiet vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ third of three
-xmc quiet charge tapx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ a few ns on 10 pF within the 60 ns charge window
+xmc quiet charge tapx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 2 ns on 6 pF, well within the 60 ns charge window
 
 * mute switch
 xmmn rf_out mute out_preset vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.4 as=2.9 pd=0.56 ps=11.16 $ mute switch, small to keep capacitance off rf_out
@@ -85,7 +85,7 @@ cwire_rf_in rf_in vss 63f
 cwire_s1 s1 vss 20f
 
 * Add the gain switches' own wiring and the p-wells of the tapx switches (about 0.12 fF/um2).
-cwire_tapx_wells tapx vss 20f
+cwire_tapx_wells tapx vss 40f
 cwire_gate1 gate1 vss 10f
 cwire_gate2 gate2 vss 10f
 cwire_gate3 gate3 vss 10f
