@@ -2,6 +2,7 @@
 
 Usage: python3 -m tavbuf.sizing [--devices sizing/devices.toml] [--corner NAME] [--compare FILE]
        python3 -m tavbuf.sizing --corners
+       python3 -m tavbuf.sizing --code N [--corner NAME | --corners] [--compare FILE]
 
 The script runs one ngspice deck of the real core, bias and preset cells at one
 corner of signoff/tavbuf.limits.toml (by default the record's own, typical),
@@ -22,6 +23,16 @@ prints the loop gains, poles and Q at the five corners instead.
 A switch's on-resistance is 1 / gds of its channel plus the drain and source
 resistance that the kit's continuous models put outside the channel, which
 gds leaves out. The script reads the latter from the switch's terminal drop.
+
+With --code the script runs Tavbuf-PGA's core at gain code N instead, from
+sizing/pga_devices.toml. The parts of M3 that the code takes out keep their DC
+current with their gates on a filtered copy of tapx, so in the network the
+amplifying parts give M3's gate transconductance, every part loads its source,
+and the parts out add their gate capacitance to s3 and rf_out. RS2 is scaled by
+the ratio of the two transconductances, which is exact below the poles. The
+network leaves out the on-resistance of the switches to tapx, which the sizing
+deck and the sp bench include. Each code's DC levels are printed against code 0
+at the same corner, with the keepers' tolerances.
 
 The devices file is the core designer's record of sizes and bias currents.
 The script reports where the record and the cell disagree. Everything it
@@ -51,6 +62,14 @@ GATE_DEVICES = ("cfilter",)
 RESISTORS = ("rs1", "rs2", "rf1", "rf2", "rdd1", "rdd2", "rb2", "rpu")
 PARAMETERS = ("id", "gm", "gmbs", "gds", "vds", "cgs", "cgd", "cgb", "cgso", "cgdo", "capbd", "capbs")
 NODES = ("rf_in", "rf_out", "tapx", "xcore.d1", "xcore.s1")
+VARIANT_CORE = ROOT / "cells" / "tavbuf_pga_core.spice"
+VARIANT_TOP = ROOT / "cells" / "tavbuf_pga.spice"
+VARIANT_DEVICES = "sizing/pga_devices.toml"
+CODES = (0, 1, 2, 3)
+
+# Keepers' tolerances, V: DC levels of a code against code 0
+LEVELS = (("rf_in", "rf_in", 0.030), ("tapx", "tapx", 0.030), ("d1", "xcore.d1", 0.030),
+          ("V_S1", "xcore.s1", 0.030), ("rf_out", "rf_out", 0.045))
 SOLVED = ("rs1", "rf2", "rdd2", "rf1")
 GROUND = ("vss", "0", "gnd")
 FLAT_Q = 1.0 / math.sqrt(2.0)
@@ -99,6 +118,12 @@ def load_devices(path):
         for entry in require(data, "preset", key):
             if len(entry) != 2:
                 raise SizingError(f"preset.{key} entries are [instance, model] pairs, not {entry!r}")
+    if "steps" in data:
+        steps = data["steps"]
+        for key in ("model", "parts", "switches"):
+            require(data, "steps", key)
+        if len(steps["parts"]) != 3 or len(steps["switches"]) != 3:
+            raise SizingError("steps lists three parts of M3 and their three switches, one for each code")
     for entry in data.get("decoupling", {}).get("capacitors", []):
         if len(entry) != 3:
             raise SizingError(f"decoupling.capacitors entries are [instance, model, node], not {entry!r}")
@@ -134,6 +159,14 @@ def resistor_vectors(instance, element="rsky130_fd_pr__res_generic_po"):
 def preset_devices(data):
     """(instance, model) of every preset device on rf_in."""
     return [tuple(entry) for key in ("drains", "gates") for entry in data["preset"][key]]
+
+
+def step_devices(data):
+    """(instance, model) of every part of M3 that a code takes out, and of its switch to tapx."""
+    if "steps" not in data:
+        return []
+    steps = data["steps"]
+    return [(instance, steps["model"]) for instance in steps["parts"] + steps["switches"]]
 
 
 def decoupling_capacitors(data):
@@ -198,7 +231,26 @@ def record_corner(data, corners):
 
 # Operating point
 
-def sizing_deck(corner, core, top_wires):
+def step_levels(code, vdd):
+    """Static levels of the step pins: step k is high from code k on."""
+    lines = []
+    for k in (1, 2, 3):
+        out = code >= k
+        lines.append(f"vstep{k} step{k} 0 {vdd if out else 0:g}")
+        lines.append(f"vstep{k}_b step{k}_b 0 {0 if out else vdd:g}")
+    return lines
+
+
+def core_instance(code, vdd):
+    """The core's instance line, and the step levels for the variant's core."""
+    if code is None:
+        return ["xcore rf_in rf_out tapx out_preset pbias amp_on amp_on_b mute mute_b vdd vss tavbuf_core"]
+    return step_levels(code, vdd) + [
+        "xcore rf_in rf_out tapx out_preset pbias amp_on amp_on_b mute mute_b charge",
+        "+ step1 step1_b step2 step2_b step3 step3_b vdd vss tavbuf_pga_core"]
+
+
+def sizing_deck(corner, core, top_wires, code=None):
     """Core, bias and preset at one corner, ports as in the S-parameter bench."""
     vdd = float(corner["vdd"])
     lines = [
@@ -221,7 +273,7 @@ def sizing_deck(corner, core, top_wires):
         "* cells",
         "xbias pbias amp_on amp_on_b charge charge_b vdd vss tavbuf_bias",
         "xpreset rf_in tapx out_preset amp_on amp_on_b charge charge_b vdd vss tavbuf_preset",
-        "xcore rf_in rf_out tapx out_preset pbias amp_on amp_on_b mute mute_b vdd vss tavbuf_core",
+        *core_instance(code, vdd),
         "",
         "* top-level wire estimate on core nets",
     ]
@@ -248,7 +300,7 @@ def control_lines(data):
         spec = data[name]
         lines += [f"print {device_vector(spec['instance'], spec['model'], parameter)}"
                   for parameter in PARAMETERS]
-    for instance, model in preset_devices(data):
+    for instance, model in preset_devices(data) + step_devices(data):
         lines += [f"print {device_vector(instance, model, parameter)}" for parameter in PARAMETERS]
     for instance, model, _ in decoupling_capacitors(data):
         lines += [f"print {device_vector(instance, model, parameter)}" for parameter in PARAMETERS]
@@ -270,16 +322,17 @@ def control_lines(data):
     return lines
 
 
-def run_deck(data, corner, folder, core, top_wires):
+def run_deck(data, corner, folder, core, top_wires, code=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck = folder / "sizing_op.sp"
-    deck.write_text(sizing_deck(corner, core, top_wires) + "\n".join(control_lines(data)))
+    deck.write_text(sizing_deck(corner, core, top_wires, code) + "\n".join(control_lines(data)))
     result_file = folder / "sizing_ac.txt"
     if result_file.exists():
         result_file.unlink()
-    progress(f"running ngspice on the core, bias and preset at {corner['name']}, "
+    label = "" if code is None else f" at code {code}"
+    progress(f"running ngspice on the core, bias and preset{label} at {corner['name']}, "
              f"{float(corner['vdd']):g} V, {float(corner['temp']):g} C")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
@@ -322,7 +375,7 @@ def device_values(values, instance, model):
     return read
 
 
-def small_signal(data, values):
+def small_signal(data, values, code=None):
     """Per-device gm, gmb, gds and capacitances in F, and switch series resistance."""
     devices = {}
     for name in TRANSISTORS + SWITCHES + GATE_DEVICES:
@@ -336,7 +389,46 @@ def small_signal(data, values):
             terminal = abs(drain - read_value(values, f"v({spec['source']})"))
             read["r_series"] = max(terminal - abs(read["vds"]), 0.0) / abs(read["id"])
         devices[name] = read
+    if code is not None:
+        devices["m3"] = stage2_at_code(data, values, devices["m3"], code)
     return devices
+
+
+def stage2_at_code(data, values, main, code):
+    """M3 at a gain code, as one device of the network.
+
+    The amplifying parts give the gate transconductance, every part loads s3, so RS2
+    is scaled by source_scale, and the gates of the parts out sit at AC ground. Each
+    switch to tapx puts its gate, and while it is open its drain, on tapx.
+    """
+    if "steps" not in data:
+        raise SizingError("the devices file has no steps, so it is not a record of the variant's core")
+    steps = data["steps"]
+    parts = [device_values(values, instance, steps["model"]) for instance in steps["parts"]]
+    switches = [device_values(values, instance, steps["model"]) for instance in steps["switches"]]
+    amplifying = [main] + [part for k, part in enumerate(parts, 1) if code < k]
+    out = [part for k, part in enumerate(parts, 1) if code >= k]
+    every = [main] + parts
+
+    gm = sum(part["gm"] for part in amplifying)
+    gm_total = sum(part["gm"] for part in every)
+    combined = dict(main)
+    combined.update({
+        "gm": gm,
+        "gmbs": sum(part["gmbs"] for part in every) * gm / gm_total,
+        "gds": sum(part["gds"] for part in every),
+        "c_gs": sum(part["c_gs"] for part in amplifying),
+        "c_gd": sum(part["c_gd"] for part in amplifying),
+        "c_gb": sum(part["c_gb"] for part in amplifying),
+        "c_db": sum(part["c_db"] for part in every) + sum(part["c_gd"] for part in out),
+        "c_sb": sum(part["c_sb"] for part in every) + sum(part["c_gs"] for part in out),
+        "source_scale": gm_total / gm,
+        "id_total": sum(abs(part["id"]) for part in every),
+    })
+    for k, switch in enumerate(switches, 1):
+        closed = code < k
+        combined["c_gb"] += switch["c_gs"] + switch["c_gb"] + (switch["c_gd"] if closed else switch["c_db"])
+    return combined
 
 
 def preset_capacitance(data, values):
@@ -452,7 +544,7 @@ def network_for(devices, drawn, wires):
         c_gate_p1=mp1["c_gb"] + sum(devices[name][part] for name in GATE_DEVICES
                                     for part in ("c_gs", "c_gd", "c_gb")),
         rs1=total["rs1"], rf2=total["rf2"], rdd2=total["rdd2"], rf1=total["rf1"],
-        rs2=total["rs2"], rdd1=total["rdd1"], rb2=total["rb2"], rpu=total["rpu"],
+        rs2=total["rs2"] * m3.get("source_scale", 1.0), rdd1=total["rdd1"], rb2=total["rb2"], rpu=total["rpu"],
         rs=termination, rl=termination,
         cgs1=m1["c_gs"], cgd1=m1["c_gd"] + wires.coupling.get(("d1", "rf_in"), 0.0),
         cgs2=m2["c_gs"] + m2["c_gb"], cgd2=m2["c_gd"],
@@ -542,7 +634,7 @@ def dc_levels(network, devices, supply):
     """
     n = network
     i1 = abs(devices["m1"]["id"])
-    i3 = abs(devices["m3"]["id"])
+    i3 = devices["m3"].get("id_total", abs(devices["m3"]["id"]))
     matrix = np.array([[1.0 / n.rs1 + 1.0 / n.rf2, -1.0 / n.rf2],
                        [-1.0 / n.rf2, 1.0 / n.rdd2 + 1.0 / n.rf2]])
     source, out = np.linalg.solve(matrix, np.array([i1, supply / n.rdd2 - i3]))
@@ -585,18 +677,18 @@ class Point:
     deck: dict
 
 
-def simulate(data, corner, folder, core):
-    """Run the deck at one corner and predict the core there."""
+def simulate(data, corner, folder, core, code=None):
+    """Run the deck at one corner, and at a code for the variant's core, and predict the core there."""
     core_ground, core_coupling = wire_estimates(core)
-    top_ground, top_coupling = wire_estimates(ROOT / "cells" / "tavbuf.spice")
+    top_ground, top_coupling = wire_estimates(ROOT / "cells" / ("tavbuf.spice" if code is None else "tavbuf_pga.spice"))
     core_nodes = ("rf_in", "rf_out", "tapx")
     top_wires = {node: value for node, value in top_ground.items() if node in core_nodes}
     ground = dict(core_ground)
     for node, value in top_wires.items():
         ground[node] = ground.get(node, 0.0) + value
 
-    values = run_deck(data, corner, folder, core, top_wires)
-    devices = small_signal(data, values)
+    values = run_deck(data, corner, folder, core, top_wires, code)
+    devices = small_signal(data, values, code)
     drawn = resistor_values(data, values, float(corner["temp"]))
     wires = Wires(ground, core_coupling, preset_capacitance(data, values), decoupling(data, values))
     network = network_for(devices, drawn, wires)
@@ -732,11 +824,43 @@ def device_tables(point):
 
 # Report at one corner
 
+def levels_against_code0(points):
+    """Rows of each DC level at the code and at code 0, and the names of those outside tolerance."""
+    rows, outside = [], []
+    for label, node, tolerance in LEVELS:
+        at_code, at_zero = (read_value(point.values, f"v({node})") for point in points)
+        difference = at_code - at_zero
+        mark = "" if abs(difference) <= tolerance else " *"
+        if mark:
+            outside.append(label)
+        rows.append((label, f"{at_code:.4f}", f"{at_zero:.4f}", f"{difference * 1e3:+.1f}{mark}",
+                     f"{tolerance * 1e3:.0f}"))
+    return rows, outside
+
+
+def switch_rows(data, values, code):
+    """On-resistance of each closed switch to tapx against its part's gate at 1 GHz."""
+    steps = data["steps"]
+    rows = []
+    for k, (part, switch) in enumerate(zip(steps["parts"], steps["switches"]), 1):
+        if code >= k:
+            rows.append((switch.split(".")[-1], "open", ""))
+            continue
+        gate = device_values(values, part, steps["model"])
+        closed = device_values(values, switch, steps["model"])
+        capacitance = gate["c_gs"] + gate["c_gd"] + gate["c_gb"]
+        rows.append((switch.split(".")[-1], f"{1.0 / closed['gds']:.1f}",
+                     f"{1.0 / (2.0 * math.pi * 1e9 * capacitance):.0f}"))
+    return rows
+
+
 def report(arguments, data, corners):
     corner = corners[arguments.corner] if arguments.corner else record_corner(data, corners)
     at_record = corner["name"] == record_corner(data, corners)["name"]
     core = Path(arguments.core).resolve()
-    point = simulate(data, corner, Path(arguments.work), core)
+    code = arguments.code
+    folder = Path(arguments.work) if code is None else Path(arguments.work) / f"code{code}"
+    point = simulate(data, corner, folder, core, code)
     if at_record:
         check_record(data, point.devices, point.drawn)
     device_tables(point)
@@ -762,7 +886,21 @@ def report(arguments, data, corners):
            ("V_in with the pull-up's current in RF1", f"{level:.3f}",
             f"{read_value(values, 'v(rf_in)'):.3f}"),
            ("tapx", "", f"{read_value(values, 'v(tapx)'):.3f}"),
+           ("d1", "", f"{read_value(values, 'v(xcore.d1)'):.3f}"),
            ("supply current (mA)", "", f"{-read_value(values, 'i(vdd)') * 1e3:.2f}")])
+
+    if code is not None:
+        table(("switch to tapx", "on-resistance, 1 / gds (ohm)", "its part's gate at 1 GHz (ohm)"),
+              switch_rows(data, values, code))
+        reference = point if code == 0 else simulate(data, corner, Path(arguments.work) / "code0", core, 0)
+        rows, outside = levels_against_code0((point, reference))
+        table((f"DC level at {corner['name']} (V)", f"code {code}", "code 0", "difference (mV)",
+               "tolerance (mV)"), rows)
+        for label in outside:
+            progress(f"DC level outside tolerance: {label} at code {code}")
+        progress("resistors are solved for the fixed core only, the variant keeps them at every code")
+        progress("done")
+        return
 
     if not at_record:
         progress("resistors are solved at the record's corner only")
@@ -831,11 +969,18 @@ def corner_report(arguments, data, corners):
     typical = record_corner(data, corners)["name"]
     if typical not in names:
         raise SizingError(f"no corner {typical} to take the open-loop gain window from")
+    code = arguments.code
 
+    def folder(name, at):
+        return Path(arguments.work) / (name if at is None else f"code{at}_{name}")
+
+    runs = [(name, code) for name in names]
+    if code not in (None, 0):
+        runs += [(name, 0) for name in names]
     with ThreadPoolExecutor(max_workers=2) as pool:
-        points = list(pool.map(lambda name: simulate(data, corners[name], Path(arguments.work) / name, core),
-                               names))
-    points = dict(zip(names, points))
+        found = list(pool.map(lambda run: simulate(data, corners[run[0]], folder(*run), core, run[1]), runs))
+    points = dict(zip(names, found[:len(names)]))
+    references = dict(zip(names, found[len(names):])) if code not in (None, 0) else points
     reference = points[typical].nodal.voltage_gain
 
     def row(label, get):
@@ -874,6 +1019,12 @@ def corner_report(arguments, data, corners):
         row("input resistance (ohm), nodal", lambda p: f"{p.nodal.input_resistance:.1f}"),
         row("output resistance (ohm), nodal", lambda p: f"{p.nodal.output_resistance:.1f}"),
     ]
+    if code is not None:
+        for label, node, tolerance in LEVELS:
+            rows.append(row(f"{label} (V)", lambda p, node=node: f"{read_value(p.values, f'v({node})'):.4f}"))
+            rows.append([f"  from code 0 (mV), within {tolerance * 1e3:.0f}"]
+                        + [f"{(read_value(points[name].values, f'v({node})') - read_value(references[name].values, f'v({node})')) * 1e3:+.1f}"
+                           for name in names])
     table(["figure"] + names, rows)
 
     # Judge the plan's budgets on the nodal solution
@@ -883,7 +1034,10 @@ def corner_report(arguments, data, corners):
         for label, omega in (("stage pole 1", p.nodal.omega1), ("stage pole 2", p.nodal.omega2)):
             if omega / GIGA < floor:
                 misses.append(f"{label} at {name} is {omega / GIGA:.2f} GHz, under {floor:g}")
-        if abs(p.nodal.voltage_gain / reference - 1.0) > GAIN_WINDOW:
+        if code is not None:
+            _, outside = levels_against_code0((p, references[name]))
+            misses += [f"{label} at {name} is outside its tolerance from code 0" for label in outside]
+        if code in (None, 0) and abs(p.nodal.voltage_gain / reference - 1.0) > GAIN_WINDOW:
             misses.append(f"A at {name} is {(p.nodal.voltage_gain / reference - 1.0) * 100:+.0f}% from typical")
     if points[typical].nodal.omega3 / GIGA < OUTPUT_POLE_GHZ:
         misses.append(f"output-node pole at {typical} under {OUTPUT_POLE_GHZ:g} GHz")
@@ -899,15 +1053,20 @@ def corner_report(arguments, data, corners):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Size Tavbuf's feedback resistors.")
-    parser.add_argument("--devices", default="sizing/devices.toml")
-    parser.add_argument("--core", default=str(ROOT / "cells" / "tavbuf_core.spice"),
-                        help="core cell to size")
+    parser.add_argument("--devices", help="devices file, sizing/devices.toml or with --code " + VARIANT_DEVICES)
+    parser.add_argument("--core", help="core cell to size, cells/tavbuf_core.spice or with --code the variant's")
+    parser.add_argument("--code", type=int, choices=CODES, help="gain code of Tavbuf-PGA's core")
     parser.add_argument("--corner", help="corner of signoff/tavbuf.limits.toml, by default the record's")
     parser.add_argument("--corners", action="store_true", help="print poles, T and Q at every corner")
     parser.add_argument("--compare", help="sp figures file of 'name = number' lines")
     parser.add_argument("--work", default="build/sizing", help="folder for the decks and their logs")
     parser.add_argument("--s21", type=float, default=14.0, help="target S21 in dB")
     arguments = parser.parse_args(argv)
+    variant = arguments.code is not None
+    if arguments.devices is None:
+        arguments.devices = VARIANT_DEVICES if variant else "sizing/devices.toml"
+    if arguments.core is None:
+        arguments.core = str(VARIANT_CORE if variant else ROOT / "cells" / "tavbuf_core.spice")
     try:
         progress(f"reading {arguments.devices}")
         data = load_devices(arguments.devices)
