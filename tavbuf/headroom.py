@@ -1,4 +1,4 @@
-"""Tavbuf core headroom report."""
+"""Tavbuf core headroom report, for the fixed core and for Tavbuf-PGA's core at each gain code."""
 
 import argparse
 import os
@@ -12,16 +12,24 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
 CELLS = {"xcore": ROOT / "cells" / "tavbuf_core.spice", "xbias": ROOT / "cells" / "tavbuf_bias.spice"}
+VARIANT_CELLS = {"xcore": ROOT / "cells" / "tavbuf_pga_core.spice", "xbias": ROOT / "cells" / "tavbuf_bias.spice"}
+FIXED_CORE = "xcore rf_in rf_out tapx out_preset pbias amp_on amp_on_b mute mute_b vdd 0 tavbuf_core"
+CODES = (0, 1, 2, 3)
 LIMITS = ROOT / "signoff" / "tavbuf.limits.toml"
-SWITCH_GATES = {"amp_on", "amp_on_b", "mute", "mute_b", "charge", "charge_b", "enable", "enable_b", "fast", "fast_b"}
+SWITCH_GATES = {"amp_on", "amp_on_b", "mute", "mute_b", "charge", "charge_b", "enable", "enable_b", "fast", "fast_b",
+                "step1", "step1_b", "step2", "step2_b", "step3", "step3_b"}
 START_UP = {"xbias.msu", "xbias.msd", "xbias.mst"}
-GATE_CAPACITORS = {"xbias.cfilter"}
+GATE_CAPACITORS = {"xbias.cfilter", "xcore.cq1", "xcore.cq2", "xcore.cq3"}
 
 # ngspice's compatibility mode, as the sign-off benches run it
 SPICEINIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 # Saturation margin budgets in mV
-BUDGET_MV = {"xcore.m1": 50, "xcore.mp1": 50, "xcore.m2": 50, "xcore.m3": 150}
+BUDGET_MV = {"xcore.m1": 50, "xcore.mp1": 50, "xcore.m2": 50, "xcore.m3": 150,
+             "xcore.m3_1": 150, "xcore.m3_2": 150, "xcore.m3_3": 150}
+
+# Keepers' tolerances of a code's DC levels against code 0, in mV
+LEVEL_TOLERANCE_MV = {"rf_in": 30, "tapx": 30, "d1": 30, "s1": 30, "rf_out": 45}
 
 BENCH = """* tavbuf headroom, {name}
 {header}
@@ -35,7 +43,7 @@ vmuteb mute_b 0 {vdd}
 vcharge charge 0 0
 vchargeb charge_b 0 {vdd}
 rpreset out_preset 0 1meg
-xcore rf_in rf_out tapx out_preset pbias amp_on amp_on_b mute mute_b vdd 0 tavbuf_core
+{instance}
 xbias pbias amp_on amp_on_b charge charge_b vdd 0 tavbuf_bias
 rsource p_in 0 50
 cblock_in p_in rf_in 1n
@@ -100,7 +108,19 @@ def probe(instance, model, field):
     return f"@m.{instance}.msky130_fd_pr__{model}[{field}]"
 
 
-def run_corner(corner, devices, work, cells=CELLS):
+def variant_core(code, vdd):
+    """Step levels for a gain code and the instance of Tavbuf-PGA's core."""
+    lines = []
+    for k in (1, 2, 3):
+        out = code >= k
+        lines.append(f"vstep{k} step{k} 0 {vdd if out else 0}")
+        lines.append(f"vstep{k}_b step{k}_b 0 {0 if out else vdd}")
+    lines.append("xcore rf_in rf_out tapx out_preset pbias amp_on amp_on_b mute mute_b charge")
+    lines.append("+ step1 step1_b step2 step2_b step3 step3_b vdd 0 tavbuf_pga_core")
+    return "\n".join(lines)
+
+
+def run_corner(corner, devices, work, cells=CELLS, code=None):
     """Simulate one corner and return its margins, stage-1 current and port levels."""
     name = corner["name"]
     folder = work / name
@@ -113,11 +133,12 @@ def run_corner(corner, devices, work, cells=CELLS):
     stage1 = next(((instance, model) for label, instance, model, _ in devices if label == "xcore.m1"), None)
     if stage1 is None:
         return name, None, "no M1 in the core"
-    vectors = ["v(rf_in)", "v(rf_out)", "v(tapx)", probe(*stage1, "id"), "i(vdd)"]
+    vectors = ["v(rf_in)", "v(rf_out)", "v(tapx)", "v(xcore.d1)", "v(xcore.s1)", probe(*stage1, "id"), "i(vdd)"]
     for _, instance, model, _ in devices:
         vectors += [probe(instance, model, "vds"), probe(instance, model, "vdsat")]
+    instance = FIXED_CORE if code is None else variant_core(code, corner["vdd"])
     deck = BENCH.format(name=name, header=corner_header(corner), core=cells["xcore"], bias=cells["xbias"],
-                        vdd=corner["vdd"], out=out, vectors=" ".join(vectors))
+                        vdd=corner["vdd"], out=out, vectors=" ".join(vectors), instance=instance)
     (folder / "headroom.sp").write_text(deck)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
@@ -133,47 +154,34 @@ def run_corner(corner, devices, work, cells=CELLS):
     values = [float(x) for x in fields[1::2]]
     if len(values) != len(vectors):
         return name, None, f"expected {len(vectors)} values, read {len(values)}"
-    rf_in, rf_out, tapx, stage1, supply = values[:5]
+    rf_in, rf_out, tapx, d1, s1, stage1, supply = values[:7]
     margins = {}
     for k, (label, _, _, _) in enumerate(devices):
-        vds, vdsat = values[5 + 2 * k], values[6 + 2 * k]
+        vds, vdsat = values[7 + 2 * k], values[8 + 2 * k]
         margins[label] = (abs(vds) - abs(vdsat)) * 1e3
     return name, {"margins": margins, "stage1_ma": stage1 * 1e3, "supply_ma": -supply * 1e3,
-                  "ports": (rf_in, rf_out, tapx)}, ""
+                  "ports": (rf_in, rf_out, tapx),
+                  "levels": {"rf_in": rf_in, "tapx": tapx, "d1": d1, "s1": s1, "rf_out": rf_out}}, ""
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--work", default=str(ROOT / "build" / "headroom"), help="run folder")
-    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2), help="simulations at once")
-    parser.add_argument("--core", default=str(CELLS["xcore"]), help="core cell")
-    parser.add_argument("--bias", default=str(CELLS["xbias"]), help="bias cell")
-    args = parser.parse_args()
-    cells = {"xcore": Path(args.core).resolve(), "xbias": Path(args.bias).resolve()}
-
-    corners = tomllib.loads(LIMITS.read_text())["corner"]
-    devices = transistors(cells)
-    work = Path(args.work).resolve()
-    print(f"headroom: {len(devices)} transistors, {len(corners)} corners, run folder {work}")
-
+def simulate_corners(corners, devices, work, cells, jobs, code=None):
+    """Run every corner and return the results by corner and the corners that failed."""
     results = {}
     failed = []
-    with ThreadPoolExecutor(max_workers=args.jobs) as pool:
-        for name, data, error in pool.map(lambda c: run_corner(c, devices, work, cells), corners):
+    label = "" if code is None else f" at code {code}"
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        for name, data, error in pool.map(lambda c: run_corner(c, devices, work, cells, code), corners):
             if data is None:
-                print(f"  {name}: FAILED, {error}")
+                print(f"  {name}{label}: FAILED, {error}")
                 failed.append(name)
             else:
-                print(f"  {name}: done")
+                print(f"  {name}{label}: done")
                 results[name] = data
+    return results, failed
 
-    names = [c["name"] for c in corners if c["name"] in results]
-    if not names:
-        print("headroom: no corner simulated")
-        return 1
-    width = 10
 
-    # Print the margin table
+def margin_table(devices, results, names, width=10):
+    """Print the margin table and return the devices below budget."""
     print("\nVds - Vdsat in mV (switches, start-up devices and gate capacitors run in triode by design)")
     print(f"{'device':<16}{'role':<10}{'budget':>7}" + "".join(f"{n:>{width}}" for n in names))
     short = []
@@ -189,8 +197,11 @@ def main():
                 short.append(f"{label} at {n}")
             row += f"{margin:>{width - 1}.0f}{mark}"
         print(row)
+    return short
 
-    # Print the stage-1 current and port levels
+
+def level_rows(results, names, width=10):
+    """Print the stage-1 current, supply current and port levels."""
     print(f"\n{'stage-1 current (mA)':<32}" + "".join(f"{results[n]['stage1_ma']:>{width}.3f}" for n in names))
     typical = results.get("tt", {}).get("stage1_ma")
     if typical:
@@ -200,10 +211,83 @@ def main():
     for k, port in enumerate(("rf_in", "rf_out", "tapx")):
         print(f"{port + ' (V)':<32}" + "".join(f"{results[n]['ports'][k]:>{width}.3f}" for n in names))
 
+
+def fixed_report(args, corners):
+    """The fixed core at the five corners; return the problems found."""
+    cells = {"xcore": Path(args.core).resolve(), "xbias": Path(args.bias).resolve()}
+    devices = transistors(cells)
+    work = Path(args.work).resolve()
+    print(f"headroom: {len(devices)} transistors, {len(corners)} corners, run folder {work}")
+    results, failed = simulate_corners(corners, devices, work, cells, args.jobs)
+    names = [c["name"] for c in corners if c["name"] in results]
+    if not names:
+        return ["no corner simulated"], []
+    short = margin_table(devices, results, names)
+    level_rows(results, names)
+    return [f"failed corners: {', '.join(failed)}"] if failed else [], short
+
+
+def variant_report(args, corners):
+    """Tavbuf-PGA's core at every code and corner; return the problems found."""
+    cells = {"xcore": Path(args.variant_core).resolve(), "xbias": Path(args.bias).resolve()}
+    devices = transistors(cells)
+    work = Path(args.work).resolve() / "pga"
+    print(f"\nheadroom: Tavbuf-PGA, {len(devices)} transistors, codes 0 to 3, {len(corners)} corners, "
+          f"run folder {work}")
+    problems, short = [], []
+    by_code = {}
+    for code in CODES:
+        results, failed = simulate_corners(corners, devices, work / f"code{code}", cells, args.jobs, code)
+        if failed:
+            problems.append(f"failed at code {code}: {', '.join(failed)}")
+        by_code[code] = results
+    names = [c["name"] for c in corners if all(c["name"] in by_code[code] for code in CODES)]
+    if not names:
+        return problems + ["no corner simulated at every code"], short
+    width = 10
+    for code in CODES:
+        print(f"\nTavbuf-PGA at code {code}")
+        short += [f"{entry} at code {code}" for entry in margin_table(devices, by_code[code], names)]
+        level_rows(by_code[code], names)
+
+    # DC levels against code 0
+    print("\nDC levels against code 0 in mV, with the keepers' tolerances")
+    print(f"{'level':<16}{'code':>6}{'limit':>7}" + "".join(f"{n:>{width}}" for n in names))
+    for node, tolerance in LEVEL_TOLERANCE_MV.items():
+        for code in CODES[1:]:
+            row = f"{node:<16}{code:>6}{tolerance:>7}"
+            for n in names:
+                difference = (by_code[code][n]["levels"][node] - by_code[0][n]["levels"][node]) * 1e3
+                mark = "*" if abs(difference) > tolerance else " "
+                if mark == "*":
+                    short.append(f"{node} at code {code} at {n}")
+                row += f"{difference:>{width - 1}.2f}{mark}"
+            print(row)
+    return problems, short
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", default=str(ROOT / "build" / "headroom"), help="run folder")
+    parser.add_argument("--jobs", type=int, default=1, choices=(1, 2), help="simulations at once")
+    parser.add_argument("--core", default=str(CELLS["xcore"]), help="core cell")
+    parser.add_argument("--variant-core", default=str(VARIANT_CELLS["xcore"]), help="Tavbuf-PGA's core cell")
+    parser.add_argument("--bias", default=str(CELLS["xbias"]), help="bias cell")
+    parser.add_argument("--only", choices=("fixed", "variant"), help="report one core only")
+    args = parser.parse_args()
+    corners = tomllib.loads(LIMITS.read_text())["corner"]
+
+    problems, short = [], []
+    for name, report in (("fixed", fixed_report), ("variant", variant_report)):
+        if args.only in (None, name):
+            found, below = report(args, corners)
+            problems += found
+            short += below
+
     if short:
-        print("\nbelow budget (*): " + ", ".join(short))
-    if failed:
-        print("\nfailed corners: " + ", ".join(failed))
+        print("\nbelow budget or outside tolerance (*): " + ", ".join(short))
+    if problems:
+        print("\n" + "\n".join(problems))
         return 1
     print("\nheadroom: all corners simulated")
     return 0
