@@ -5,6 +5,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parent.parent
 EXAMPLE = ROOT / "tests" / "cases" / "devices_example.toml"
 CORE = ROOT / "tests" / "cases" / "core_example.spice"
@@ -69,3 +71,76 @@ def test_five_corner_table(tmp_path):
     assert result.returncode == 0, result.stderr
     assert "| figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |" in result.stdout
     assert re.search(r"\| Q of the response, nodal( \| [0-9.]+){5} \|", result.stdout)
+
+
+# Gain codes of the variant's core
+
+VARIANT = ROOT / "sizing" / "pga_devices.toml"
+STEPS = {"model": "sky130_fd_pr__nfet_01v8_lvt", "parts": ["p1", "p2", "p3"], "switches": ["s1", "s2", "s3"]}
+
+
+def part(gm, scale=1.0):
+    """One device's operating point as ngspice prints it, with capacitances in proportion to gm."""
+    return {"id": gm / 16.0, "gm": gm, "gmbs": 0.2 * gm, "gds": 0.01 * gm, "vds": 0.5,
+            "cgs": -1e-11 * gm * scale, "cgd": 0.0, "cgb": -1e-12 * gm, "cgso": 1e-12 * gm, "cgdo": 2e-12 * gm,
+            "capbd": 3e-12 * gm, "capbs": 4e-12 * gm}
+
+
+def values_for(devices):
+    from tavbuf import sizing
+    return {sizing.device_vector(instance, STEPS["model"], name).lower(): value
+            for instance, found in devices.items() for name, value in found.items()}
+
+
+def stage2(code):
+    from tavbuf import sizing
+    gms = {"main": 0.030, "p1": 0.032, "p2": 0.021, "p3": 0.013, "s1": 0.01, "s2": 0.01, "s3": 0.01}
+    values = values_for({name: part(gm) for name, gm in gms.items()})
+    main = sizing.device_values(values, "main", STEPS["model"])
+    return sizing.stage2_at_code({"steps": STEPS}, values, main, code)
+
+
+@pytest.mark.parametrize("code, amplifying", [(0, 0.096), (1, 0.064), (2, 0.043), (3, 0.030)])
+def test_code_keeps_the_amplifying_parts(code, amplifying):
+    combined = stage2(code)
+    assert combined["gm"] == pytest.approx(amplifying)
+    assert combined["source_scale"] == pytest.approx(0.096 / amplifying)
+
+    # Hold the low-frequency transconductance of the split: gm_a / (1 + (gm_t + gmb_t) RS2)
+    rs2 = 6.0
+    mapped = combined["gm"] / (1.0 + (combined["gm"] + combined["gmbs"]) * rs2 * combined["source_scale"])
+    assert mapped == pytest.approx(amplifying / (1.0 + 1.2 * 0.096 * rs2))
+
+
+def test_code_moves_the_gates_of_the_parts_out():
+    at_zero, at_three = stage2(0), stage2(3)
+    gate_source = 1e-11 + 1e-12
+    assert at_zero["c_gs"] == pytest.approx(0.096 * gate_source)
+    assert at_three["c_gs"] == pytest.approx(0.030 * gate_source)
+    assert at_three["c_sb"] - at_zero["c_sb"] == pytest.approx(0.066 * gate_source)
+    assert at_three["c_db"] - at_zero["c_db"] == pytest.approx(0.066 * 2e-12)
+
+
+def test_code_without_steps_fails(tmp_path):
+    result = run(tmp_path, EXAMPLE, "--code", "1")
+    assert result.returncode != 0
+    assert "steps" in result.stderr
+
+
+def test_code_outside_the_four_fails(tmp_path):
+    result = run(tmp_path, VARIANT, "--code", "4")
+    assert result.returncode != 0
+
+
+def test_code_prints_its_levels_against_code_0(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "tavbuf.sizing", "--code", "2", "--work", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert "at code 2 at tt" in result.stdout and "at code 0 at tt" in result.stdout
+    assert "| xms1 | open |  |" in result.stdout and "| xms2 | open |  |" in result.stdout
+    assert re.search(r"\| xms3 \| [0-9.]+ \| [0-9]+ \|", result.stdout)
+    for level in ("rf_in", "tapx", "d1", "V_S1", "rf_out"):
+        assert re.search(rf"\| {level} \| [0-9.]+ \| [0-9.]+ \| [-+][0-9.]+ \| (30|45) \|", result.stdout), level
+    assert "DC level outside tolerance" not in result.stdout
+    assert "vstep2 step2 0 1.8" in (tmp_path / "code2" / "sizing_op.sp").read_text()
+    assert "vstep3 step3 0 0" in (tmp_path / "code2" / "sizing_op.sp").read_text()
