@@ -18,6 +18,7 @@ include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk
 include mk/datasheet.mk
+include mk/pga.mk
 
 # tests
 test: all seq-test model-test

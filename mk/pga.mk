@@ -1,0 +1,32 @@
+# Tavbuf-PGA runs outside CI
+
+PGA_CONFIG := signoff/tavbuf_pga.toml
+PGA_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+CODE ?= 3
+
+.PHONY: pga-sizing pga-sizing-corners pga-typical pga-corners pga-mismatch-ss-hot
+
+# Sizing report of one code at typical, equations and nodal solution against the sizing deck
+pga-sizing:
+	$(PYTHON) -m tavbuf.sizing --code $(CODE)
+
+# The same figures and the DC levels against code 0 at the five corners
+pga-sizing-corners:
+	$(PYTHON) -m tavbuf.sizing --code $(CODE) --corners
+
+# The variant's benches at tt, every code of its rows included
+pga-typical: all
+	@echo "running sp, noise and startup of Tavbuf-PGA at tt"
+	signoff sim $(PGA_CONFIG) sp noise startup --corner tt --samples 0 -j 2 --out build/pga_typical \
+	  | tee build/pga_typical.txt
+
+# sp at codes 0 to 3 at the five corners
+pga-corners: all
+	@echo "running sp of Tavbuf-PGA at $(PGA_CORNERS)"
+	signoff sim $(PGA_CONFIG) sp --corner $(PGA_CORNERS) --samples 0 -j 2 --out build/pga_corners \
+	  | tee build/pga_corners.txt
+
+# The sp mismatch rows of code 0 at ss_hot, with the fixed seeds of signoff
+pga-mismatch-ss-hot: all
+	@echo "running the sp mismatch rows of Tavbuf-PGA at ss_hot"
+	signoff sim $(PGA_CONFIG) sp --corner ss_hot -j 2 --out build/pga_mismatch | tee build/pga_mismatch.txt
