@@ -370,3 +370,40 @@ Compressed tone read low with a slope in the fit
    five harmonics. The wake bench keeps the architecture's fit. Its tone is 12 dB below the
    compression point, and the third harmonic falls with the square of the level, which puts
    the error near 0.01 dB by the model's tanh (an estimate, not a run).
+
+Gain variant
+------------
+
+The figures in this section come from ngspice on the schematics at the corners named, with the
+fixed core's extracted node capacitance as wire estimates and the extracted bias. Where an entry
+says so, an ideal capacitor stood for a blocking capacitor in a trial run of the fixed core.
+
+RF2 alone moves the output's DC level
+   RF2 carries 3.2 mA from rf_out to s1. Shorting one of its six 41-ohm units at s1 gave a step
+   of only 0.3 dB and moved rf_out by -44 mV at ss_hot, -53 mV at tt and -65 mV at ff_cold,
+   against the output keeper's 45 mV. A second RF2 branch of 250 ohms, blocked by an ideal
+   capacitor at s1, gave 1.7 to 1.8 dB with S22 at -10.6 dB at ff_cold. Built as a 100 pF MIM
+   capacitor with 2.5 pF under its bottom plate, that branch hangs on rf_out through 250 ohms
+   while it is open and took code 0 from 1164 to 1063 MHz at ss_hot. The gain steps were moved
+   to M3 instead. Its 1000 um are split into four parts, and a part that is switched out keeps
+   its gate at the DC level of tapx through a filtered copy of that node, so that every code
+   draws the same currents and holds every DC level of code 0 (within 0.01 mV at the five
+   corners in ``make headroom``).
+
+Peaking at the lower codes from the quiet node's filter
+   The first quiet node was tapx through 10 kohm with two 1.9 pF gate capacitors, a corner
+   near 4 MHz. The parts that were switched out still amplified at 10 MHz, so the gain there
+   stood above the 100 MHz gain by 3.3 dB at code 3 at ss_cold and 1.5 dB at tt. The filter
+   is now 100 kohm with three capacitors, a corner near 270 kHz, and the peaking is at most
+   0.01 dB at every code and corner. A charge switch joins the node to tapx in the charge
+   window, since the filter alone would take about 1 us to follow tapx at a wake.
+
+Code 0 bandwidth taken by the switches to tapx
+   With the three switches at 12 % of their parts' widths and their bodies on vss, code 0 fell
+   to 1012 MHz and -12.34 dB at ss_hot, against 1161 MHz with ideal switches in the same run.
+   The switches had 62 to 124 ohms at ss_hot from their body effect, against their parts'
+   gates of 290 to 690 ohms at 1 GHz. With the bodies on tapx in isolated p-wells code 0
+   reached 1046 MHz, and at twice the width, a tenth of each gate at 1 GHz, 1087 MHz and
+   -12.15 dB. The worst of the 20 mismatch samples at ss_hot reads -11.82 dB. The stretch
+   bandwidth at tt (1470 MHz against 1500) is missed at code 0, where the fixed core's schematic
+   gave 1543 MHz.
