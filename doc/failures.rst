@@ -382,9 +382,9 @@ RF2 alone moves the output's DC level
    RF2 carries 3.2 mA from rf_out to s1. Shorting one of its six 41-ohm units at s1 gave a step
    of only 0.3 dB and moved rf_out by -44 mV at ss_hot, -53 mV at tt and -65 mV at ff_cold,
    against the output keeper's 45 mV. A second RF2 branch of 250 ohms, blocked by an ideal
-   capacitor at s1, gave 1.7 to 1.8 dB with S22 at -10.6 dB at ff_cold. Built as a 100 pF MIM
-   capacitor with 2.5 pF under its bottom plate, that branch hangs on rf_out through 250 ohms
-   while it is open and took code 0 from 1164 to 1063 MHz at ss_hot. The gain steps were moved
+   capacitor at s1, gave 1.7 to 1.8 dB with S22 at -10.6 dB at ff_cold. With 100 pF for a MIM
+   capacitor and 2.5 pF under its bottom plate, both ideal, that branch hangs on rf_out
+   through 250 ohms while it is open and took code 0 from 1164 to 1063 MHz at ss_hot. The gain steps were moved
    to M3 instead. Its 1000 um are split into four parts, and a part that is switched out keeps
    its gate at the DC level of tapx through a filtered copy of that node, so that every code
    draws the same currents and holds every DC level of code 0 (within 0.01 mV at the five
@@ -401,9 +401,9 @@ Peaking at the lower codes from the quiet node's filter
 Code 0 bandwidth taken by the switches to tapx
    With the three switches at 12 % of their parts' widths and their bodies on vss, code 0 fell
    to 1012 MHz and -12.34 dB at ss_hot, against 1161 MHz with ideal switches in the same run.
-   The switches had 62 to 124 ohms at ss_hot from their body effect, against their parts'
-   gates of 290 to 690 ohms at 1 GHz. With the bodies on tapx in isolated p-wells code 0
-   reached 1046 MHz, and at twice the width, a tenth of each gate at 1 GHz, 1087 MHz and
-   -12.15 dB. The worst of the 20 mismatch samples at ss_hot reads -11.82 dB. The stretch
-   bandwidth at tt (1470 MHz against 1500) is missed at code 0, where the fixed core's schematic
-   gave 1543 MHz.
+   With the bodies on tapx in isolated p-wells, which removes their body effect and one
+   junction from tapx, code 0 reached 1046 MHz. The switches still had 62 to 124 ohms at
+   ss_hot, a fifth of their parts' gates at 1 GHz (290 to 690 ohms). At twice the width, a
+   tenth of each gate, code 0 reads 1087 MHz and -12.15 dB at ss_hot, and the worst of the 20
+   mismatch samples there -11.82 dB. The stretch bandwidth at tt (1470 MHz against 1500) is
+   missed at code 0, where the fixed core's schematic gave 1543 MHz.
