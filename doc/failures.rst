@@ -382,7 +382,7 @@ RF2 alone moves the output's DC level
    RF2 carries 3.2 mA from rf_out to s1. Shorting one of its six 41-ohm units at s1 gave a step
    of only 0.3 dB and moved rf_out by -44 mV at ss_hot, -53 mV at tt and -65 mV at ff_cold,
    against the output keeper's 45 mV. A second RF2 branch of 250 ohms, blocked by an ideal
-   capacitor at s1, gave 1.7 to 1.8 dB with S22 at -10.6 dB at ff_cold. With 100 pF for a MIM
+   capacitor at s1, gave 1.7 to 1.8 dB with the match at -10.6 dB at ff_cold. With 100 pF for a MIM
    capacitor and 2.5 pF under its bottom plate, both ideal, that branch hangs on rf_out
    through 250 ohms while it is open and took code 0 from 1164 to 1063 MHz at ss_hot. The gain steps were moved
    to M3 instead. Its 1000 um are split into four parts, and a part that is switched out keeps
