@@ -27,13 +27,15 @@ xrpu vdd_pu rf_in sky130_fd_pr__res_generic_po w=4 l=70.9 $ 0.87 kohm drives 1 m
 xm2 vdd_s1 d1 tapx tapx sky130_fd_pr__nfet_01v8_lvt w=440 l=0.15 nf=22 ad=61.6 as=67.6 pd=6.16 ps=46.76 $ follower in its own p-well, body on source; 440 um for its gate drop, half the old width for less capacitance on d1
 xrb2 tapx x_foot sky130_fd_pr__res_generic_po w=6 l=42.2 $ 340 ohms, 0.9 mA in M2 after the pull-up's 1 mA, whose gm sets the tap pole
 xmf3 x_foot amp_on vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=2 ad=5.6 as=11.6 pd=0.56 ps=41.16 $ footer of the M2 bias path, 20 ohms
+
 * M3 is the fixed core's 1000 um in four parts that share s3 and rf_out. A part that is
 * switched out keeps its gate at the DC level of tapx and loses only its AC drive, so every
-* code draws the same DC currents.
+* code draws the same DC currents. The part widths come from an ngspice sweep of the share
+* that is switched out, at tt, ss_cold and ff_cold.
 xm3 rf_out tapx s3 vss sky130_fd_pr__nfet_01v8_lvt w=310 l=0.25 nf=31 ad=43.4 as=45.26 pd=8.68 ps=21.45 $ always amplifying, 31 % of the fixed core's M3; lvt for its gate drop below tapx, L 0.25 keeps gds off the output
 xm3_1 rf_out gate1 s3 vss sky130_fd_pr__nfet_01v8_lvt w=330 l=0.25 nf=33 ad=46.2 as=48.18 pd=9.24 ps=22.84 $ out from code 1 on, 33 % of M3 for the first 3 dB
 xm3_2 rf_out gate2 s3 vss sky130_fd_pr__nfet_01v8_lvt w=220 l=0.25 nf=22 ad=30.8 as=32.12 pd=6.16 ps=15.22 $ out from code 2 on, 22 % more for 6 dB
-xm3_3 rf_out gate3 s3 vss sky130_fd_pr__nfet_01v8_lvt w=140 l=0.25 nf=14 ad=19.6 as=20.44 pd=3.92 ps=9.688 $ out at code 3, 14 % more for 9 dB; the steps come from the nodal sweep of the split
+xm3_3 rf_out gate3 s3 vss sky130_fd_pr__nfet_01v8_lvt w=140 l=0.25 nf=14 ad=19.6 as=20.44 pd=3.92 ps=9.688 $ out at code 3, 14 % more for 9 dB
 xrs2 s3 s3_foot sky130_fd_pr__res_generic_po w=24 l=2.2 $ 4.5 ohms plus MF2 sets the M3 current from the lower tapx; 10 mA at ff_hot
 xmf2 s3_foot amp_on vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=30 ad=84 as=90 pd=8.4 ps=49 $ footer, 1.3 ohms in series with RS2
 xrdd2 vdd_s2 rf_out sky130_fd_pr__res_generic_po w=30 l=63.115 $ 101 ohms in parallel with RF2 plus RS1 gives 71 ohms; 12.4 mA at ff_hot
