@@ -7,8 +7,9 @@ CODE ?= 3
 .PHONY: pga-sizing pga-sizing-corners pga-typical pga-corners pga-mismatch-ss-hot
 
 # Sizing report of one code at typical, equations and nodal solution against the sizing deck
+# Give COMPARE as the post.log of an sp run at the same code to add the bench's column.
 pga-sizing:
-	$(PYTHON) -m tavbuf.sizing --code $(CODE)
+	$(PYTHON) -m tavbuf.sizing --code $(CODE) $(if $(COMPARE),--compare $(COMPARE))
 
 # The same figures and the DC levels against code 0 at the five corners
 pga-sizing-corners:
