@@ -30,12 +30,12 @@ xmf3 x_foot amp_on vss vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=2 ad=5.6 as=11
 
 * M3 is the fixed core's 1000 um in four parts that share s3 and rf_out. A part that is
 * switched out keeps its gate at the DC level of tapx and loses only its AC drive, so every
-* code draws the same DC currents. The part widths come from an ngspice sweep of the share
-* that is switched out, at tt, ss_cold and ff_cold.
-xm3 rf_out tapx s3 vss sky130_fd_pr__nfet_01v8_lvt w=310 l=0.25 nf=31 ad=43.4 as=45.26 pd=8.68 ps=21.45 $ always amplifying, 31 % of the fixed core's M3; lvt for its gate drop below tapx, L 0.25 keeps gds off the output
-xm3_1 rf_out gate1 s3 vss sky130_fd_pr__nfet_01v8_lvt w=330 l=0.25 nf=33 ad=46.2 as=48.18 pd=9.24 ps=22.84 $ out from code 1 on, 33 % of M3 for the first 3 dB
-xm3_2 rf_out gate2 s3 vss sky130_fd_pr__nfet_01v8_lvt w=220 l=0.25 nf=22 ad=30.8 as=32.12 pd=6.16 ps=15.22 $ out from code 2 on, 22 % more for 6 dB
-xm3_3 rf_out gate3 s3 vss sky130_fd_pr__nfet_01v8_lvt w=140 l=0.25 nf=14 ad=19.6 as=20.44 pd=3.92 ps=9.688 $ out at code 3, 14 % more for 9 dB
+* code draws the same DC currents. The part widths come from sp runs at the five corners with
+* the RF2 branch in place, which gives 1.2 to 1.5 dB of each step.
+xm3 rf_out tapx s3 vss sky130_fd_pr__nfet_01v8_lvt w=340 l=0.25 nf=34 ad=47.6 as=49.64 pd=9.52 ps=23.53 $ always amplifying, 34 % of the fixed core's M3; lvt for its gate drop below tapx, L 0.25 keeps gds off the output
+xm3_1 rf_out gate1 s3 vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.25 nf=20 ad=28 as=29.2 pd=5.6 ps=13.84 $ out from code 1 on, 20 % of M3, with the RF2 branch for the first 3 dB
+xm3_2 rf_out gate2 s3 vss sky130_fd_pr__nfet_01v8_lvt w=280 l=0.25 nf=28 ad=39.2 as=40.88 pd=7.84 ps=19.38 $ out from code 2 on, 28 % more for 6 dB
+xm3_3 rf_out gate3 s3 vss sky130_fd_pr__nfet_01v8_lvt w=180 l=0.25 nf=18 ad=25.2 as=26.28 pd=5.04 ps=12.46 $ out at code 3, 18 % more for 9 dB
 xrs2 s3 s3_foot sky130_fd_pr__res_generic_po w=24 l=2.2 $ 4.5 ohms plus MF2 sets the M3 current from the lower tapx; 10 mA at ff_hot
 xmf2 s3_foot amp_on vss vss sky130_fd_pr__nfet_01v8 w=600 l=0.15 nf=30 ad=84 as=90 pd=8.4 ps=49 $ footer, 1.3 ohms in series with RS2
 xrdd2 vdd_s2 rf_out sky130_fd_pr__res_generic_po w=30 l=63.115 $ 101 ohms in parallel with RF2 plus RS1 gives 71 ohms; 12.4 mA at ff_hot
@@ -49,13 +49,27 @@ xrf2_4 rf2_3 rf2_4 sky130_fd_pr__res_generic_po w=12 l=10.085 $ 41-ohm unit, six
 xrf2_5 rf2_4 rf2_5 sky130_fd_pr__res_generic_po w=12 l=10.085 $ 41-ohm unit, six equal units so that segments can be switched; 3.3 mA of DC
 xrf2_6 rf2_5 s1 sky130_fd_pr__res_generic_po w=12 l=10.085 $ 41-ohm unit, six equal units so that segments can be switched; 3.3 mA of DC
 
+* switched RF2 branch
+* The branch joins RF2 from code 1 on. Its capacitor blocks DC, so every code keeps the DC
+* levels of code 0. The switch sits on s1's side, near 0.1 V, because at rf_out's DC level
+* (0.93 V at ss_cold) an nfet_01v8_lvt of 100 um still had 270 ohms. The capacitor's top plate
+* faces the resistor, so that an open branch hangs only the bottom plate and the switch's drain
+* on rf_out through the resistor.
+xrf2_b rf_out rf2_top sky130_fd_pr__res_generic_po w=4 l=20.5 $ 250 ohms beside RF2's 246, no DC, so 4 um is wide enough
+xcb_1 rf2_bottom rf2_top sky130_fd_pr__cap_mim_m3_2 w=112 l=112 $ first of four, 25 pF each
+xcb_2 rf2_bottom rf2_top sky130_fd_pr__cap_mim_m3_2 w=112 l=112 $ second of four
+xcb_3 rf2_bottom rf2_top sky130_fd_pr__cap_mim_m3_2 w=112 l=112 $ third of four
+xcb_4 rf2_bottom rf2_top sky130_fd_pr__cap_mim_m3_2 w=112 l=112 $ fourth of four
+xmsr rf2_bottom step1 s1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ near 0.1 V it has 1.5 V of gate drive at ss_cold
+xrsb rf2_bottom s1 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ bleeder, holds the open plate at s1's DC level so that closing the switch steps nothing
+
 * gain steps
 * Each part's gate goes to tapx while it amplifies, and to the quiet node, a filtered copy of
 * tapx, while it is out. The tapx switches sit in isolated p-wells with the body on tapx,
 * which removes their body effect and a junction from tapx.
-xms1 gate1 step1_b tapx tapx sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ about 30 ohms at ss_hot, a tenth of its part's gate at 1 GHz, so the pole stays near 10 GHz
-xms2 gate2 step2_b tapx tapx sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=6 ad=8.7 as=11.6 pd=61.74 ps=82.32 $ as xms1 for its part's smaller gate
-xms3 gate3 step3_b tapx tapx sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ as xms1 for its part's smaller gate
+xms1 gate1 step1_b tapx tapx sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ a quarter of its part's width, a tenth of the part's gate at 1 GHz at ss_hot, so the pole stays near 10 GHz
+xms2 gate2 step2_b tapx tapx sky130_fd_pr__nfet_01v8_lvt w=70 l=0.15 nf=7 ad=11.6 as=11.6 pd=82.32 ps=82.32 $ as xms1
+xms3 gate3 step3_b tapx tapx sky130_fd_pr__nfet_01v8_lvt w=50 l=0.15 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ as xms1
 xmq1 gate1 step1 quiet vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 320 ohms at ss_cold against the gate's 2.9 kohm at 100 MHz
 xmq2 gate2 step2 quiet vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmq1
 xmq3 gate3 step3 quiet vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmq1
@@ -92,5 +106,12 @@ cwire_gate1 gate1 vss 10f
 cwire_gate2 gate2 vss 10f
 cwire_gate3 gate3 vss 10f
 cwire_quiet quiet vss 10f
+
+* Add the RF2 branch. The kit's MIM model has no bottom plate, so count metal 4 over field
+* (8.4 aF/um2 and 37 aF/um of edge, from Magic's sky130A tech) on rf2_bottom, and half of the
+* branch resistor's body on each of its ends.
+cwire_rf2_bottom rf2_bottom vss 490f
+cwire_rf2_top rf2_top vss 6f
+cwire_rf_out_rf2 rf_out vss 6f
 
 .ends tavbuf_pga_core
