@@ -31,8 +31,12 @@ amplifying parts give M3's gate transconductance, every part loads its source,
 and the parts out add their gate capacitance to s3 and rf_out. RS2 is scaled by
 the ratio of the two transconductances, which is exact below the poles. The
 network leaves out the on-resistance of the switches to tapx, which the sizing
-deck and the sp bench include. Each code's DC levels are printed against code 0
-at the same corner, with the keepers' tolerances.
+deck and the sp bench include. From code 1 on, the switched RF2 branch (its
+resistor, its switch's 1 / gds and its blocking capacitor) joins RF2 for the AC
+network only. The network takes the capacitor as a short, which holds above
+about 20 MHz, and while the branch is open it puts the switch's drain on rf_out.
+DC levels use RF2 alone, since the branch carries no DC. Each code's DC levels
+are printed against code 0 at the same corner, with the keepers' tolerances.
 
 The devices file is the core designer's record of sizes and bias currents.
 The script reports where the record and the cell disagree. Everything it
@@ -118,6 +122,9 @@ def load_devices(path):
         for entry in require(data, "preset", key):
             if len(entry) != 2:
                 raise SizingError(f"preset.{key} entries are [instance, model] pairs, not {entry!r}")
+    if "rf2_branch" in data:
+        for key in ("resistor", "switch", "model", "capacitors", "from_code"):
+            require(data, "rf2_branch", key)
     if "steps" in data:
         steps = data["steps"]
         for key in ("model", "parts", "switches"):
@@ -167,6 +174,18 @@ def step_devices(data):
         return []
     steps = data["steps"]
     return [(instance, steps["model"]) for instance in steps["parts"] + steps["switches"]]
+
+
+def branch_devices(data):
+    """(instance, model) of the switched RF2 branch's switch."""
+    if "rf2_branch" not in data:
+        return []
+    return [(data["rf2_branch"]["switch"], data["rf2_branch"]["model"])]
+
+
+def capacitor_vector(instance):
+    """The MIM capacitor's plate capacitance, element c1 of the kit's subcircuit."""
+    return f"@c.{instance}.c1[capacitance]"
 
 
 def decoupling_capacitors(data):
@@ -300,8 +319,11 @@ def control_lines(data):
         spec = data[name]
         lines += [f"print {device_vector(spec['instance'], spec['model'], parameter)}"
                   for parameter in PARAMETERS]
-    for instance, model in preset_devices(data) + step_devices(data):
+    for instance, model in preset_devices(data) + step_devices(data) + branch_devices(data):
         lines += [f"print {device_vector(instance, model, parameter)}" for parameter in PARAMETERS]
+    if "rf2_branch" in data:
+        lines += [f"print {vector}" for vector in resistor_vectors(data["rf2_branch"]["resistor"])]
+        lines += [f"print {capacitor_vector(instance)}" for instance in data["rf2_branch"]["capacitors"]]
     for instance, model, _ in decoupling_capacitors(data):
         lines += [f"print {device_vector(instance, model, parameter)}" for parameter in PARAMETERS]
     for name in RESISTORS:
@@ -392,6 +414,29 @@ def small_signal(data, values, code=None):
     if code is not None:
         devices["m3"] = stage2_at_code(data, values, devices["m3"], code)
     return devices
+
+
+def rf2_branch_at_code(data, values, temperature, code):
+    """The switched RF2 branch at a code: its parts, and what it adds to the network.
+
+    Closed, the branch is its resistor and the switch's 1 / gds beside RF2, with the
+    capacitor taken as a short. Open, it hangs the switch's drain junction and gate-drain
+    overlap on rf_out through the resistor, taken here as on rf_out.
+    """
+    if "rf2_branch" not in data:
+        return None
+    branch = data["rf2_branch"]
+    switch = device_values(values, branch["switch"], branch["model"])
+    closed = code is not None and code >= int(branch["from_code"])
+    found = {
+        "closed": closed,
+        "resistor": resistance(values, branch["resistor"], temperature),
+        "switch": 1.0 / switch["gds"],
+        "capacitance": sum(read_value(values, capacitor_vector(instance)) for instance in branch["capacitors"]),
+        "open_load": switch["c_db"] + switch["c_gd"],
+    }
+    found["series"] = found["resistor"] + found["switch"] if closed else math.inf
+    return found
 
 
 def stage2_at_code(data, values, main, code):
@@ -536,6 +581,15 @@ def network_for(devices, drawn, wires):
 
     mute = sum(devices[name]["c_db"] + devices[name]["cgdo"] for name in ("mmn", "mmp"))
 
+    # Put the switched RF2 branch beside RF2, or its open switch on rf_out
+    branch = devices.get("rf2_branch")
+    rf2 = total["rf2"]
+    branch_load = 0.0
+    if branch is not None and branch["closed"]:
+        rf2 = 1.0 / (1.0 / rf2 + 1.0 / branch["series"])
+    elif branch is not None:
+        branch_load = branch["open_load"]
+
     return meyer.Network(
         gm1=m1["gm"], gmb1=m1["gmbs"], gm2=m2["gm"], gm3=m3["gm"], gmb3=m3["gmbs"],
         ro1=1.0 / mp1["gds"], ro_m1=1.0 / m1["gds"], ro2=1.0 / m2["gds"], ro3=1.0 / m3["gds"],
@@ -543,7 +597,7 @@ def network_for(devices, drawn, wires):
         cgs_p1=mp1["c_gs"], cgd_p1=mp1["c_gd"], r_gate_p1=drawn["gate"],
         c_gate_p1=mp1["c_gb"] + sum(devices[name][part] for name in GATE_DEVICES
                                     for part in ("c_gs", "c_gd", "c_gb")),
-        rs1=total["rs1"], rf2=total["rf2"], rdd2=total["rdd2"], rf1=total["rf1"],
+        rs1=total["rs1"], rf2=rf2, rdd2=total["rdd2"], rf1=total["rf1"],
         rs2=total["rs2"] * m3.get("source_scale", 1.0), rdd1=total["rdd1"], rb2=total["rb2"], rpu=total["rpu"],
         rs=termination, rl=termination,
         cgs1=m1["c_gs"], cgd1=m1["c_gd"] + wires.coupling.get(("d1", "rf_in"), 0.0),
@@ -556,7 +610,7 @@ def network_for(devices, drawn, wires):
         c_header1=decoupled.get("xcore.vdd_s1", 0.0),
         c_tap=m2["c_db"] + m3["c_gb"] + wires.to_ground("tapx"),
         c_source3=m3["c_sb"],
-        c_out=pad + wires.to_ground("rf_out") + m3["c_db"] + mute,
+        c_out=pad + wires.to_ground("rf_out") + m3["c_db"] + mute + branch_load,
         tap="gate")
 
 
@@ -627,16 +681,18 @@ def solve_flat(devices, drawn, wires, target_s21_db=14.0, port=50.0):
     return checked(drawn, values)
 
 
-def dc_levels(network, devices, supply):
+def dc_levels(network, devices, supply, rf2=None):
     """V_S1 and V_out from I1, I3 and RF2's DC current.
 
-    V_S1 = (RS1 || RF2) I1 + beta_V V_out, the output node loaded by RDD2 and M3.
+    V_S1 = (RS1 || RF2) I1 + beta_V V_out, the output node loaded by RDD2 and M3. Give
+    rf2 where the network's RF2 holds a branch that carries no DC.
     """
     n = network
+    rf2 = n.rf2 if rf2 is None else rf2
     i1 = abs(devices["m1"]["id"])
     i3 = devices["m3"].get("id_total", abs(devices["m3"]["id"]))
-    matrix = np.array([[1.0 / n.rs1 + 1.0 / n.rf2, -1.0 / n.rf2],
-                       [-1.0 / n.rf2, 1.0 / n.rdd2 + 1.0 / n.rf2]])
+    matrix = np.array([[1.0 / n.rs1 + 1.0 / rf2, -1.0 / rf2],
+                       [-1.0 / rf2, 1.0 / n.rdd2 + 1.0 / rf2]])
     source, out = np.linalg.solve(matrix, np.array([i1, supply / n.rdd2 - i3]))
     return source, out
 
@@ -689,6 +745,9 @@ def simulate(data, corner, folder, core, code=None):
 
     values = run_deck(data, corner, folder, core, top_wires, code)
     devices = small_signal(data, values, code)
+    branch = rf2_branch_at_code(data, values, float(corner["temp"]), code)
+    if branch is not None:
+        devices["rf2_branch"] = branch
     drawn = resistor_values(data, values, float(corner["temp"]))
     wires = Wires(ground, core_coupling, preset_capacitance(data, values), decoupling(data, values))
     network = network_for(devices, drawn, wires)
@@ -854,6 +913,18 @@ def switch_rows(data, values, code):
     return rows
 
 
+def branch_rows(branch):
+    """The switched RF2 branch's parts, its switch against a tenth of its resistor, and its state."""
+    reactance = 1.0 / (2.0 * math.pi * 10e6 * branch["capacitance"])
+    return [("state", "closed" if branch["closed"] else "open"),
+            ("resistor (ohm)", f"{branch['resistor']:.1f}"),
+            ("switch, 1 / gds (ohm)", f"{branch['switch']:.1f}"),
+            ("  a tenth of the resistor (ohm)", f"{branch['resistor'] / 10.0:.1f}"),
+            ("capacitor (pF)", f"{branch['capacitance'] * 1e12:.1f}"),
+            ("  its reactance at 10 MHz (ohm)", f"{reactance:.0f}"),
+            ("open switch's load on rf_out (fF)", f"{branch['open_load'] * 1e15:.1f}")]
+
+
 def report(arguments, data, corners):
     corner = corners[arguments.corner] if arguments.corner else record_corner(data, corners)
     at_record = corner["name"] == record_corner(data, corners)["name"]
@@ -878,7 +949,7 @@ def report(arguments, data, corners):
     devices, network, values = point.devices, point.network, point.values
     vdd = float(corner["vdd"])
     supply_s2 = vdd - abs(devices["mh2"]["id"]) * switch_resistance(devices["mh2"])
-    source, out = dc_levels(network, devices, supply_s2)
+    source, out = dc_levels(network, devices, supply_s2, point.drawn["rf2"])
     level = input_level(network, read_value(values, "v(tapx)"), vdd)
     table(("DC level (V)", "predicted", "operating point"),
           [("V_S1 with RF2's DC current", f"{source:.3f}", f"{read_value(values, 'v(xcore.s1)'):.3f}"),
@@ -892,6 +963,8 @@ def report(arguments, data, corners):
     if code is not None:
         table(("switch to tapx", "on-resistance, 1 / gds (ohm)", "its part's gate at 1 GHz (ohm)"),
               switch_rows(data, values, code))
+        if "rf2_branch" in devices:
+            table(("switched RF2 branch", f"code {code}"), branch_rows(devices["rf2_branch"]))
         reference = point if code == 0 else simulate(data, corner, Path(arguments.work) / "code0", core, 0)
         rows, outside = levels_against_code0((point, reference))
         table((f"DC level at {corner['name']} (V)", f"code {code}", "code 0", "difference (mV)",
@@ -1019,6 +1092,11 @@ def corner_report(arguments, data, corners):
         row("input resistance (ohm), nodal", lambda p: f"{p.nodal.input_resistance:.1f}"),
         row("output resistance (ohm), nodal", lambda p: f"{p.nodal.output_resistance:.1f}"),
     ]
+    if code is not None and "rf2_branch" in points[typical].devices:
+        rows.append(row("RF2 branch switch, 1 / gds (ohm)",
+                        lambda p: f"{p.devices['rf2_branch']['switch']:.1f}"))
+        rows.append(row("  a tenth of its resistor (ohm)",
+                        lambda p: f"{p.devices['rf2_branch']['resistor'] / 10.0:.1f}"))
     if code is not None:
         for label, node, tolerance in LEVELS:
             rows.append(row(f"{label} (V)", lambda p, node=node: f"{read_value(p.values, f'v({node})'):.4f}"))
@@ -1037,6 +1115,9 @@ def corner_report(arguments, data, corners):
         if code is not None:
             _, outside = levels_against_code0((p, references[name]))
             misses += [f"{label} at {name} is outside its tolerance from code 0" for label in outside]
+        branch = p.devices.get("rf2_branch")
+        if branch is not None and branch["closed"] and branch["switch"] > branch["resistor"] / 10.0:
+            misses.append(f"the RF2 branch switch at {name} is {branch['switch']:.1f} ohms, over a tenth of its resistor")
         if code in (None, 0) and abs(p.nodal.voltage_gain / reference - 1.0) > GAIN_WINDOW:
             misses.append(f"A at {name} is {(p.nodal.voltage_gain / reference - 1.0) * 100:+.0f}% from typical")
     if points[typical].nodal.omega3 / GIGA < OUTPUT_POLE_GHZ:

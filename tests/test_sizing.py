@@ -144,3 +144,79 @@ def test_code_prints_its_levels_against_code_0(tmp_path):
     assert "DC level outside tolerance" not in result.stdout
     assert "vstep2 step2 0 1.8" in (tmp_path / "code2" / "sizing_op.sp").read_text()
     assert "vstep3 step3 0 0" in (tmp_path / "code2" / "sizing_op.sp").read_text()
+
+
+# Switched RF2 branch
+
+BRANCH = {"resistor": "rb", "switch": "sw", "model": "sky130_fd_pr__nfet_01v8",
+          "capacitors": ["c1", "c2"], "from_code": 1}
+
+
+def branch_values(gds):
+    """A 250-ohm resistor without temperature coefficients, a switch of the given gds, 40 and 60 pF."""
+    from tavbuf import sizing
+    values = {sizing.device_vector("sw", BRANCH["model"], name).lower(): value
+              for name, value in part(0.01).items()}
+    values[sizing.device_vector("sw", BRANCH["model"], "gds").lower()] = gds
+    values.update({vector.lower(): value for vector, value in zip(sizing.resistor_vectors("rb"), (250.0, 0.0, 0.0))})
+    values[sizing.capacitor_vector("c1").lower()] = 40e-12
+    values[sizing.capacitor_vector("c2").lower()] = 60e-12
+    return values
+
+
+@pytest.mark.parametrize("code, closed", [(0, False), (1, True), (3, True)])
+def test_branch_joins_from_its_code(code, closed):
+    from tavbuf import sizing
+    branch = sizing.rf2_branch_at_code({"rf2_branch": BRANCH}, branch_values(0.05), 27.0, code)
+    assert branch["closed"] is closed
+    assert branch["resistor"] == pytest.approx(250.0)
+    assert branch["switch"] == pytest.approx(20.0)
+    assert branch["capacitance"] == pytest.approx(100e-12)
+    assert branch["series"] == (pytest.approx(270.0) if closed else float("inf"))
+
+
+def test_branch_rows_compare_the_switch_with_a_tenth():
+    from tavbuf import sizing
+    rows = dict(sizing.branch_rows(sizing.rf2_branch_at_code({"rf2_branch": BRANCH}, branch_values(0.02), 27.0, 2)))
+    assert rows["switch, 1 / gds (ohm)"] == "50.0"
+    assert rows["  a tenth of the resistor (ohm)"] == "25.0"
+    assert rows["  its reactance at 10 MHz (ohm)"] == "159"
+
+
+def test_dc_levels_leave_the_branch_out():
+    from types import SimpleNamespace
+    from tavbuf import sizing
+    devices = {"m1": {"id": 4e-3}, "m3": {"id": 10e-3}}
+    alone = SimpleNamespace(rs1=10.0, rf2=250.0, rdd2=100.0)
+    with_branch = SimpleNamespace(rs1=10.0, rf2=125.0, rdd2=100.0)
+
+    # Solve by hand: (1/10 + 1/250) Vs - Vo/250 = 4 mA, -Vs/250 + (1/100 + 1/250) Vo = 1.8/100 - 10 mA
+    source, out = sizing.dc_levels(alone, devices, 1.8)
+    matrix = [[0.104, -0.004], [-0.004, 0.014]]
+    determinant = matrix[0][0] * matrix[1][1] - matrix[0][1] * matrix[1][0]
+    assert source == pytest.approx((4e-3 * 0.014 + 0.004 * 8e-3) / determinant)
+    assert out == pytest.approx((0.104 * 8e-3 + 0.004 * 4e-3) / determinant)
+    assert sizing.dc_levels(with_branch, devices, 1.8, 250.0) == pytest.approx((source, out))
+    assert sizing.dc_levels(with_branch, devices, 1.8)[1] != pytest.approx(out)
+
+
+def test_branch_without_its_switch_fails(tmp_path):
+    text = VARIANT.read_text().replace('switch = "xcore.xmsr"\n', "")
+    devices = tmp_path / "devices.toml"
+    devices.write_text(text)
+    result = subprocess.run([sys.executable, "-m", "tavbuf.sizing", "--code", "1", "--devices", str(devices),
+                             "--work", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode != 0
+    assert "rf2_branch.switch" in result.stderr
+
+
+def test_code_1_closes_the_branch(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "tavbuf.sizing", "--code", "1", "--work", str(tmp_path)],
+                            cwd=ROOT, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stderr
+    assert "| state | closed |" in result.stdout
+    switch = float(re.search(r"\| switch, 1 / gds \(ohm\) \| ([0-9.]+) \|", result.stdout).group(1))
+    tenth = float(re.search(r"\|   a tenth of the resistor \(ohm\) \| ([0-9.]+) \|", result.stdout).group(1))
+    assert 0.0 < switch < tenth
+    assert "vstep1 step1 0 1.8" in (tmp_path / "code1" / "sizing_op.sp").read_text()
+    assert "| state | open |" not in result.stdout.split("at code 0 at tt")[0]
