@@ -31,6 +31,11 @@ BUDGET_MV = {"xcore.m1": 50, "xcore.mp1": 50, "xcore.m2": 50, "xcore.m3": 150,
 # Keepers' tolerances of a code's DC levels against code 0, in mV
 LEVEL_TOLERANCE_MV = {"rf_in": 30, "tapx": 30, "d1": 30, "s1": 30, "rf_out": 45}
 
+# The switched RF2 branch: DC across its switch, which the bleeder holds near zero while it is
+# open, so that closing it steps s1 and rf_out by no more than this, in mV
+BRANCH_NODES = ("xcore.rf2_bottom", "xcore.rf2_top")
+BRANCH_STEP_MV = 5
+
 BENCH = """* tavbuf headroom, {name}
 {header}
 .include {core}
@@ -134,6 +139,9 @@ def run_corner(corner, devices, work, cells=CELLS, code=None):
     if stage1 is None:
         return name, None, "no M1 in the core"
     vectors = ["v(rf_in)", "v(rf_out)", "v(tapx)", "v(xcore.d1)", "v(xcore.s1)", probe(*stage1, "id"), "i(vdd)"]
+    branch = code is not None
+    if branch:
+        vectors += [f"v({node})" for node in BRANCH_NODES]
     for _, instance, model, _ in devices:
         vectors += [probe(instance, model, "vds"), probe(instance, model, "vdsat")]
     instance = FIXED_CORE if code is None else variant_core(code, corner["vdd"])
@@ -155,13 +163,18 @@ def run_corner(corner, devices, work, cells=CELLS, code=None):
     if len(values) != len(vectors):
         return name, None, f"expected {len(vectors)} values, read {len(values)}"
     rf_in, rf_out, tapx, d1, s1, stage1, supply = values[:7]
+    first = 7
+    levels = {"rf_in": rf_in, "tapx": tapx, "d1": d1, "s1": s1, "rf_out": rf_out}
+    if branch:
+        bottom, top = values[7:9]
+        levels.update({"branch_switch": bottom - s1, "branch_resistor": rf_out - top})
+        first = 9
     margins = {}
     for k, (label, _, _, _) in enumerate(devices):
-        vds, vdsat = values[7 + 2 * k], values[8 + 2 * k]
+        vds, vdsat = values[first + 2 * k], values[first + 1 + 2 * k]
         margins[label] = (abs(vds) - abs(vdsat)) * 1e3
     return name, {"margins": margins, "stage1_ma": stage1 * 1e3, "supply_ma": -supply * 1e3,
-                  "ports": (rf_in, rf_out, tapx),
-                  "levels": {"rf_in": rf_in, "tapx": tapx, "d1": d1, "s1": s1, "rf_out": rf_out}}, ""
+                  "ports": (rf_in, rf_out, tapx), "levels": levels}, ""
 
 
 def simulate_corners(corners, devices, work, cells, jobs, code=None):
@@ -262,6 +275,20 @@ def variant_report(args, corners):
                 if mark == "*":
                     short.append(f"{node} at code {code} at {n}")
                 row += f"{difference:>{width - 1}.2f}{mark}"
+            print(row)
+
+    # DC across the switched RF2 branch
+    print(f"\nDC across the switched RF2 branch in mV, closed from code 1 on, within {BRANCH_STEP_MV}")
+    print(f"{'part':<16}{'code':>6}{'limit':>7}" + "".join(f"{n:>{width}}" for n in names))
+    for part, label in (("branch_switch", "switch"), ("branch_resistor", "resistor")):
+        for code in CODES:
+            row = f"{label:<16}{code:>6}{BRANCH_STEP_MV:>7}"
+            for n in names:
+                across = by_code[code][n]["levels"][part] * 1e3
+                mark = "*" if abs(across) > BRANCH_STEP_MV else " "
+                if mark == "*":
+                    short.append(f"RF2 branch {label} at code {code} at {n}")
+                row += f"{across:>{width - 1}.3f}{mark}"
             print(row)
     return problems, short
 
