@@ -407,3 +407,29 @@ Code 0 bandwidth taken by the switches to tapx
    tenth of each gate, code 0 reads 1087 MHz and -12.15 dB at ss_hot, and the worst of the 20
    mismatch samples there -11.82 dB. The stretch bandwidth at tt (1470 MHz against 1500) is
    missed at code 0, where the fixed core's schematic gave 1543 MHz.
+
+RF2 branch switch at the output's DC level
+   The variant now switches RF2. A second RF2 branch of 250 ohms in res_generic_po joins RF2
+   from code 1 on, and 100 pF of kit MIM capacitor blocks its DC, so that every code keeps the
+   DC levels of code 0. The parts of M3 give the rest of each step. In the first try the
+   branch ran from rf_out through the resistor and an nfet_01v8_lvt of 100 um, in an isolated
+   p-well with its body on the capacitor's side, to the capacitor's top plate, with the bottom
+   plate (cap_mim_m3_1) on s1. Both ends of that switch sit at rf_out's DC level, 0.93 V at
+   ss_cold, so with the gate at 1.62 V it had 274 ohms there against 17 ohms at tt (sizing
+   script at code 1). At ss_cold the branch barely joined, and with M3 parts of 340, 200, 280
+   and 180 um the step errors spread from -0.59 dB (code 1, ss_cold) to +0.31 dB (code 3,
+   ff_cold). Code 0 read 1067 MHz and -12.17 dB at ss_hot, and the worst of the 20 mismatch
+   samples there -11.85 dB. The switch was moved to s1's side of the capacitor.
+
+The open branch's bottom plate costs code 0 bandwidth
+   On s1's side, near 0.06 to 0.09 V, an nfet_01v8 of 40 um has 7 to 25 ohms at the five
+   corners, under a tenth of the branch, and the steps hold within 0.31 dB everywhere. The
+   open branch then hangs the capacitor's bottom plate on rf_out through 250 ohms. The kit's
+   MIM model has no bottom plate, so the core counts it from Magic's sky130A tech. With
+   cap_mim_m3_1 (metal 3 over field, about 0.70 pF) code 0 read 1013 MHz and -12.26 dB at
+   ss_hot, and the worst mismatch sample -11.92 dB. With cap_mim_m3_2 (metal 4, about 0.49 pF)
+   it reads 1026 MHz and -12.23 dB, the worst mismatch sample -11.90 dB, and the tt bandwidth
+   of code 0 falls from 1470 to 1388 MHz against the stretch aim of 1500. The design keeps
+   cap_mim_m3_2. A capacitor below about 100 pF would shrink the plate, but the branch then
+   fades at 10 MHz and the gain there rises above the 100 MHz gain (0.21 dB of peaking at
+   ff_cold at code 1 with 100 pF).
