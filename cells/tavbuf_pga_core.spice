@@ -51,17 +51,23 @@ xrf2_6 rf2_5 s1 sky130_fd_pr__res_generic_po w=12 l=10.085 $ 41-ohm unit, six eq
 
 * switched RF2 branch
 * The branch joins RF2 from code 1 on. Its capacitor blocks DC, so every code keeps the DC
-* levels of code 0. The switch sits on s1's side, near 0.1 V, because at rf_out's DC level
+* levels of code 0. The switches sit on s1's side, near 0.1 V, because at rf_out's DC level
 * (0.93 V at ss_cold) an nfet_01v8_lvt of 100 um still had 270 ohms. The capacitor's top plate
-* faces the resistor, so that an open branch hangs only the bottom plate and the switch's drain
+* faces the resistor, so that an open branch hangs only the bottom plate and a switch's drain
 * on rf_out through the resistor.
 xrf2_b rf_out rf2_top sky130_fd_pr__res_generic_po w=4 l=20.5 $ 250 ohms beside RF2's 246, no DC, so 4 um is wide enough
-xcb_1 rf2_bottom rf2_top sky130_fd_pr__cap_mim_m3_2 w=112 l=112 $ first of four, 25 pF each
+xcb_1 rf2_bottom rf2_top sky130_fd_pr__cap_mim_m3_2 w=112 l=112 $ first of four, 25 pF each; metal 4 bottom plate, a third less to the substrate than metal 3
 xcb_2 rf2_bottom rf2_top sky130_fd_pr__cap_mim_m3_2 w=112 l=112 $ second of four
 xcb_3 rf2_bottom rf2_top sky130_fd_pr__cap_mim_m3_2 w=112 l=112 $ third of four
 xcb_4 rf2_bottom rf2_top sky130_fd_pr__cap_mim_m3_2 w=112 l=112 $ fourth of four
-xmsr rf2_bottom step1 s1 vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ near 0.1 V it has 1.5 V of gate drive at ss_cold
-xrsb rf2_bottom s1 vss sky130_fd_pr__res_high_po w=0.35 l=20 $ bleeder, holds the open plate at s1's DC level so that closing the switch steps nothing
+
+* Open the branch in power-down as well. s1 rises to rf_out's level there, since M1 and its
+* footer are off, and a closed branch would lose the capacitor's 0.8 V, which then recharges
+* from rf_out through 250 ohms at the wake. The bleeder holds the open bottom plate at vss,
+* 0.06 to 0.09 V from s1's running level.
+xmsr rf2_bottom step1 rf2_mid vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ code switch, 1.5 V of gate drive near 0.1 V; two in series stay under a tenth of the branch at ss_hot
+xmsa rf2_mid amp_on s1 vss sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.48 $ run switch, as xmsr
+xrsb rf2_bottom vss vss sky130_fd_pr__res_high_po w=0.35 l=20 $ bleeder, about 20 kohm, 4 uA from s1 while the branch is closed
 
 * gain steps
 * Each part's gate goes to tapx while it amplifies, and to the quiet node, a filtered copy of

@@ -32,9 +32,9 @@ and the parts out add their gate capacitance to s3 and rf_out. RS2 is scaled by
 the ratio of the two transconductances, which is exact below the poles. The
 network leaves out the on-resistance of the switches to tapx, which the sizing
 deck and the sp bench include. From code 1 on, the switched RF2 branch (its
-resistor, its switch's 1 / gds and its blocking capacitor) joins RF2 for the AC
+resistor, its switches' 1 / gds and its blocking capacitor) joins RF2 for the AC
 network only. The network takes the capacitor as a short, which holds above
-about 20 MHz, and while the branch is open it puts the switch's drain on rf_out.
+about 20 MHz, and while the branch is open it puts the code switch's drain on rf_out.
 DC levels use RF2 alone, since the branch carries no DC. Each code's DC levels
 are printed against code 0 at the same corner, with the keepers' tolerances.
 
@@ -123,7 +123,7 @@ def load_devices(path):
             if len(entry) != 2:
                 raise SizingError(f"preset.{key} entries are [instance, model] pairs, not {entry!r}")
     if "rf2_branch" in data:
-        for key in ("resistor", "switch", "model", "capacitors", "from_code"):
+        for key in ("resistor", "switches", "model", "capacitors", "from_code"):
             require(data, "rf2_branch", key)
     if "steps" in data:
         steps = data["steps"]
@@ -177,10 +177,10 @@ def step_devices(data):
 
 
 def branch_devices(data):
-    """(instance, model) of the switched RF2 branch's switch."""
+    """(instance, model) of the switched RF2 branch's switches in series, the code's first."""
     if "rf2_branch" not in data:
         return []
-    return [(data["rf2_branch"]["switch"], data["rf2_branch"]["model"])]
+    return [(instance, data["rf2_branch"]["model"]) for instance in data["rf2_branch"]["switches"]]
 
 
 def capacitor_vector(instance):
@@ -419,19 +419,20 @@ def small_signal(data, values, code=None):
 def rf2_branch_at_code(data, values, temperature, code):
     """The switched RF2 branch at a code: its parts, and what it adds to the network.
 
-    Closed, the branch is its resistor and the switch's 1 / gds beside RF2, with the
-    capacitor taken as a short. Open, it hangs the switch's drain junction and gate-drain
-    overlap on rf_out through the resistor, taken here as on rf_out.
+    Closed, the branch is its resistor and the switches' 1 / gds in series beside RF2,
+    with the capacitor taken as a short. Open, it hangs the code switch's drain junction and
+    gate-drain overlap on rf_out through the resistor, taken here as on rf_out.
     """
     if "rf2_branch" not in data:
         return None
     branch = data["rf2_branch"]
-    switch = device_values(values, branch["switch"], branch["model"])
+    switches = [device_values(values, instance, model) for instance, model in branch_devices(data)]
+    switch = switches[0]
     closed = code is not None and code >= int(branch["from_code"])
     found = {
         "closed": closed,
         "resistor": resistance(values, branch["resistor"], temperature),
-        "switch": 1.0 / switch["gds"],
+        "switch": sum(1.0 / each["gds"] for each in switches),
         "capacitance": sum(read_value(values, capacitor_vector(instance)) for instance in branch["capacitors"]),
         "open_load": switch["c_db"] + switch["c_gd"],
     }
@@ -918,7 +919,7 @@ def branch_rows(branch):
     reactance = 1.0 / (2.0 * math.pi * 10e6 * branch["capacitance"])
     return [("state", "closed" if branch["closed"] else "open"),
             ("resistor (ohm)", f"{branch['resistor']:.1f}"),
-            ("switch, 1 / gds (ohm)", f"{branch['switch']:.1f}"),
+            ("switches, 1 / gds in series (ohm)", f"{branch['switch']:.1f}"),
             ("  a tenth of the resistor (ohm)", f"{branch['resistor'] / 10.0:.1f}"),
             ("capacitor (pF)", f"{branch['capacitance'] * 1e12:.1f}"),
             ("  its reactance at 10 MHz (ohm)", f"{reactance:.0f}"),
@@ -1093,7 +1094,7 @@ def corner_report(arguments, data, corners):
         row("output resistance (ohm), nodal", lambda p: f"{p.nodal.output_resistance:.1f}"),
     ]
     if code is not None and "rf2_branch" in points[typical].devices:
-        rows.append(row("RF2 branch switch, 1 / gds (ohm)",
+        rows.append(row("RF2 branch switches, 1 / gds (ohm)",
                         lambda p: f"{p.devices['rf2_branch']['switch']:.1f}"))
         rows.append(row("  a tenth of its resistor (ohm)",
                         lambda p: f"{p.devices['rf2_branch']['resistor'] / 10.0:.1f}"))
@@ -1117,7 +1118,7 @@ def corner_report(arguments, data, corners):
             misses += [f"{label} at {name} is outside its tolerance from code 0" for label in outside]
         branch = p.devices.get("rf2_branch")
         if branch is not None and branch["closed"] and branch["switch"] > branch["resistor"] / 10.0:
-            misses.append(f"the RF2 branch switch at {name} is {branch['switch']:.1f} ohms, over a tenth of its resistor")
+            misses.append(f"the RF2 branch switches at {name} are {branch['switch']:.1f} ohms, over a tenth of its resistor")
         if code in (None, 0) and abs(p.nodal.voltage_gain / reference - 1.0) > GAIN_WINDOW:
             misses.append(f"A at {name} is {(p.nodal.voltage_gain / reference - 1.0) * 100:+.0f}% from typical")
     if points[typical].nodal.omega3 / GIGA < OUTPUT_POLE_GHZ:

@@ -148,16 +148,17 @@ def test_code_prints_its_levels_against_code_0(tmp_path):
 
 # Switched RF2 branch
 
-BRANCH = {"resistor": "rb", "switch": "sw", "model": "sky130_fd_pr__nfet_01v8",
+BRANCH = {"resistor": "rb", "switches": ["sw", "sa"], "model": "sky130_fd_pr__nfet_01v8",
           "capacitors": ["c1", "c2"], "from_code": 1}
 
 
 def branch_values(gds):
-    """A 250-ohm resistor without temperature coefficients, a switch of the given gds, 40 and 60 pF."""
+    """A 250-ohm resistor without temperature coefficients, switches of the given gds, 40 and 60 pF."""
     from tavbuf import sizing
-    values = {sizing.device_vector("sw", BRANCH["model"], name).lower(): value
-              for name, value in part(0.01).items()}
+    values = {sizing.device_vector(switch, BRANCH["model"], name).lower(): value
+              for switch in ("sw", "sa") for name, value in part(0.01).items()}
     values[sizing.device_vector("sw", BRANCH["model"], "gds").lower()] = gds
+    values[sizing.device_vector("sa", BRANCH["model"], "gds").lower()] = 2.0 * gds
     values.update({vector.lower(): value for vector, value in zip(sizing.resistor_vectors("rb"), (250.0, 0.0, 0.0))})
     values[sizing.capacitor_vector("c1").lower()] = 40e-12
     values[sizing.capacitor_vector("c2").lower()] = 60e-12
@@ -170,15 +171,15 @@ def test_branch_joins_from_its_code(code, closed):
     branch = sizing.rf2_branch_at_code({"rf2_branch": BRANCH}, branch_values(0.05), 27.0, code)
     assert branch["closed"] is closed
     assert branch["resistor"] == pytest.approx(250.0)
-    assert branch["switch"] == pytest.approx(20.0)
+    assert branch["switch"] == pytest.approx(30.0)
     assert branch["capacitance"] == pytest.approx(100e-12)
-    assert branch["series"] == (pytest.approx(270.0) if closed else float("inf"))
+    assert branch["series"] == (pytest.approx(280.0) if closed else float("inf"))
 
 
 def test_branch_rows_compare_the_switch_with_a_tenth():
     from tavbuf import sizing
     rows = dict(sizing.branch_rows(sizing.rf2_branch_at_code({"rf2_branch": BRANCH}, branch_values(0.02), 27.0, 2)))
-    assert rows["switch, 1 / gds (ohm)"] == "50.0"
+    assert rows["switches, 1 / gds in series (ohm)"] == "75.0"
     assert rows["  a tenth of the resistor (ohm)"] == "25.0"
     assert rows["  its reactance at 10 MHz (ohm)"] == "159"
 
@@ -200,14 +201,14 @@ def test_dc_levels_leave_the_branch_out():
     assert sizing.dc_levels(with_branch, devices, 1.8)[1] != pytest.approx(out)
 
 
-def test_branch_without_its_switch_fails(tmp_path):
-    text = VARIANT.read_text().replace('switch = "xcore.xmsr"\n', "")
+def test_branch_without_its_switches_fails(tmp_path):
+    text = VARIANT.read_text().replace('switches = ["xcore.xmsr", "xcore.xmsa"]\n', "")
     devices = tmp_path / "devices.toml"
     devices.write_text(text)
     result = subprocess.run([sys.executable, "-m", "tavbuf.sizing", "--code", "1", "--devices", str(devices),
                              "--work", str(tmp_path)], cwd=ROOT, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0
-    assert "rf2_branch.switch" in result.stderr
+    assert "rf2_branch.switches" in result.stderr
 
 
 def test_code_1_closes_the_branch(tmp_path):
@@ -215,7 +216,7 @@ def test_code_1_closes_the_branch(tmp_path):
                             cwd=ROOT, capture_output=True, text=True, timeout=300)
     assert result.returncode == 0, result.stderr
     assert "| state | closed |" in result.stdout
-    switch = float(re.search(r"\| switch, 1 / gds \(ohm\) \| ([0-9.]+) \|", result.stdout).group(1))
+    switch = float(re.search(r"\| switches, 1 / gds in series \(ohm\) \| ([0-9.]+) \|", result.stdout).group(1))
     tenth = float(re.search(r"\|   a tenth of the resistor \(ohm\) \| ([0-9.]+) \|", result.stdout).group(1))
     assert 0.0 < switch < tenth
     assert "vstep1 step1 0 1.8" in (tmp_path / "code1" / "sizing_op.sp").read_text()
