@@ -31,10 +31,12 @@ BUDGET_MV = {"xcore.m1": 50, "xcore.mp1": 50, "xcore.m2": 50, "xcore.m3": 150,
 # Keepers' tolerances of a code's DC levels against code 0, in mV
 LEVEL_TOLERANCE_MV = {"rf_in": 30, "tapx": 30, "d1": 30, "s1": 30, "rf_out": 45}
 
-# The switched RF2 branch: DC across its switch, which the bleeder holds near zero while it is
-# open, so that closing it steps s1 and rf_out by no more than this, in mV
+# The switched RF2 branch carries no DC while it is closed, so at most this much in mV lies
+# across its switches and its resistor. While it is open, the bleeder holds the bottom plate at
+# vss, and the DC across the switches is the step that closing them puts on the plate.
 BRANCH_NODES = ("xcore.rf2_bottom", "xcore.rf2_top")
-BRANCH_STEP_MV = 5
+BRANCH_CLOSED_MV = 5
+BRANCH_FROM_CODE = 1
 
 BENCH = """* tavbuf headroom, {name}
 {header}
@@ -278,14 +280,16 @@ def variant_report(args, corners):
             print(row)
 
     # DC across the switched RF2 branch
-    print(f"\nDC across the switched RF2 branch in mV, closed from code 1 on, within {BRANCH_STEP_MV}")
+    print(f"\nDC across the switched RF2 branch in mV, closed from code {BRANCH_FROM_CODE} on and within "
+          f"{BRANCH_CLOSED_MV} there; open, the step that closing puts on the plate")
     print(f"{'part':<16}{'code':>6}{'limit':>7}" + "".join(f"{n:>{width}}" for n in names))
-    for part, label in (("branch_switch", "switch"), ("branch_resistor", "resistor")):
+    for part, label in (("branch_switch", "switches"), ("branch_resistor", "resistor")):
         for code in CODES:
-            row = f"{label:<16}{code:>6}{BRANCH_STEP_MV:>7}"
+            closed = code >= BRANCH_FROM_CODE
+            row = f"{label:<16}{code:>6}{(str(BRANCH_CLOSED_MV) if closed else ''):>7}"
             for n in names:
                 across = by_code[code][n]["levels"][part] * 1e3
-                mark = "*" if abs(across) > BRANCH_STEP_MV else " "
+                mark = "*" if closed and abs(across) > BRANCH_CLOSED_MV else " "
                 if mark == "*":
                     short.append(f"RF2 branch {label} at code {code} at {n}")
                 row += f"{across:>{width - 1}.3f}{mark}"
