@@ -433,3 +433,17 @@ The open branch's bottom plate costs code 0 bandwidth
    cap_mim_m3_2. A capacitor below about 100 pF would shrink the plate, but the branch then
    fades at 10 MHz and the gain there rises above the 100 MHz gain (0.21 dB of peaking at
    ff_cold at code 1 with 100 pF).
+
+The RF2 branch's capacitor lost its charge in power-down
+   With M1 and its footer off, s1 rises to rf_out's level in power-down through RF2. A
+   closed branch then lets the capacitor fall from 0.8 V to nothing, and at the wake it
+   recharges from rf_out through 250 ohms. In a trial of the start-up bench's enable at
+   code 3 at tt, with v(rf_out) and the load written out, the load still stood 15.6 mV off
+   its settled level at the unmute and 10.3 mV 100 ns later. At code 0 the bleeder, then
+   tied to s1, left the open plate 0.33 V from s1 at the wake. A second switch gated by
+   amp_on now opens the branch in power-down, and the bleeder holds the open plate at vss,
+   within 56 to 91 mV of s1's running level (``make headroom``). In the same trial the load
+   stands 7.6 mV off at the unmute and 2.6 mV 100 ns later at code 3. The two 100 um
+   switches in series have 6 to 20 ohms at the five corners (sizing script at code 1),
+   under a tenth of the branch. Code 0 reads 1020 MHz and -12.27 dB at ss_hot, and the
+   worst of the 20 mismatch samples there -11.94 dB.
