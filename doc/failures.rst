@@ -447,3 +447,12 @@ The RF2 branch's capacitor lost its charge in power-down
    switches in series have 6 to 20 ohms at the five corners (sizing script at code 1),
    under a tenth of the branch. Code 0 reads 1020 MHz and -12.27 dB at ss_hot, and the
    worst of the 20 mismatch samples there -11.94 dB.
+
+RF2 alone does not give the first step with match
+   With the first part of M3 held in at code 1, so that the RF2 branch alone gives the step,
+   sp at the five corners read steps of 1.5 to 1.9 dB with 250 ohms, the worst match -10.0 dB
+   at ff_cold. With 170 ohms the steps were 1.9 to 2.6 dB and the match -8.6 dB at ff_cold,
+   and with 123 ohms 2.6 to 3.3 dB, the match -7.5 dB and the peaking 1.56 dB at ff_cold. The
+   branch lowers the output resistance with the gain, and only a lower loop gain holds S22, so
+   every code takes part of its step from M3. The branch stays at 250 ohms, the largest share
+   that leaves code 1 a match margin (-11.1 dB at ff_cold with the first part of M3 out).
