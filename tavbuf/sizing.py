@@ -34,9 +34,12 @@ network leaves out the on-resistance of the switches to tapx, which the sizing
 deck and the sp bench include. From code 1 on, the switched RF2 branch (its
 resistor, its switches' 1 / gds and its blocking capacitor) joins RF2 for the AC
 network only. The network takes the capacitor as a short, which holds above
-about 20 MHz, and while the branch is open it puts the code switch's drain on rf_out.
-DC levels use RF2 alone, since the branch carries no DC. Each code's DC levels
-are printed against code 0 at the same corner, with the keepers' tolerances.
+about 20 MHz. While the branch is open, the network puts its bottom plate and
+the code switch's drain on rf_out as the capacitance that they show there
+through the resistor at 1 GHz. It leaves out the loss of that path, so at code 0
+the nodal bandwidth stands 80 to 100 MHz above the sizing deck's. DC levels use
+RF2 alone, since the branch carries no DC. Each code's DC levels are printed
+against code 0 at the same corner, with the keepers' tolerances.
 
 The devices file is the core designer's record of sizes and bias currents.
 The script reports where the record and the cell disagree. Everything it
@@ -566,6 +569,18 @@ class Wires:
 COUPLINGS = {("d1", "rf_in"), ("d1", "s1")}
 
 
+def open_branch_load(branch, wires):
+    """The open RF2 branch on rf_out, as the capacitance that it shows there at 1 GHz.
+
+    The bottom plate's wire estimate and the code switch's drain hang on rf_out through the
+    branch resistor, with the large capacitor as a short. The loss that the resistor adds is
+    left out.
+    """
+    plate = wires.to_ground("rf2_bottom") + branch["open_load"]
+    product = GIGA * branch["resistor"] * plate
+    return plate / (1.0 + product * product)
+
+
 def network_for(devices, drawn, wires):
     """The meyer network of the core, drawn resistors plus their switches."""
     unknown = set(wires.coupling) - COUPLINGS
@@ -589,7 +604,7 @@ def network_for(devices, drawn, wires):
     if branch is not None and branch["closed"]:
         rf2 = 1.0 / (1.0 / rf2 + 1.0 / branch["series"])
     elif branch is not None:
-        branch_load = branch["open_load"]
+        branch_load = open_branch_load(branch, wires)
 
     return meyer.Network(
         gm1=m1["gm"], gmb1=m1["gmbs"], gm2=m2["gm"], gm3=m3["gm"], gmb3=m3["gmbs"],

@@ -221,3 +221,14 @@ def test_code_1_closes_the_branch(tmp_path):
     assert 0.0 < switch < tenth
     assert "vstep1 step1 0 1.8" in (tmp_path / "code1" / "sizing_op.sp").read_text()
     assert "| state | open |" not in result.stdout.split("at code 0 at tt")[0]
+
+
+def test_open_branch_shows_its_plate_through_the_resistor():
+    from tavbuf import sizing
+    wires = sizing.Wires({"rf2_bottom": 400e-15}, {})
+    branch = {"resistor": 250.0, "open_load": 100e-15}
+
+    # 0.5 pF behind 250 ohms at 1 GHz: wRC = 0.785, so the plate shows 0.5 / 1.617 pF
+    assert sizing.open_branch_load(branch, wires) == pytest.approx(0.5e-12 / (1.0 + (sizing.GIGA * 250.0 * 0.5e-12) ** 2))
+    assert sizing.open_branch_load(branch, wires) == pytest.approx(0.3092e-12, rel=1e-3)
+    assert sizing.open_branch_load({"resistor": 0.0, "open_load": 100e-15}, wires) == pytest.approx(0.5e-12)
