@@ -370,3 +370,89 @@ Compressed tone read low with a slope in the fit
    five harmonics. The wake bench keeps the architecture's fit. Its tone is 12 dB below the
    compression point, and the third harmonic falls with the square of the level, which puts
    the error near 0.01 dB by the model's tanh (an estimate, not a run).
+
+Gain variant
+------------
+
+The figures in this section come from ngspice on the schematics at the corners named, with the
+fixed core's extracted node capacitance as wire estimates and the extracted bias. Where an entry
+says so, an ideal capacitor stood for a blocking capacitor in a trial run of the fixed core.
+
+RF2 alone moves the output's DC level
+   RF2 carries 3.2 mA from rf_out to s1. Shorting one of its six 41-ohm units at s1 gave a step
+   of only 0.3 dB and moved rf_out by -44 mV at ss_hot, -53 mV at tt and -65 mV at ff_cold,
+   against the output keeper's 45 mV. A second RF2 branch of 250 ohms, blocked by an ideal
+   capacitor at s1, gave 1.7 to 1.8 dB with the match at -10.6 dB at ff_cold. With 100 pF for a MIM
+   capacitor and 2.5 pF under its bottom plate, both ideal, that branch hangs on rf_out
+   through 250 ohms while it is open and took code 0 from 1164 to 1063 MHz at ss_hot. The gain steps were moved
+   to M3 instead. Its 1000 um are split into four parts, and a part that is switched out keeps
+   its gate at the DC level of tapx through a filtered copy of that node, so that every code
+   draws the same currents and holds every DC level of code 0 (within 0.01 mV at the five
+   corners in ``make headroom``).
+
+Peaking at the lower codes from the quiet node's filter
+   The first quiet node was tapx through 10 kohm with two 1.9 pF gate capacitors, a corner
+   near 4 MHz. The parts that were switched out still amplified at 10 MHz, so the gain there
+   stood above the 100 MHz gain by 3.3 dB at code 3 at ss_cold and 1.5 dB at tt. The filter
+   is now 100 kohm with three capacitors, a corner near 270 kHz, and the peaking is at most
+   0.01 dB at every code and corner. A charge switch joins the node to tapx in the charge
+   window, since the filter alone would take about 1 us to follow tapx at a wake.
+
+Code 0 bandwidth taken by the switches to tapx
+   With the three switches at 12 % of their parts' widths and their bodies on vss, code 0 fell
+   to 1012 MHz and -12.34 dB at ss_hot, against 1161 MHz with ideal switches in the same run.
+   With the bodies on tapx in isolated p-wells, which removes their body effect and one
+   junction from tapx, code 0 reached 1046 MHz. The switches still had 62 to 124 ohms at
+   ss_hot, a fifth of their parts' gates at 1 GHz (290 to 690 ohms). At twice the width, a
+   tenth of each gate, code 0 reads 1087 MHz and -12.15 dB at ss_hot, and the worst of the 20
+   mismatch samples there -11.82 dB. The stretch bandwidth at tt (1470 MHz against 1500) is
+   missed at code 0, where the fixed core's schematic gave 1543 MHz.
+
+RF2 branch switch at the output's DC level
+   The variant now switches RF2. A second RF2 branch of 250 ohms in res_generic_po joins RF2
+   from code 1 on, and 100 pF of kit MIM capacitor blocks its DC, so that every code keeps the
+   DC levels of code 0. The parts of M3 give the rest of each step. In the first try the
+   branch ran from rf_out through the resistor and an nfet_01v8_lvt of 100 um, in an isolated
+   p-well with its body on the capacitor's side, to the capacitor's top plate, with the bottom
+   plate (cap_mim_m3_1) on s1. Both ends of that switch sit at rf_out's DC level, 0.93 V at
+   ss_cold, so with the gate at 1.62 V it had 274 ohms there against 17 ohms at tt (sizing
+   script at code 1). At ss_cold the branch barely joined, and with M3 parts of 340, 200, 280
+   and 180 um the step errors spread from -0.59 dB (code 1, ss_cold) to +0.31 dB (code 3,
+   ff_cold). Code 0 read 1067 MHz and -12.17 dB at ss_hot, and the worst of the 20 mismatch
+   samples there -11.85 dB. The switch was moved to s1's side of the capacitor.
+
+The open branch's bottom plate costs code 0 bandwidth
+   On s1's side, near 0.06 to 0.09 V, an nfet_01v8 of 40 um has 7 to 25 ohms at the five
+   corners, under a tenth of the branch, and the steps hold within 0.31 dB everywhere. The
+   open branch then hangs the capacitor's bottom plate on rf_out through 250 ohms. The kit's
+   MIM model has no bottom plate, so the core counts it from Magic's sky130A tech. With
+   cap_mim_m3_1 (metal 3 over field, about 0.70 pF) code 0 read 1013 MHz and -12.26 dB at
+   ss_hot, and the worst mismatch sample -11.92 dB. With cap_mim_m3_2 (metal 4, about 0.49 pF)
+   it reads 1026 MHz and -12.23 dB, the worst mismatch sample -11.90 dB, and the tt bandwidth
+   of code 0 falls from 1470 to 1388 MHz against the stretch aim of 1500. The design keeps
+   cap_mim_m3_2. A capacitor below about 100 pF would shrink the plate, but the branch then
+   fades at 10 MHz and the gain there rises above the 100 MHz gain (0.21 dB of peaking at
+   ff_cold at code 1 with 100 pF).
+
+The RF2 branch's capacitor lost its charge in power-down
+   With M1 and its footer off, s1 rises to rf_out's level in power-down through RF2. A
+   closed branch then lets the capacitor fall from 0.8 V to nothing, and at the wake it
+   recharges from rf_out through 250 ohms. In a trial of the start-up bench's enable at
+   code 3 at tt, with v(rf_out) and the load written out, the load still stood 15.6 mV off
+   its settled level at the unmute and 10.3 mV 100 ns later. At code 0 the bleeder, then
+   tied to s1, left the open plate 0.33 V from s1 at the wake. A second switch gated by
+   amp_on now opens the branch in power-down, and the bleeder holds the open plate at vss,
+   within 56 to 91 mV of s1's running level (``make headroom``). In the same trial the load
+   stands 7.6 mV off at the unmute and 2.6 mV 100 ns later at code 3. The two 100 um
+   switches in series have 6 to 20 ohms at the five corners (sizing script at code 1),
+   under a tenth of the branch. Code 0 reads 1020 MHz and -12.27 dB at ss_hot, and the
+   worst of the 20 mismatch samples there -11.94 dB.
+
+RF2 alone does not give the first step with match
+   With the first part of M3 held in at code 1, so that the RF2 branch alone gives the step,
+   sp at the five corners read steps of 1.5 to 1.9 dB with 250 ohms, the worst match -10.0 dB
+   at ff_cold. With 170 ohms the steps were 1.9 to 2.6 dB and the match -8.6 dB at ff_cold,
+   and with 123 ohms 2.6 to 3.3 dB, the match -7.5 dB and the peaking 1.56 dB at ff_cold. The
+   branch lowers the output resistance with the gain, and only a lower loop gain holds S22, so
+   every code takes part of its step from M3. The branch stays at 250 ohms, the largest share
+   that leaves code 1 a match margin (-11.1 dB at ff_cold with the first part of M3 out).
