@@ -271,6 +271,115 @@ def wake(time, enable, source, load, vdd, amp_on, charge, mute, start=None, freq
     return {"t_settle": t_settle, **figures}
 
 
+# Glitch
+
+def falling_edge_after(time, signal, level, after):
+    """First falling crossing of level after the given time, interpolated."""
+    times = crossings(time, signal, level, rising=False)
+    times = times[times > after]
+    if times.size == 0:
+        raise MeasureError(f"signal never falls through {level:g} after {after:.4g} s")
+    return float(times[0])
+
+
+def tone_free(time, signal, begin, end, frequency=100e6, start=0.0, limit_floor=1e-3,
+              points=200, passes=40):
+    """Signal from begin to end with each period's fitted tone taken away.
+
+    The periods run from start. Each period's cosine and sine are fitted
+    with an offset and a slope on a uniform grid, so that the simulator's
+    dense steps at an edge do not outweigh the rest. Returns (time, signal)
+    on the record's own samples from begin to end.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.size < 2 or time.size != signal.size:
+        raise MeasureError("time and signal differ in length or hold under two samples")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("record holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase strictly")
+    if not end > begin:
+        raise MeasureError(f"window ends at {end:.4g} s, before it begins at {begin:.4g} s")
+    period = 1.0 / frequency
+    first = int(math.floor((begin - start) / period + 1e-9))
+    last = int(math.ceil((end - start) / period - 1e-9))
+    if start + first * period < time[0] or start + last * period > time[-1]:
+        raise MeasureError(f"the periods around {begin:.4g} to {end:.4g} s leave the record")
+
+    # Remove each period's tone
+    inside = (time >= begin) & (time <= end)
+    cleaned = signal[inside].copy()
+    kept_time = time[inside]
+    owner = np.clip(np.floor((kept_time - start) / period).astype(int), first, last - 1)
+    for index in range(first, last):
+        low = start + index * period
+        grid = low + (np.arange(points) + 0.5) * period / points
+        values = np.interp(grid, time, signal)
+        phase = 2.0 * math.pi * (grid - low) / period
+        basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones(points), (grid - low) / period])
+
+        # Fit the tone on the half of the period that it explains best
+        # A glitch of a few nanoseconds projects strongly onto one period's
+        # cosine and sine, so a plain fit would take part of it away as tone.
+        # A least trimmed squares fit over half the points leaves out a glitch
+        # shorter than half a period.
+        coefficients = _trimmed_fit(basis, values, passes)
+
+        # Take back every point within three deviations, at least 1 mV
+        # The best half of a normal spread has an rms of 0.38 deviations.
+        residual = np.abs(values - basis @ coefficients)
+        deviation = math.sqrt(np.mean(np.sort(residual)[: points // 2] ** 2)) / 0.38
+        keep = residual <= max(3.0 * deviation, limit_floor)
+        coefficients, *_ = np.linalg.lstsq(basis[keep], values[keep], rcond=None)
+
+        # Take the fitted tone away on the record's own samples
+        here = owner == index
+        angle = 2.0 * math.pi * (kept_time[here] - low) / period
+        cleaned[here] -= coefficients[0] * np.cos(angle) + coefficients[1] * np.sin(angle)
+    return kept_time, cleaned
+
+
+def _trimmed_fit(basis, values, passes, starts=20):
+    """Least squares over the half of the points that fit best.
+
+    Each start is a half period, contiguous around the period's ends too, so
+    that one of them misses a glitch shorter than half a period.
+    """
+    points = len(values)
+    half = points // 2
+    best, best_cost = None, math.inf
+    for first in np.arange(starts) * points // starts:
+        chosen = np.zeros(points, dtype=bool)
+        chosen[(first + np.arange(half)) % points] = True
+        for _ in range(passes):
+            coefficients, *_ = np.linalg.lstsq(basis[chosen], values[chosen], rcond=None)
+            residual = np.abs(values - basis @ coefficients)
+            update = np.zeros(points, dtype=bool)
+            update[np.argsort(residual, kind="stable")[:half]] = True
+            if np.array_equal(update, chosen):
+                break
+            chosen = update
+        cost = float(np.sum(np.sort(residual)[:half] ** 2))
+        if cost < best_cost:
+            best, best_cost = coefficients, cost
+    return best
+
+
+def glitch(time, load, begin, end, level, frequency=100e6, start=0.0):
+    """Largest distance of the load from level between begin and end, in volts.
+
+    The wake takes begin at the en edge and end at the charge release, with
+    level the settled DC level of the load. Each period's tone is fitted on
+    the points that it explains and taken away first (see tone_free), so a
+    muted tone does not read as glitch while a DC step or a pulse does.
+    """
+    _, cleaned = tone_free(time, load, begin, end, frequency, start)
+    if cleaned.size == 0:
+        raise MeasureError(f"no sample between {begin:.4g} and {end:.4g} s")
+    return float(np.max(np.abs(cleaned - level)))
+
+
 # Supply
 
 def average(time, values, start, stop):

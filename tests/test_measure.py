@@ -92,3 +92,97 @@ def test_average_and_current_error():
     assert measure.supply_current(time, current, 0.0, 4e-9) == pytest.approx(2e-3)
     assert measure.current_error_pct(1.1e-3, 1e-3) == pytest.approx(10.0)
     assert measure.current_error_pct(0.9e-3, 1e-3) == pytest.approx(10.0)
+
+
+# Glitch at the load
+
+GLITCH_BEGIN = 700.25e-9
+GLITCH_END = 790.2e-9
+
+
+def glitch_record(pulses=(), tone=0.0, level=0.002, seed=3):
+    """Load with a muted 100 MHz tone and trapezoid pulses (start, width, height) on it."""
+    generator = np.random.default_rng(seed)
+    time = np.concatenate([[0.0], np.cumsum(generator.uniform(5e-12, 150e-12, 20000))])
+    time = time[time < 1000e-9]
+    load = level + tone * np.cos(2 * math.pi * 100e6 * time + 0.7)
+    for start, width, height in pulses:
+        rise = 0.2e-9
+        load = load + height * np.clip((time - start) / rise, 0, 1) * np.clip((start + width - time) / rise, 0, 1)
+    return time, load
+
+
+@pytest.mark.parametrize("start", [703e-9, 707e-9, 741.3e-9, 745e-9])
+def test_glitch_reads_a_tone_free_pulse(start):
+    time, load = glitch_record([(start, 4e-9, 0.2)])
+    print(f"pulse at {start * 1e9:g} ns")
+    assert measure.glitch(time, load, GLITCH_BEGIN, GLITCH_END, 0.002) == pytest.approx(0.2, rel=0.02)
+
+
+def test_glitch_reads_a_negative_pulse_as_its_magnitude():
+    time, load = glitch_record([(741.3e-9, 4e-9, -0.15)])
+    assert measure.glitch(time, load, GLITCH_BEGIN, GLITCH_END, 0.002) == pytest.approx(0.15, rel=0.02)
+
+
+@pytest.mark.parametrize("start", [703e-9, 741.3e-9, 745e-9])
+def test_glitch_reads_a_pulse_under_a_muted_tone(start):
+    # A 60 mV tone alone would add up to 60 mV to the raw excursion
+    time, load = glitch_record([(start, 4e-9, 0.2)], tone=0.06)
+    assert measure.glitch(time, load, GLITCH_BEGIN, GLITCH_END, 0.002) == pytest.approx(0.2, rel=0.03)
+
+
+def test_glitch_does_not_count_a_muted_tone():
+    time, load = glitch_record(tone=0.06)
+    assert measure.glitch(time, load, GLITCH_BEGIN, GLITCH_END, 0.002) < 1e-3
+
+
+def test_glitch_reads_a_dc_step():
+    time, load = glitch_record(tone=0.03, level=0.0)
+    load = load + 0.08 * (time > 735.5e-9)
+    assert measure.glitch(time, load, GLITCH_BEGIN, GLITCH_END, 0.0) == pytest.approx(0.08, rel=0.02)
+
+
+@pytest.mark.parametrize("heights", [(0.1, -0.2), (-0.2, 0.1), (0.2, -0.1), (-0.1, 0.2)])
+def test_glitch_takes_the_larger_pulse_in_either_order(heights):
+    time, load = glitch_record([(733e-9, 3e-9, heights[0]), (761e-9, 3e-9, heights[1])], tone=0.03)
+    assert measure.glitch(time, load, GLITCH_BEGIN, GLITCH_END, 0.002) == pytest.approx(0.2, rel=0.03)
+
+
+def test_glitch_leaves_out_pulses_outside_the_window():
+    time, load = glitch_record([(650e-9, 4e-9, 0.3), (800e-9, 4e-9, 0.3), (741.3e-9, 4e-9, 0.05)], tone=0.03)
+    assert measure.glitch(time, load, GLITCH_BEGIN, GLITCH_END, 0.002) == pytest.approx(0.05, rel=0.05)
+
+
+def test_glitch_measures_from_the_given_level():
+    time, load = glitch_record([(741.3e-9, 4e-9, 0.2)], level=0.05)
+    assert measure.glitch(time, load, GLITCH_BEGIN, GLITCH_END, 0.0) == pytest.approx(0.25, rel=0.02)
+
+
+def test_charge_release_is_the_falling_edge_after_en():
+    time = np.linspace(0, 1000e-9, 10001)
+    charge = np.interp(time, [0, 30e-9, 30.2e-9, 530e-9, 530.2e-9, 730e-9, 730.2e-9, 790e-9, 790.2e-9, 1e-6],
+                       [0, 0, 1.8, 1.8, 0, 0, 1.8, 1.8, 0, 0])
+    assert measure.falling_edge_after(time, charge, 0.9, GLITCH_BEGIN) == pytest.approx(790.1e-9, abs=1e-11)
+
+
+def test_missing_charge_release_fails():
+    time = np.linspace(0, 1000e-9, 10001)
+    charge = np.interp(time, [0, 730e-9, 730.2e-9, 1e-6], [0, 0, 1.8, 1.8])
+    with pytest.raises(measure.MeasureError):
+        measure.falling_edge_after(time, charge, 0.9, GLITCH_BEGIN)
+
+
+def test_glitch_of_garbled_records_fails():
+    time, load = glitch_record([(741.3e-9, 4e-9, 0.2)])
+    garbled = load.copy()
+    garbled[5000] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.glitch(time, garbled, GLITCH_BEGIN, GLITCH_END, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.glitch(time[::-1], load, GLITCH_BEGIN, GLITCH_END, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.glitch(time, load[:-1], GLITCH_BEGIN, GLITCH_END, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.glitch(time, load, GLITCH_END, GLITCH_BEGIN, 0.0)
+    with pytest.raises(measure.MeasureError):
+        measure.glitch(time, load, GLITCH_BEGIN, 1200e-9, 0.0)
