@@ -59,6 +59,21 @@ impedance Z(s) (RS, RPU, RF1 and the pad in parallel),
 
 where A_x(s) carries the two stage poles and G3(s) = Gm3 R'_L the output pole.
 
+The second pole (27) lumps M3's gate node x and its source node through Cgs3,
+as the series loop, which runs through M3, sees it. The shunt loop leaves at
+x and never passes M3, so its return has a zero at M3's source node,
+
+    w_S3 = (1 + (gm3 + gmb3) RS2) / (Cgs3 RS2),
+
+which cancels the source's part of (27). The characteristic is then
+
+    s^2 + s (w1 + w2 + T_sh w1 w2 / w_S3) + (1 + T + T_sh) w1 w2,
+
+so w0 is (19) with T + T_sh, and Q is (20) with the middle term widened.
+Without the zero, (20) with T + T_sh reads Q 1.106 on the hand-solved network
+of the tests, whose exact pair has Q 0.768. Capacitance from s3 to ground,
+which also moves the zero, is left out.
+
 MP1's gate is held only by the bias filter capacitor. Above the filter's
 corner its gate-drain capacitance divides the stage-1 drain voltage onto the
 gate, v_g = v_d1 Cgd,P1 / C_G with C_G the gate's whole capacitance, so MP1
@@ -302,6 +317,7 @@ class Response:
     network: Network = None
     omega_drain1: float = math.inf
     shunt_loop_gain: float = 0.0
+    omega_source3: float = math.inf
 
     @property
     def omega0(self):
@@ -323,8 +339,12 @@ class Response:
 
     @property
     def q_both(self):
-        """Q of (20) with both loops."""
-        return quality_factor(self.omega1, self.omega2, self.total_loop_gain)
+        """Q of (20) with both loops, the shunt loop's zero at M3's source added."""
+        omega0 = self.omega0_both
+        extra = 0.0
+        if math.isfinite(self.omega_source3):
+            extra = self.shunt_loop_gain * self.omega1 * self.omega2 / self.omega_source3
+        return omega0 / (self.omega1 + self.omega2 + extra)
 
     def s21(self, frequency):
         """Three-pole closed-loop S21 with the input pole, complex.
@@ -504,8 +524,13 @@ def analyse(network):
     # Take the stage-1 drain node alone for the loop-closed input
     omega_drain1 = 1.0 / (load1 * (drain_capacitance + n.cgd1)) if (drain_capacitance + n.cgd1) else math.inf
 
+    # Place the shunt loop's zero at M3's source
+    omega_source3 = math.inf
+    if n.tap == "gate" and n.cgs3 > 0 and n.rs2 > 0:
+        omega_source3 = (1.0 + (n.gm3 + n.gmb3) * n.rs2) / (n.cgs3 * n.rs2)
+
     return Response(current_loop, voltage_gain, t, beta_v, follower, r_in, r_out,
-                    s21_dc, omega1, omega2, omega3, omega_in, n, omega_drain1, shunt)
+                    s21_dc, omega1, omega2, omega3, omega_in, n, omega_drain1, shunt, omega_source3)
 
 
 def tap_pole(network):

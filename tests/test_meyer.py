@@ -231,3 +231,27 @@ def test_both_loops_bring_equations_19_and_20_near_the_real_poles():
     exact = meyer.nodal_analyse(TWO_NODE)
     assert response.omega0_both == pytest.approx(exact.omega0, rel=0.03)
     assert response.q_both == pytest.approx(exact.q, rel=0.03)
+
+
+def test_shunt_loop_zero_at_m3_source_of_the_hand_solved_network():
+    # w_S3 = (1 + 0.1 * 10) / (1.625 pF * 10 ohm) = 1.23077e11 rad/s
+    response = meyer.analyse(GATE_TAP)
+    assert response.omega_source3 == pytest.approx(1.23077e11, rel=1e-4)
+
+    # Without the zero, (20) with T + T_sh reads Q 1.106 against the exact pair's
+    assert meyer.quality_factor(response.omega1, response.omega2, response.total_loop_gain) \
+        == pytest.approx(1.1055, rel=1e-3)
+
+
+@pytest.mark.parametrize("network", [GATE_TAP, replace(GATE_TAP, cgs1=0.0, c_drain1=1e-12),
+                                     replace(GATE_TAP, cgs3=0.0, c_tap=3e-12), TWO_NODE],
+                         ids=["gate_capacitances", "drain_and_m3", "m1_and_tap", "two_node"])
+def test_both_loops_give_the_exact_q(network):
+    # The exact Q is that of the nodal network's closed-loop pair
+    response = meyer.analyse(network)
+    exact = meyer.nodal_analyse(network)
+    print(f"Q {response.q_both:.4f} against {exact.q:.4f}, w0 {response.omega0_both:.4e} "
+          f"against {exact.omega0:.4e}")
+    # RF1's load on both the input and the tap leaves up to 4 % without Cgs3
+    assert response.q_both == pytest.approx(exact.q, rel=0.04)
+    assert response.omega0_both == pytest.approx(exact.omega0, rel=0.03)
