@@ -211,6 +211,8 @@ def wake(time, enable, source, load, vdd, amp_on, charge, mute, start=None, freq
                 edge with amp_on and mute high and no control edge
     window_db   largest distance of the gain from the settled gain over
                 periods that end more than window_start after the en edge
+    load_level  settled DC level of the load, the mean offset of the last
+                settled_periods periods
 
     t_settle is the run length where the settled gain is under
     minimum_gain_db or the off_periods periods just before the en edge are
@@ -258,7 +260,8 @@ def wake(time, enable, source, load, vdd, amp_on, charge, mute, start=None, freq
     if not np.any(late):
         raise MeasureError(f"record ends before {window_start * 1e9:g} ns after en")
     margin = float(np.max(np.abs(gain[late] - settled)))
-    figures = {"gain_db": settled, "load_step": load_step, "mute_db": mute_db, "window_db": margin}
+    figures = {"gain_db": settled, "load_step": load_step, "mute_db": mute_db, "window_db": margin,
+               "load_level": settled_offset}
 
     # Judge a dead amplifier
     before = gain[ends <= edge][-off_periods:]

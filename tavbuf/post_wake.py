@@ -5,29 +5,16 @@ import argparse
 from . import measure, wrdata
 from .post import environment_float, main_guard, report, run_dir
 
-# Vectors as the wake decks write them, with wr_singlescale and wr_vecnames
+# Vectors as every wake deck writes them, with wr_singlescale and wr_vecnames
 NAMES = ("v(en)", "v(source_open)", "v(load_open)", "i(vdd)",
          "v(xdut.amp_on)", "v(xdut.charge)", "v(xdut.mute)")
-
-# The wake bench also writes ready last, for the datasheet, and the wake cases do not
 READY = "v(ready)"
-
-
-def names_in(path):
-    """The vector names that a wake file's header announces, with or without ready."""
-    # Choose by the header's length alone, so that the reader still checks every name
-    try:
-        with open(path, encoding="ascii") as handle:
-            header = handle.readline().split()
-    except (OSError, UnicodeDecodeError):
-        return NAMES
-    return NAMES + (READY,) if len(header) == len(NAMES) + 2 else NAMES
+VECTORS = NAMES + (READY,)
 
 
 def read(path):
-    """Time and vectors of a wake file, ready last where the file holds it."""
-    names = names_in(path)
-    return names, *wrdata.read(path, names=names, single_scale=True, scale="time")
+    """Names, time and vectors of a wake file, in the order of VECTORS."""
+    return VECTORS, *wrdata.read(path, names=VECTORS, single_scale=True, scale="time")
 
 
 def figures(folder, vdd, after=0.0):
@@ -45,6 +32,11 @@ def figures(folder, vdd, after=0.0):
     # Start the periods at the given time, so that they keep the clock's phase.
     result = measure.wake(time, enable, source, load, vdd, amp_on, charge, mute, start=after)
 
+    # Find the glitch from the en edge to the charge release
+    edge = measure.crossing(time, enable, 0.5 * vdd, rising=True)
+    release = measure.falling_edge_after(time, charge, 0.5 * vdd, edge)
+    glitch = measure.glitch(time, load, edge, release, result["load_level"], start=after)
+
     # Average power over the settled window
     stop = time[-1]
     start = stop - 20 * 10e-9
@@ -56,6 +48,7 @@ def figures(folder, vdd, after=0.0):
         "load_step_mv": result["load_step"] * 1e3,
         "mute_db": result["mute_db"],
         "window_db": result["window_db"],
+        "glitch_mv": glitch * 1e3,
     }
 
 

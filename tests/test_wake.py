@@ -28,6 +28,7 @@ AMP_ON = [(0, 0), (30.2, 0), (30.4, 1), (530.2, 1), (530.4, 0), (730.3, 0), (730
 CHARGE = [(0, 0), (30.1, 0), (30.3, 1), (530.1, 1), (530.3, 0), (730.1, 0), (730.3, 1), (790.1, 1),
           (790.3, 0)]
 MUTE = [(0, 1), (800.1, 1), (800.3, 0)]
+READY = [(0, 0), (850.1, 0), (850.3, 1)]
 
 
 def stepped(overrides=None, off_db=-40.0, muted_db=-18.0):
@@ -80,12 +81,13 @@ def record(gain=None, offset=None, drift=0.0, controls=None, seed=1):
     load = level + available * linear * np.cos(2 * math.pi * TONE * time + 0.7)
 
     # Draw the enable and the gate drives
-    edges = {"enable": ENABLE, "amp_on": AMP_ON, "charge": CHARGE, "mute": MUTE, **(controls or {})}
+    edges = {"enable": ENABLE, "amp_on": AMP_ON, "charge": CHARGE, "mute": MUTE, "ready": READY,
+             **(controls or {})}
     drawn = {name: VDD * np.interp(time, [p[0] * NS for p in points], [p[1] for p in points])
              for name, points in edges.items()}
     return {"time": time, "enable": drawn["enable"], "source": source, "load": load,
             "current": np.full_like(time, -12e-3), "amp_on": drawn["amp_on"],
-            "charge": drawn["charge"], "mute": drawn["mute"]}
+            "charge": drawn["charge"], "mute": drawn["mute"], "ready": drawn["ready"]}
 
 
 def wake(waveform, **options):
@@ -255,8 +257,8 @@ def test_window_takes_the_larger_distance(overrides):
 
 # Post step on written files
 
-NAMES_LINE = "".join(f" {name:<17}" for name in ("time",) + post_wake.NAMES) + "\n"
-COLUMNS = ("time", "enable", "source", "load", "current", "amp_on", "charge", "mute")
+NAMES_LINE = "".join(f" {name:<17}" for name in ("time",) + post_wake.VECTORS) + "\n"
+COLUMNS = ("time", "enable", "source", "load", "current", "amp_on", "charge", "mute", "ready")
 
 
 def wake_text(waveform, header=True):
@@ -287,6 +289,40 @@ def test_post_wake_prints_known_figures(tmp_path):
     assert figures["load_step_mv"] == pytest.approx(45.0, abs=0.1)
     assert figures["mute_db"] == pytest.approx(-12.0, abs=0.01)
     assert figures["window_db"] == pytest.approx(0.3, abs=0.002)
+    assert figures["glitch_mv"] == pytest.approx(45.0, rel=0.02)
+
+
+def pulsed(waveform, start, width, height):
+    """The waveform with a trapezoid pulse on the load."""
+    time = waveform["time"]
+    rise = 0.2 * NS
+    pulse = height * np.clip((time - start) / rise, 0, 1) * np.clip((start + width - time) / rise, 0, 1)
+    return {**waveform, "load": waveform["load"] + pulse}
+
+
+@pytest.mark.parametrize("height", [0.15, -0.15])
+def test_post_wake_reads_a_glitch_under_the_muted_tone(tmp_path, height):
+    # The muted tone is 18 dB under 14 dB, about 6 mV at the load
+    (tmp_path / "wake.txt").write_text(wake_text(pulsed(record(), 731.3 * NS, 4 * NS, height)))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout)["glitch_mv"] == pytest.approx(150.0, rel=0.03)
+
+
+def test_post_wake_leaves_out_a_glitch_after_the_charge_release(tmp_path):
+    (tmp_path / "wake.txt").write_text(wake_text(pulsed(record(), 792 * NS, 4 * NS, 0.3)))
+    result = run_post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert printed(result.stdout)["glitch_mv"] < 2.0
+
+
+def test_post_wake_fails_without_a_charge_release(tmp_path):
+    charge = [(0, 0), (30.1, 0), (30.3, 1), (530.1, 1), (530.3, 0), (730.1, 0), (730.3, 1)]
+    (tmp_path / "wake.txt").write_text(wake_text(record(controls={"charge": charge})))
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert "never falls" in result.stderr
+    assert " = " not in result.stdout
 
 
 def test_post_wake_judges_from_after(tmp_path):
@@ -323,7 +359,7 @@ def test_post_wake_fails_on_bad_file(tmp_path, case):
         "empty": "",
         "garbled": text.replace("e-", "x-", 1),
         "repeated_point": repeat_row(text, 5000),
-        "overflow_header": " *" * 8 + "\n" + text.split("\n", 1)[1],
+        "overflow_header": " *" * (1 + len(post_wake.VECTORS)) + "\n" + text.split("\n", 1)[1],
         "no_header": text.split("\n", 1)[1],
         "exchanged_controls": exchange_names(text),
         "four_vectors": "".join(" ".join(line.split()[:5]) + "\n" for line in text.splitlines()),
@@ -335,33 +371,35 @@ def test_post_wake_fails_on_bad_file(tmp_path, case):
     assert " = " not in result.stdout
 
 
-def with_ready(text, name=post_wake.READY):
-    """The wake bench's form of a wake file, with ready written last."""
-    header, *rows = text.splitlines()
-    ready = [f" {VDD if index > len(rows) // 2 else 0.0: .10e}" for index in range(len(rows))]
-    lines = [header + f" {name:<17}"] + [row.rstrip() + level for row, level in zip(rows, ready)]
-    return "\n".join(lines) + "\n"
-
-
 def test_post_wake_reads_ready(tmp_path):
-    waveform = record(stepped({770: -12.0, 860: 0.3}), offset=plateaus((730, 760, -0.045)))
-    (tmp_path / "wake.txt").write_text(wake_text(waveform))
-    without = run_post(tmp_path)
-    (tmp_path / "wake.txt").write_text(with_ready(wake_text(waveform)))
-    result = run_post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert result.stdout == without.stdout
-
-    # Read ready itself
+    (tmp_path / "wake.txt").write_text(wake_text(record()))
     names, time, vectors = post_wake.read(tmp_path / "wake.txt")
+    assert names == post_wake.VECTORS
     assert names[-1] == post_wake.READY
-    assert len(vectors) == len(post_wake.NAMES) + 1
     assert vectors[-1][0] == 0.0 and vectors[-1][-1] == VDD
+
+
+def drop_column(text, index):
+    """A wake file with one named column left out."""
+    return "".join(" ".join(words[:index] + words[index + 1:]) + "\n"
+                   for words in (line.split() for line in text.splitlines()))
+
+
+@pytest.mark.parametrize("name", post_wake.VECTORS)
+def test_post_wake_fails_on_a_missing_vector(tmp_path, name):
+    text = drop_column(wake_text(record()), 1 + post_wake.VECTORS.index(name))
+    (tmp_path / "wake.txt").write_text(text)
+    result = run_post(tmp_path)
+    assert result.returncode != 0
+    assert result.stderr.startswith("error: ")
+    assert " = " not in result.stdout
 
 
 @pytest.mark.parametrize("case", ["other_name", "truncated"])
 def test_post_wake_fails_on_bad_ready(tmp_path, case):
-    text = with_ready(wake_text(record()), "v(xdut.ready)" if case == "other_name" else post_wake.READY)
+    text = wake_text(record())
+    if case == "other_name":
+        text = text.replace(post_wake.READY, "v(xdut.ready)", 1)
     (tmp_path / "wake.txt").write_text(text[:-30] if case == "truncated" else text)
     result = run_post(tmp_path)
     assert result.returncode != 0

@@ -17,7 +17,7 @@ set num_threads=1
 tran 20p 11650n 0 200p
 set wr_singlescale
 set wr_vecnames
-wrdata wake.txt v(en) v(source_open) v(load_open) i(vdd) v(xdut.amp_on) v(xdut.charge) v(xdut.mute)
+wrdata wake.txt v(en) v(source_open) v(load_open) i(vdd) v(xdut.amp_on) v(xdut.charge) v(xdut.mute) v(ready)
 .endc
 
 .end
