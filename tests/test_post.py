@@ -115,15 +115,79 @@ def noise_text(total, source, names=("onoise_spectrum", "onoise_rsrc_in")):
     return header + f" 3.0000000000e+08  {total:.10e}  3.0000000000e+08  {source:.10e} \n"
 
 
+# The written case has a noise factor of 4.19 with a source density of 1 nV per root Hz
+CASES = ROOT / "tests" / "cases"
+FACTOR = 4.19
+SHARES = {"source": 1.0, "m1_channel": 1.0, "m1_flicker": 0.5, "mp1": 0.6, "rs1": 0.3, "rf1": 0.4,
+          "rf2": 0.05, "rdd1": 0.08, "rdd2": 0.01, "m2": 0.06, "m3": 0.09, "rest": 0.1}
+
+
+def noise_case(folder, total=FACTOR ** 0.5 * 1e-9, devices=None):
+    """The written noise case in a run folder, with the core's netlist as cells.spice."""
+    (folder / "noise.txt").write_text(noise_text(total, 1e-9))
+    text = (CASES / "noise_devices_example.txt").read_text()
+    (folder / "noise_devices.txt").write_text(devices(text) if devices else text)
+    (folder / "cells.spice").write_text((CASES / "noise_core_example.spice").read_text())
+
+
+def printed(stdout):
+    return {name: float(value) for name, value in
+            (line.split(" = ") for line in stdout.splitlines() if " = " in line)}
+
+
 def test_post_noise_reads_figure(tmp_path):
-    (tmp_path / "noise.txt").write_text(noise_text(2e-9, 1e-9))
+    noise_case(tmp_path)
     result = run_post("post_noise", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert result.stdout.endswith("nf_300m_db = 6.0206\n")
+    assert printed(result.stdout)["nf_300m_db"] == pytest.approx(6.2221, abs=1e-4)
+
+
+def test_post_noise_groups_the_devices_into_blocks(tmp_path):
+    noise_case(tmp_path)
+    result = run_post("post_noise", tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = printed(result.stdout)
+    print(result.stdout)
+    assert figures["noise_factor"] == pytest.approx(FACTOR, rel=1e-6)
+    for block, share in SHARES.items():
+        assert figures[f"noise_share_{block}"] == pytest.approx(share, rel=1e-4, abs=1e-6), block
+
+
+def test_post_noise_takes_the_core_path_as_an_argument(tmp_path):
+    # Under another path the core's devices are not found
+    noise_case(tmp_path)
+    assert failed(run_post("post_noise", tmp_path, "--core", "xdut.xother"))
+    assert failed(run_post("post_noise", tmp_path, "--subckt", "nokit_core"))
+
+
+def drop_vector(text, name):
+    header, row = text.splitlines()
+    names, values = header.split(), row.split()
+    index = names.index(name)
+    return " ".join(names[:index] + names[index + 1:]) + "\n" + " ".join(values[:index] + values[index + 1:]) + "\n"
+
+
+@pytest.mark.parametrize("case", ["shares_short", "missing_rf1_segment", "missing_m1", "no_devices",
+                                  "other_source"])
+def test_post_noise_fails_where_the_shares_do_not_add_up(tmp_path, case):
+    if case == "shares_short":
+        # The total is 2 % above the devices' sum
+        noise_case(tmp_path, total=(FACTOR * 1.02) ** 0.5 * 1e-9)
+    elif case == "missing_rf1_segment":
+        noise_case(tmp_path, devices=lambda text: drop_vector(text, "onoise_r.xdut.xcore.x8.rsky130_fd_pr__res_generic_po"))
+    elif case == "missing_m1":
+        noise_case(tmp_path, devices=lambda text: drop_vector(text, "onoise.m.xdut.xcore.x1.msky130_fd_pr__nfet_01v8"))
+    elif case == "no_devices":
+        noise_case(tmp_path)
+        (tmp_path / "noise_devices.txt").unlink()
+    else:
+        noise_case(tmp_path, devices=lambda text: text.replace(" 1.0000000000e-09", " 1.1000000000e-09", 1))
+    assert failed(run_post("post_noise", tmp_path))
 
 
 @pytest.mark.parametrize("case", ["exchanged_names", "no_header", "two_points"])
 def test_post_noise_fails(tmp_path, case):
+    noise_case(tmp_path)
     text = {
         "exchanged_names": noise_text(2e-9, 1e-9, names=("onoise_rsrc_in", "onoise_spectrum")),
         "no_header": noise_text(2e-9, 1e-9).split("\n", 1)[1],
