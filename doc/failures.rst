@@ -370,3 +370,49 @@ Compressed tone read low with a slope in the fit
    five harmonics. The wake bench keeps the architecture's fit. Its tone is 12 dB below the
    compression point, and the third harmonic falls with the square of the level, which puts
    the error near 0.01 dB by the model's tanh (an estimate, not a run).
+
+Wake glitch and analysis
+------------------------
+
+The figures in this section come from ``signoff sim signoff/tavbuf.toml wake --samples 0`` on
+the extracted core and bias, with the preset and the gate drives as schematics, one run at each
+corner named. glitch_mv is the wake post step's figure.
+
+Load glitch at the header and footer edges
+   The load jumped by +205/-219 mV at tt and +269/-317 mV at ff_cold in the 2 ns after amp_on.
+   The headers' gate fell about 0.5 ns ahead of the footers' rise, so RDD2's rail went from
+   0.86 V to 1.77 V in 0.25 ns while M3's source still sat near 0.6 V and M3 drew nothing. When
+   the footers took M3's source down, M3 ran with its gate still at the preset level (0.9 V
+   against 0.67 V running) and pulled the output below its level. A delay cell in the header
+   drive now holds the headers about 0.15 ns behind the footers. The same window reads
+   +113/-128 mV at tt, +146/-162 mV at ss_cold, +116/-53 mV at ss_hot, +184/-273 mV at ff_cold
+   and +190/-70 mV at ff_hot. Two slower drives were tried: a 0.44 ns delay cell (+65/-205 mV
+   at tt) and half-strength header and footer drivers (+222 mV at tt, since the footers then
+   lag further).
+
+Load glitch at the fast-charge buffer's start (open)
+   The largest excursion comes 3 ns after amp_on, when the fast-charge buffer's tail starts:
+   -432 mV at tt, -232 mV at ss_cold, -238 mV at ss_hot, -670 mV at ff_cold and -470 mV at
+   ff_hot. At that moment the buffer's target sits 50 to 100 mV under rf_in, since the target
+   follows the core's tapx, which has not settled, and the pair's source step pulls the target
+   node down through the target device's gate capacitance. The port side takes the whole
+   tail, the sink mirror turns on about 1 ns before the source mirror, and rf_in falls about
+   85 mV, which the running amplifier passes to the load. Attempts in the gate drives, on
+   short runs at tt: the buffer's start delayed 6.5 ns, 22 ns and 32 ns by an RC on charge
+   (-487, -479 and -480 mV, since the start kicks with the core settled too), the tail and
+   target 6.5 ns before the mirrors' release (-316 mV, the 1 um off switches cannot hold the
+   mirrors against the tail), and charge_b slewed over 10 ns (wake 119.75 ns, the target then
+   lags the tail). Trials on a copy of the preset, not taken into the design: 1 pF on the target
+   node (-496 mV), 0.5 pF on the tail gate (-300 mV) and 0.5 pF on the port-side mirror node
+   (-542 mV). The fix lies in the preset's buffer, which must start inside its linear range.
+   The glitch row stays open.
+
+Q with both loops read high
+   The sizing report's column with the shunt loop put T + T_sh into (20) with the open stage
+   poles. On the hand-solved network of the tests with M1's and M3's gate-source capacitances,
+   it read Q 1.106 where the nodal network's closed-loop pair gives 0.768, while w0 agreed
+   within 1 %. The second pole (27) lumps M3's gate and source nodes, but the shunt loop leaves
+   at the gate and never passes M3, so its return has a zero at M3's source node,
+   (1 + gm3 RS2) / (Cgs3 RS2). With that zero the form reads 0.780. At the typical sizing point
+   of ``make sizing`` it moves from 0.697 to 0.686 against 0.827 for the nodal pair. There the
+   output node and the input pad, which a two-pole form leaves out, hold the rest of the gap.
