@@ -9,9 +9,10 @@ xbias_b bias_on_pre vss vss vdd vdd bias_on_b sky130_fd_sc_hd__inv_2
 
 * Drive the headers
 * Two inv_16 in parallel give about 200 ohms, a 2 ns edge on the 3 pF of MH1 and MH2.
-* The delay cell holds the headers about 0.15 ns behind the footers. Without it RDD2's rail
+* Two delay cells hold the headers about 0.3 ns behind the footers. Without them RDD2's rail
 * rose while M3's source was still high and the load rose 0.2 V at amp_on.
-xamp_wait amp_on_in vss vss vdd vdd amp_on_wait sky130_fd_sc_hd__dlygate4sd1_1
+xamp_wait_first amp_on_in vss vss vdd vdd amp_on_wait_first sky130_fd_sc_hd__dlygate4sd1_1
+xamp_wait amp_on_wait_first vss vss vdd vdd amp_on_wait sky130_fd_sc_hd__dlygate4sd1_1
 xamp_pre amp_on_wait vss vss vdd vdd amp_on_pre sky130_fd_sc_hd__buf_8
 xamp_b1 amp_on_pre vss vss vdd vdd amp_on_b sky130_fd_sc_hd__inv_16
 xamp_b2 amp_on_pre vss vss vdd vdd amp_on_b sky130_fd_sc_hd__inv_16

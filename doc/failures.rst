@@ -383,12 +383,14 @@ Load glitch at the header and footer edges
    The headers' gate fell about 0.5 ns ahead of the footers' rise, so RDD2's rail went from
    0.86 V to 1.77 V in 0.25 ns while M3's source still sat near 0.6 V and M3 drew nothing. When
    the footers took M3's source down, M3 ran with its gate still at the preset level (0.9 V
-   against 0.67 V running) and pulled the output below its level. A delay cell in the header
-   drive now holds the headers about 0.15 ns behind the footers. The same window reads
-   +113/-128 mV at tt, +146/-162 mV at ss_cold, +116/-53 mV at ss_hot, +184/-273 mV at ff_cold
-   and +190/-70 mV at ff_hot. Two slower drives were tried: a 0.44 ns delay cell (+65/-205 mV
-   at tt) and half-strength header and footer drivers (+222 mV at tt, since the footers then
-   lag further).
+   against 0.67 V running) and pulled the output below its level. Two delay cells in the header
+   drive now hold the headers about 0.3 ns behind the footers. The same window reads +85/-93 mV
+   at tt, +111/-154 mV at ss_cold, +72/-67 mV at ss_hot, +96/-199 mV at ff_cold and +122/-65 mV
+   at ff_hot (before, +184/-156, +189/-122 and +315/-191 mV at ss_cold, ss_hot and ff_hot).
+   Tried on the way: one delay cell (+113/-128 mV at tt, +184/-273 mV at ff_cold), a 0.44 ns
+   delay cell (+65/-205 mV at tt, the footers then lead too far) and half-strength header and
+   footer drivers (+222 mV at tt, since the footers then lag further). Wake time, settled gain,
+   load_step, power-down current and start-up error stay as before at all five corners.
 
 Load glitch at the fast-charge buffer's start (open)
    The largest excursion comes 3 ns after amp_on, when the fast-charge buffer's tail starts:
