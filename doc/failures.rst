@@ -407,7 +407,8 @@ Load glitch at the fast-charge buffer's start (open)
    lags the tail). Trials on a copy of the preset, not taken into the design: 1 pF on the target
    node (-496 mV), 0.5 pF on the tail gate (-300 mV) and 0.5 pF on the port-side mirror node
    (-542 mV). The fix lies in the preset's buffer, which must start inside its linear range.
-   The glitch row stays open.
+   With the header delay in place, glitch_mv reads 431, 241, 239, 666 and 471 mV at tt,
+   ss_cold, ss_hot, ff_cold and ff_hot, all from this event. The glitch row stays open.
 
 Q with both loops read high
    The sizing report's column with the shunt loop put T + T_sh into (20) with the open stage
