@@ -11,15 +11,15 @@ ROOT = Path(__file__).resolve().parent.parent
 # Each deck's files, the names its post step expects, and whether the scale is written once
 EXPECTED = {
     "benches/sp.sp": {"sp_fwd.txt": (post_sp.FORWARD, False), "sp_rev.txt": (post_sp.REVERSE, False)},
-    "benches/noise.sp": {"noise.txt": (post_noise.NAMES, False)},
+    "benches/noise.sp": {"noise.txt": (post_noise.NAMES, False), post_noise.DEVICES_FILE: (("all",), True)},
     "benches/idle.sp": {"idle.txt": (post_idle.NAMES, False)},
     "benches/startup.sp": {"startup_op.txt": (post_startup.NAMES, False),
                            "startup.txt": (post_startup.NAMES, False)},
-    "benches/wake.sp": {"wake.txt": (post_wake.NAMES + (post_wake.READY,), True)},
-    "benches/cases/wake_empty.sp": {"wake.txt": (post_wake.NAMES, True)},
-    "benches/cases/wake_reenable.sp": {"wake.txt": (post_wake.NAMES, True)},
-    "benches/cases/wake_keeper_high.sp": {"wake.txt": (post_wake.NAMES, True)},
-    "benches/cases/wake_keeper_low.sp": {"wake.txt": (post_wake.NAMES, True)},
+    "benches/wake.sp": {"wake.txt": (post_wake.VECTORS, True)},
+    "benches/cases/wake_empty.sp": {"wake.txt": (post_wake.VECTORS, True)},
+    "benches/cases/wake_reenable.sp": {"wake.txt": (post_wake.VECTORS, True)},
+    "benches/cases/wake_keeper_high.sp": {"wake.txt": (post_wake.VECTORS, True)},
+    "benches/cases/wake_keeper_low.sp": {"wake.txt": (post_wake.VECTORS, True)},
     "benches/cases/wake_clock_stop.sp": {"idle.txt": (post_idle.NAMES, False)},
 }
 
