@@ -166,6 +166,8 @@ def classify(devices):
     blocks = {}
 
     # Name the transistors by gate and drain
+    # The variant's parts of M3 are driven from their own gates, so M3 is also
+    # any device between rf_out and s3.
     for name, (kind, nets) in devices.items():
         if kind == "resistor":
             continue
@@ -176,7 +178,7 @@ def classify(devices):
             blocks[name] = "mp1"
         elif gate == "d1":
             blocks[name] = "m2"
-        elif gate == "tapx" and "rf_out" in (drain, source):
+        elif "rf_out" in (drain, source) and (gate == "tapx" or "s3" in (drain, source)):
             blocks[name] = "m3"
         elif "s1_foot" in (drain, source):
             blocks[name] = "rs1"

@@ -12,7 +12,7 @@ EXPECTED = {
                           "sp_fwd.txt": (post_sp.FORWARD, False), "sp_rev.txt": (post_sp.REVERSE, False),
                           "sp_code0_applied.txt": (post_sp.CODE, False),
                           "sp_code0.txt": (post_sp.FORWARD, False)},
-    "benches/pga/noise.sp": {"noise.txt": (post_noise.NAMES, False)},
+    "benches/pga/noise.sp": {"noise.txt": (post_noise.NAMES, False), post_noise.DEVICES_FILE: (("all",), True)},
     "benches/pga/startup.sp": {"startup_op.txt": (post_startup.NAMES, False),
                                "startup.txt": (post_startup.NAMES, False)},
 }

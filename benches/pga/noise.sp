@@ -25,5 +25,10 @@ set num_threads=1
 noise v(port_out) vsrc_in lin 1 300meg 300meg 1
 set wr_vecnames
 wrdata noise.txt onoise_spectrum onoise_rsrc_in
+
+* Write each device's output noise for the shares of the noise factor
+setplot noise1
+set wr_singlescale
+wrdata noise_devices.txt all
 .endc
 .end
