@@ -6,11 +6,13 @@ module tavbuf_seq (
     input  clk,
     input  rst_n,
     input  en,
+    input  [1:0] gain,
     output bias_on,
     output amp_on,
     output charge,
     output mute,
-    output ready
+    output ready,
+    output [1:0] code
 );
 
     // Wake counts in 10 ns cycles from entry into charging
@@ -21,6 +23,13 @@ module tavbuf_seq (
     localparam logic [5:0] CHARGE_END = 6'd8;
     localparam logic [5:0] MUTE_END = 6'd9;
     localparam logic [5:0] READY_AT = 6'd12;
+
+    // Gain change counts
+    // A running change charges for CHANGE_CHARGE cycles and raises ready
+    // CHANGE_READY cycles after the charge release.
+    localparam logic [5:0] CHANGE_CHARGE = 6'd4;
+    localparam logic [5:0] CHANGE_READY = 6'd4;
+    localparam logic [5:0] CHANGE_START = CHARGE_END - CHANGE_CHARGE;
 
     // Charge both port capacitors for 500 ns after reset
     localparam logic [5:0] INIT_CYCLES = 6'd50;
@@ -50,6 +59,14 @@ module tavbuf_seq (
     logic charge_reg;
     logic unmute_reg;
     logic ready_reg;
+    logic [1:0] gain_meta;
+    logic [1:0] gain_synced;
+    logic [1:0] gain_last;
+    logic [1:0] code_reg;
+    logic code_take;
+    logic code_restart;
+    logic changing;
+    logic [5:0] ready_at;
 
     // Delay en through kit cells
     // The fast copy frees the synchroniser, the slow one the state and amp_on,
@@ -108,6 +125,36 @@ module tavbuf_seq (
         end
     end
 
+    // Synchronise the gain code
+    // These flops keep their samples through power-down, and the gated clock
+    // brings the pins in again at the next wake.
+    always_ff @(posedge gated_clock or negedge rst_n) begin
+        if (!rst_n) begin
+            gain_meta <= 2'd0;
+            gain_synced <= 2'd0;
+            gain_last <= 2'd0;
+        end else begin
+            gain_meta <= gain;
+            gain_synced <= gain_meta;
+            gain_last <= gain_synced;
+        end
+    end
+
+    // Take a code after two equal samples
+    // A skewed change of both bits shows a third code for at most one sample,
+    // which this never applies.
+    assign code_take = gain_synced == gain_last && gain_synced != code_reg;
+
+    // Restart the charge window for a code taken with the amplifier on
+    // A code taken early in a wake's charge window leaves it as it is.
+    assign code_restart = code_take && init_done
+                          && (state == SETTLING || state == RUNNING || (state == CHARGING && count >= CHANGE_START));
+
+    always_ff @(posedge gated_clock or negedge rst_n) begin
+        if (!rst_n) code_reg <= 2'd0;
+        else if (code_take) code_reg <= gain_synced;
+    end
+
     // Mark the power-on charge done
     assign init_end = state == CHARGING && !init_done && count == INIT_CYCLES - 6'd1;
 
@@ -115,6 +162,9 @@ module tavbuf_seq (
         if (!rst_n) init_done <= 1'b0;
         else if (init_end) init_done <= 1'b1;
     end
+
+    // Count ready from the wake's or the change's charge release
+    assign ready_at = changing ? CHARGE_END + CHANGE_READY : READY_AT;
 
     // Step the state and counter
     always_comb begin
@@ -141,11 +191,17 @@ module tavbuf_seq (
 
             SETTLING: begin
                 count_next = count + 1'b1;
-                if (count_next == READY_AT) state_next = RUNNING;
+                if (count_next >= ready_at) state_next = RUNNING;
             end
 
             default: ;
         endcase
+
+        // Charge again for a running code change
+        if (code_restart) begin
+            state_next = CHARGING;
+            count_next = CHANGE_START;
+        end
     end
 
     // Hold the amplifier off while the bias warms up
@@ -160,14 +216,21 @@ module tavbuf_seq (
             charge_reg <= 1'b0;
             unmute_reg <= 1'b0;
             ready_reg <= 1'b0;
+            changing <= 1'b0;
         end else begin
             state <= state_next;
             count <= count_next;
             bias_on_reg <= state_next != OFF;
             amp_on_reg <= state_next != OFF && !warming;
             charge_reg <= state_next == CHARGING && !warming;
-            unmute_reg <= state_next != OFF && state_next != CHARGING && count_next >= MUTE_END;
             ready_reg <= state_next == RUNNING;
+
+            // Keep the output unmuted through a running change
+            unmute_reg <= state_next != OFF
+                          && (unmute_reg || (state_next != CHARGING && count_next >= MUTE_END));
+
+            if (code_restart) changing <= 1'b1;
+            else if (state_next == RUNNING || state_next == OFF) changing <= 1'b0;
         end
     end
 
@@ -178,5 +241,6 @@ module tavbuf_seq (
     assign charge = charge_reg & (en | ~init_done);
     assign mute = ~(unmute_reg & en);
     assign ready = ready_reg & en;
+    assign code = code_reg;
 
 endmodule

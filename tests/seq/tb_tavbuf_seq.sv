@@ -8,7 +8,13 @@ module tb_tavbuf_seq;
     logic clock_run = 1'b1;
     logic rst_n = 1'b0;
     logic en = 1'b0;
+    logic [1:0] gain = 2'd0;
     wire bias_on, amp_on, charge, mute, ready;
+    wire [1:0] code;
+    realtime gain_edge, t_code;
+    int codes_applied[$];
+    int charge_rises = 0;
+    int ready_falls = 0;
     int failures = 0;
     int unknowns = 0;
     realtime en_rise, en_fall;
@@ -21,7 +27,7 @@ module tb_tavbuf_seq;
     int mute_falls = 0;
     int unbiased = 0;
 
-    tavbuf_seq dut (.clk, .rst_n, .en, .bias_on, .amp_on, .charge, .mute, .ready);
+    tavbuf_seq dut (.clk, .rst_n, .en, .gain, .bias_on, .amp_on, .charge, .mute, .ready, .code);
 
     // Run a 100 MHz clock that can stop low
     always #5 if (clock_run || clk) clk = ~clk;
@@ -34,7 +40,10 @@ module tb_tavbuf_seq;
         t_amp_on_fall = $realtime;
         amp_on_falls++;
     end
-    always @(posedge charge) t_charge_rise = $realtime;
+    always @(posedge charge) begin
+        t_charge_rise = $realtime;
+        charge_rises++;
+    end
     always @(negedge charge) begin
         t_charge_fall = $realtime;
         charge_falls++;
@@ -45,7 +54,14 @@ module tb_tavbuf_seq;
         mute_falls++;
     end
     always @(posedge ready) t_ready_rise = $realtime;
-    always @(negedge ready) t_ready_fall = $realtime;
+    always @(negedge ready) begin
+        t_ready_fall = $realtime;
+        ready_falls++;
+    end
+    always @(code) begin
+        t_code = $realtime;
+        codes_applied.push_back(code);
+    end
     always @(posedge dut.gated_clock) gated_edges++;
 
     // Count any time the amplifier runs without its bias
@@ -57,11 +73,11 @@ module tb_tavbuf_seq;
     end
 
     // Fail on any unknown output after reset
-    always @(bias_on, amp_on, charge, mute, ready, clk) begin
-        if (rst_n === 1'b1 && (^{bias_on, amp_on, charge, mute, ready}) === 1'bx) begin
+    always @(bias_on, amp_on, charge, mute, ready, code, clk) begin
+        if (rst_n === 1'b1 && (^{bias_on, amp_on, charge, mute, ready, code}) === 1'bx) begin
             unknowns++;
-            $display("FAIL unknown output at %0.2f ns: amp_on=%b charge=%b mute=%b ready=%b",
-                     $realtime, amp_on, charge, mute, ready);
+            $display("FAIL unknown output at %0.2f ns: amp_on=%b charge=%b mute=%b ready=%b code=%b",
+                     $realtime, amp_on, charge, mute, ready, code);
         end
     end
 
@@ -95,6 +111,50 @@ module tb_tavbuf_seq;
         #0.1 en = 1'b1;
         en_rise = $realtime;
     endtask
+
+    // Change the gain pins 0.1 ns after a clock edge
+    task automatic change_gain_after_edge(logic [1:0] value);
+        @(posedge clk);
+        #0.1 gain = value;
+        gain_edge = $realtime;
+    endtask
+
+    // Clear the record of applied codes and control edges
+    task automatic clear_counts();
+        codes_applied.delete();
+        charge_rises = 0;
+        charge_falls = 0;
+        ready_falls = 0;
+        mute_falls = 0;
+        amp_on_falls = 0;
+    endtask
+
+    // Check that exactly the listed codes were applied since the last clear
+    // Icarus 12 crashes on queue arguments, so the codes are compared as text.
+    task automatic check_codes(string name, string expected);
+        string listed = "";
+        foreach (codes_applied[i]) listed = {listed, $sformatf("%0d", codes_applied[i])};
+        if (listed == expected) $display("  pass  %s (applied \"%s\")", name, listed);
+        else begin
+            failures++;
+            $display("  FAIL  %s (applied \"%s\", expected \"%s\")", name, listed, expected);
+        end
+    endtask
+
+    // Check a running change against the last gain edge
+    task automatic check_change(string name, int code_value);
+        check($sformatf("%s: code %0d applied", name, code_value), code === code_value);
+        check_time({name, " code applied"}, t_code - gain_edge, 39.9, 0.05);
+        check_time({name, " ready falls"}, t_ready_fall - gain_edge, 39.9, 0.05);
+        check_time({name, " charge rises"}, t_charge_rise - gain_edge, 39.9, 0.05);
+        check_time({name, " charge falls"}, t_charge_fall - gain_edge, 79.9, 0.05);
+        check_time({name, " ready rises"}, t_ready_rise - gain_edge, 119.9, 0.05);
+        check({name, ": amp_on stays high and mute low"}, amp_on_falls == 0 && mute_rises_since(gain_edge) == 0);
+    endtask
+
+    function automatic int mute_rises_since(realtime since);
+        return t_mute_rise > since ? 1 : 0;
+    endfunction
 
     // Check the wake table against the last en rise
     task automatic check_wake(string name);
@@ -211,12 +271,118 @@ module tb_tavbuf_seq;
         check_time("ready rises 40 ns later", t_ready_rise - t_charge_fall, 40.0, 0.05);
         check_outputs("running after power-on charge", 1, 0, 0, 1);
 
+        // Running change, 0 to 2
+        $display("code change while running, 0 to 2");
+        clear_counts();
+        change_gain_after_edge(2'd2);
+        #30 check("code held inside the synchroniser", code === 2'd0 && ready === 1'b1);
+        #20 check_outputs("change charge window", 1, 1, 0, 0);
+        #100;
+        check_change("change 0 to 2", 2);
+        check_outputs("running at code 2", 1, 0, 0, 1);
+        check_codes("one code applied", "2");
+
+        // Change inside the charge window, 2 to 1, then 1 to 3 20 ns later
+        // Code 1 is applied 40 ns after its edge and code 3 20 ns into its window.
+        $display("code change inside the change's charge window");
+        clear_counts();
+        change_gain_after_edge(2'd1);
+        #20 gain = 2'd3;
+        gain_edge = $realtime;
+        #200;
+        check_codes("both codes applied", "13");
+        check_time("second code applied", t_code - gain_edge, 39.9, 0.05);
+        check($sformatf("one charge window (charge rose %0d times, fell %0d, ready fell %0d)",
+                        charge_rises, charge_falls, ready_falls),
+              charge_rises == 1 && charge_falls == 1 && ready_falls == 1);
+        check_time("charge falls 40 ns after the second code", t_charge_fall - t_code, 40.0, 0.05);
+        check_time("ready rises 80 ns after the second code", t_ready_rise - t_code, 80.0, 0.05);
+        check_outputs("running at code 3", 1, 0, 0, 1);
+
+        // Change just after the charge release, applied on the edge that would raise ready
+        $display("code change between the charge release and ready");
+        clear_counts();
+        change_gain_after_edge(2'd2);
+        wait (charge === 1'b1);
+        wait (charge === 1'b0);
+        #0.1 gain = 2'd1;
+        gain_edge = $realtime;
+        #200;
+        check_codes("both codes applied", "21");
+        check($sformatf("a second charge window (charge rose %0d times, fell %0d, ready fell %0d)",
+                        charge_rises, charge_falls, ready_falls),
+              charge_rises == 2 && charge_falls == 2 && ready_falls == 1);
+        check_time("charge falls 40 ns after the second code", t_charge_fall - t_code, 40.0, 0.05);
+        check_time("ready rises 80 ns after the second code", t_ready_rise - t_code, 80.0, 0.05);
+        check_outputs("running at code 1", 1, 0, 0, 1);
+
+        // Code that changes twice within the synchroniser
+        $display("code 1 to 3 and back within one sample");
+        clear_counts();
+        change_gain_after_edge(2'd3);
+        #12 gain = 2'd1;
+        #200;
+        check_codes("no code applied", "");
+        check("no charge window and ready held", charge_rises == 0 && ready_falls == 0 && ready === 1'b1);
+
+        // Both bits on different edges, in both orders
+        $display("both bits changing on different edges");
+        clear_counts();
+        change_gain_after_edge(2'd1);
+        #200 clear_counts();
+        change_gain_after_edge(2'd3);
+        #10 gain = 2'd2;
+        #200;
+        check_codes("1 to 2 through 3 applies 2 alone", "2");
+        check("one charge window", charge_rises == 1 && ready_falls == 1);
+        clear_counts();
+        change_gain_after_edge(2'd0);
+        #10 gain = 2'd1;
+        #200;
+        check_codes("2 to 1 through 0 applies 1 alone", "1");
+        check("one charge window", charge_rises == 1 && ready_falls == 1);
+
+        // Change with the clock stopped
+        $display("code change with the clock stopped");
+        clear_counts();
+        clock_run = 1'b0;
+        #20 gain = 2'd0;
+        #100;
+        check_codes("no code applied without clock", "");
+        check_outputs("still running at code 1", 1, 0, 0, 1);
+        clock_run = 1'b1;
+        @(posedge clk) gain_edge = $realtime;
+        #200;
+        check_codes("code 0 applied once the clock runs", "0");
+        check_time("code applied on the fourth edge", t_code - gain_edge, 30.0, 0.05);
+        check_time("charge falls 40 ns after the code", t_charge_fall - t_code, 40.0, 0.05);
+        check_time("ready rises 80 ns after the code", t_ready_rise - t_code, 80.0, 0.05);
+        check_outputs("running at code 0", 1, 0, 0, 1);
+
+        // Change in power-down, applied before amp_on
+        $display("code change in power-down");
+        en = 1'b0;
+        #100 clear_counts();
+        gated_edges = 0;
+        gain = 2'd3;
+        #100 check("no gated clock edge for a code in power-down", gated_edges == 0 && code === 2'd0);
+        raise_en_after_edge();
+        #200;
+        check_codes("code 3 applied at the wake", "3");
+        check_time("code applied after en", t_code - en_rise, 39.9, 0.05);
+        check("code applied before amp_on", t_code < t_amp_on_rise);
+        check("one charge window", charge_rises == 1);
+        check_wake("wake with a new code");
+        check_outputs("running at code 3", 1, 0, 0, 1);
+
         // Reset while running
         $display("reset while running");
         rst_n = 1'b0;
         #0.1 check_outputs("in reset", 0, 0, 1, 0);
+        check("code 0 in reset", code === 2'd0);
         rst_n = 1'b1;
         en = 1'b0;
+        gain = 2'd0;
         #700 check_outputs("off", 0, 0, 1, 0);
 
         check("amp_on never ran without bias_on", unbiased == 0);
