@@ -6,7 +6,7 @@ SEQ_RTL := rtl/tavbuf_seq.sv
 SEQ_CELLS := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 SEQ_LIBERTY := $(SEQ_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 SEQ_KIT_SPICE := $(SEQ_CELLS)/spice/sky130_fd_sc_hd.spice
-SEQ_PORTS := clk rst_n en bias_on amp_on charge mute ready vdd vss
+SEQ_PORTS := clk rst_n en gain0 gain1 bias_on amp_on charge mute ready code0 code1 vdd vss
 
 # Keep ABC off the low-power cells, which carry extra supply pins
 SEQ_DONT_USE := -dont_use sky130_fd_sc_hd__lpflow_*

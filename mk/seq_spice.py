@@ -32,8 +32,18 @@ def net_names(module):
                     names[bit] = re.sub(r"[^A-Za-z0-9_]", "_", label.lstrip("\\$")) or f"n{bit}"
     for name, port in module["ports"].items():
         for index, bit in enumerate(port["bits"]):
-            names[bit] = name if len(port["bits"]) == 1 else f"{name}_{index}"
+            names[bit] = port_pin(name, port, index)
     return names
+
+
+def port_pin(name, port, index):
+    """A port bit's pin name, gain0 for bit 0 of gain."""
+    return name if len(port["bits"]) == 1 else f"{name}{index}"
+
+
+def port_pins(module):
+    return {port_pin(name, port, index)
+            for name, port in module["ports"].items() for index in range(len(port["bits"]))}
 
 
 def main():
@@ -52,9 +62,13 @@ def main():
 
     # Check the requested pins against the module
     pins = arguments.ports.split()
-    missing = [pin for pin in pins if pin not in module["ports"] and pin not in ("vdd", "vss")]
+    known = port_pins(module)
+    missing = [pin for pin in pins if pin not in known and pin not in ("vdd", "vss")]
     if missing:
         sys.exit(f"seq_spice: ports not in {arguments.top}: {missing}")
+    unlisted = sorted(known - set(pins))
+    if unlisted:
+        sys.exit(f"seq_spice: ports of {arguments.top} missing from the pin list: {unlisted}")
 
     lines = [f"* {arguments.top} on sky130_fd_sc_hd cells", f".subckt {arguments.top} {' '.join(pins)}"]
     count = 0

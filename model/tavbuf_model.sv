@@ -35,6 +35,7 @@ module tavbuf_model #(
     logic amp_on;
     logic charge;
     logic mute;
+    logic [1:0] code_unused;
 
     real v_port;
     real v_stage;
@@ -48,15 +49,18 @@ module tavbuf_model #(
     real pole_state1, pole_state2;
 
     // Wake sequencer
+    // The model is the fixed IP, so its gain code is tied to 0.
     tavbuf_seq sequencer (
         .clk,
         .rst_n,
         .en,
+        .gain(2'd0),
         .bias_on,
         .amp_on,
         .charge,
         .mute,
-        .ready
+        .ready,
+        .code(code_unused)
     );
 
     // Note the charge release

@@ -8,9 +8,10 @@ module seq_edges;
     logic rst_n = 1'b0;
     logic en = 1'b0;
     wire bias_on, amp_on, charge, mute, ready;
+    wire [1:0] code;
     realtime en_rise;
 
-    tavbuf_seq sequencer (.clk, .rst_n, .en, .bias_on, .amp_on, .charge, .mute, .ready);
+    tavbuf_seq sequencer (.clk, .rst_n, .en, .gain(2'd0), .bias_on, .amp_on, .charge, .mute, .ready, .code);
 
     // Time the inputs as the wake bench does
     // The bench's clock, reset and en cross half the supply at these times.
