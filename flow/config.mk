@@ -27,7 +27,7 @@ export SLOW_LIB_FILES = $(SEQUENCER_LIBRARY)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(SEQUENCER_LIBRARY)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan
-# Synthesis gives about 1040 um2 of cells, 43 % of a 50 by 49 um core. The
+# Synthesis gives about 1200 um2 of cells, 49 % of a 50 by 49 um core. The
 # core's corners sit on the 0.46 by 2.72 um site grid.
 export DIE_AREA = 0 0 60 60
 export CORE_AREA = 5.06 5.44 55.2 54.4

@@ -4,8 +4,8 @@
 # built, and from the clock port before it (signoff help timing).
 source /opt/signoff/sdc.tcl
 
-set inputs [get_ports {rst_n en}]
-set outputs [get_ports {bias_on amp_on charge mute ready}]
+set inputs [get_ports {rst_n en gain[*]}]
+set outputs [get_ports {bias_on amp_on charge mute ready code[*]}]
 
 # Clock
 create_clock -name clk -period 10.0 [get_ports clk]
@@ -35,8 +35,9 @@ set_output_delay {*}$outside -max 2.0 $outputs
 set_output_delay {*}$outside -min 0.0 $outputs
 
 # Bound the asynchronous inputs
-# rst_n and en reach the clock gate, the synchroniser and the clears with no
-# relation to clk, so they get no hold check. The bound counts the input delay
+# rst_n and en reach the clock gate, the synchroniser and the clears, and
+# gain reaches its own synchroniser, with no relation to clk, so they get no
+# hold check. The bound counts the input delay
 # and holds the slow copy of en within one period. The state registers first
 # act on en at the second gated edge after it, so the chain itself has two.
 set_false_path -hold -from $inputs
