@@ -9,10 +9,10 @@ from tavbuf.wrdata import WrdataError
 
 VDD = 1.8
 STEP = 0.05e-9
-STOP = 2500e-9
+STOP = 1950e-9
 EN_AT = 700.2e-9
-FIRST = 1000.2e-9
-SEGMENT = 300e-9
+FIRST = 950.2e-9
+SEGMENT = 200e-9
 
 # Settled gain of each code, 3 dB apart
 GAINS = {0: 15.0, 1: 12.0, 2: 9.0, 3: 6.0}
@@ -89,11 +89,11 @@ def test_change_time_from_the_pin_edge(tmp_path):
 @pytest.mark.parametrize("slow", [0, 3])
 def test_worst_change_in_either_place(tmp_path, slow):
     delays = [69.8e-9] * len(SEQUENCE)
-    delays[slow] = 129.8e-9
+    delays[slow] = 109.8e-9
     figures = run(tmp_path, switch_after=delays)
-    assert figures["t_change_ns"] == pytest.approx(129.8, abs=0.05)
+    assert figures["t_change_ns"] == pytest.approx(109.8, abs=0.05)
     names = ("0_to_2", "2_to_0", "0_to_1", "1_to_3", "3_to_1")
-    assert figures[f"t_change_{names[slow]}_ns"] == pytest.approx(129.8, abs=0.05)
+    assert figures[f"t_change_{names[slow]}_ns"] == pytest.approx(109.8, abs=0.05)
     other = names[3 - slow]
     assert figures[f"t_change_{other}_ns"] == pytest.approx(69.8, abs=0.05)
 
