@@ -9,10 +9,10 @@ from tavbuf.wrdata import WrdataError
 
 VDD = 1.8
 STEP = 0.05e-9
-STOP = 1950e-9
+STOP = 2200e-9
 EN_AT = 700.2e-9
 FIRST = 950.2e-9
-SEGMENT = 200e-9
+SEGMENT = 250e-9
 
 # Settled gain of each code, 3 dB apart
 GAINS = {0: 15.0, 1: 12.0, 2: 9.0, 3: 6.0}

@@ -6,7 +6,9 @@ Tavbuf-PGA gain-change bench
 .include $ROOT/cells/tavbuf_pga.spice
 .include $ROOT/benches/seq_cosim.spice
 .include $ROOT/benches/pga/wake_fixture.spice
-.param t_first = 950.2n t_segment = 200n t_edge = 100p
+* Give each change 250 ns, which puts its settled window at least 130 ns after the charge
+* release. At ff_cold the gain still rises about 0.1 dB per 100 ns in the 80 ns before that.
+.param t_first = 950.2n t_segment = 250n t_edge = 100p
 
 * clock, 100 MHz with 100 ps edges
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
@@ -25,7 +27,7 @@ vgain0 gain0_source 0 pwl(0 0 {t_first + 2 * t_segment} 0 {t_first + 2 * t_segme
 * block does not evaluate parameters.
 .control
 set num_threads=1
-tran 20p 1950.2n
+tran 20p 2200.2n
 set wr_singlescale
 set wr_vecnames
 wrdata gain_change.txt v(en) v(source_open) v(load_open) v(xdut.amp_on) v(xdut.charge) v(xdut.mute) v(ready) v(gain0) v(gain1)
