@@ -370,3 +370,29 @@ Compressed tone read low with a slope in the fit
    five harmonics. The wake bench keeps the architecture's fit. Its tone is 12 dB below the
    compression point, and the third harmonic falls with the square of the level, which puts
    the error near 0.01 dB by the model's tanh (an estimate, not a run).
+
+Gain variant sequencing
+-----------------------
+
+Gain-change settled window too early at ff_cold
+   With 200 ns for each change, the gain-change bench refused the settled window of the
+   change from code 1 to 3 at ff_cold, because the gain still rose 0.104 dB per 100 ns in it
+   (6.63 dB just after the charge release, 6.76 dB 150 ns later). The window then sat only
+   40 to 120 ns after the release. Each change now gets 250 ns, which puts the window at least
+   130 ns after the release.
+
+Load glitch when a running change starts its charge window (open)
+   About 3.5 ns after charge rises on a running amplifier, rf_in dips about 80 mV, tapx rises
+   about 0.25 V and the load swings by up to 446 mV at tt (gain-change bench, schematic core of
+   the variant, 236 to 446 mV over the five changes) and 242 mV at ss_hot, against the
+   project's 100 mV. The same swing appears with the fixed core in place of the variant's,
+   with no code switched, so it comes from the input fast-charge buffer switching on against
+   the running amplifier and not from the gain switches. It is the same edge that adds to the
+   glitch at amp_on in the wake.
+
+   Attempt 1. The change's charge window as the wake's, charge and the new code on one clock
+   edge, gave 446 mV at tt.
+
+   Attempt 2. The preset's charge target divider switched with amp_on in place of charge (a
+   scratch copy of tavbuf_preset), so that its midpoint has settled before charge rises, gave
+   445 mV at tt. The target's start is not the cause.

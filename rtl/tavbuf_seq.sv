@@ -26,9 +26,12 @@ module tavbuf_seq (
 
     // Gain change counts
     // A running change charges for CHANGE_CHARGE cycles and raises ready
-    // CHANGE_READY cycles after the charge release.
+    // CHANGE_READY cycles after the charge release. The gain-change bench reads
+    // the tone within 1 dB from the first period after the release at every
+    // corner, and ready waits one period more. CHANGE_CHARGE must stay at most
+    // CHARGE_END - AMP_ON_AT, or a change would read as the bias warm-up.
     localparam logic [5:0] CHANGE_CHARGE = 6'd4;
-    localparam logic [5:0] CHANGE_READY = 6'd4;
+    localparam logic [5:0] CHANGE_READY = 6'd2;
     localparam logic [5:0] CHANGE_START = CHARGE_END - CHANGE_CHARGE;
 
     // Charge both port capacitors for 500 ns after reset
