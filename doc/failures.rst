@@ -396,3 +396,18 @@ Load glitch when a running change starts its charge window (open)
    Attempt 2. The preset's charge target divider switched with amp_on in place of charge (a
    scratch copy of tavbuf_preset), so that its midpoint has settled before charge rises, gave
    445 mV at tt. The target's start is not the cause.
+
+   A probe of the buffer's nodes at tt then showed the cause. When the tail turns on, the
+   port-side diode (pair_port), which drives only the 20 um turn-around, falls about 0.5 ns
+   before the target-side diode (pair_target), which drives the 250 um source. The sink path
+   therefore conducts first and pulls rf_in down by about 80 mV before the source catches up.
+
+   Attempt 3. A gate capacitor of about 1.7 pF on the tail's gate (scratch copy), to ramp the
+   tail current over about 10 ns, gave 444 mV at tt. The two diodes still turn on at different
+   times.
+
+   Best figures with the first circuit and the sequencer as built, gain-change bench on the
+   variant's schematic: 444 mV at tt, 236 mV at ss_cold, 242 mV at ss_hot, 675 mV at ff_cold
+   and 450 mV at ff_hot. A fix belongs in tavbuf_preset, for example by matching the two
+   mirror paths' turn-on or by keeping the buffer's tail and mirrors biased while the
+   amplifier runs and switching only its output devices with charge.
