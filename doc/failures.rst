@@ -406,7 +406,7 @@ Load glitch when a running change starts its charge window (open)
    tail current over about 10 ns, gave 444 mV at tt. The two diodes still turn on at different
    times.
 
-   Best figures with the first circuit and the sequencer as built, gain-change bench on the
+   Best figures, with the preset as it stands and the sequencer as built, gain-change bench on the
    variant's schematic: 444 mV at tt, 236 mV at ss_cold, 242 mV at ss_hot, 675 mV at ff_cold
    and 450 mV at ff_hot. A fix belongs in tavbuf_preset, for example by matching the two
    mirror paths' turn-on or by keeping the buffer's tail and mirrors biased while the
