@@ -505,3 +505,44 @@ Q with both loops read high
    (1 + gm3 RS2) / (Cgs3 RS2). With that zero the form reads 0.780. At the typical sizing point
    of ``make sizing`` it moves from 0.697 to 0.686 against 0.827 for the nodal pair. There the
    output node and the input pad, which a two-pole form leaves out, hold the rest of the gap.
+
+Gain variant sequencing
+-----------------------
+
+Gain-change settled window too early at ff_cold
+   With 200 ns for each change, the gain-change bench refused the settled window of the
+   change from code 1 to 3 at ff_cold, because the gain still rose 0.104 dB per 100 ns in it
+   (6.63 dB just after the charge release, 6.76 dB 150 ns later). The window then sat only
+   40 to 120 ns after the release. Each change now gets 250 ns, which puts the window at least
+   130 ns after the release.
+
+Load glitch when a running change starts its charge window (open)
+   About 3.5 ns after charge rises on a running amplifier, rf_in dips about 80 mV, tapx rises
+   about 0.25 V and the load swings by up to 446 mV at tt (gain-change bench, schematic core of
+   the variant, 236 to 446 mV over the five changes) and 242 mV at ss_hot, against the
+   project's 100 mV. The same swing appears with the fixed core in place of the variant's,
+   with no code switched, so it comes from the input fast-charge buffer switching on against
+   the running amplifier and not from the gain switches. It is the same edge that adds to the
+   glitch at amp_on in the wake.
+
+   Attempt 1. The change's charge window as the wake's, charge and the new code on one clock
+   edge, gave 446 mV at tt.
+
+   Attempt 2. The preset's charge target divider switched with amp_on in place of charge (a
+   scratch copy of tavbuf_preset), so that its midpoint has settled before charge rises, gave
+   445 mV at tt. The target's start is not the cause.
+
+   A probe of the buffer's nodes at tt then showed the cause. When the tail turns on, the
+   port-side diode (pair_port), which drives only the 20 um turn-around, falls about 0.5 ns
+   before the target-side diode (pair_target), which drives the 250 um source. The sink path
+   therefore conducts first and pulls rf_in down by about 80 mV before the source catches up.
+
+   Attempt 3. A gate capacitor of about 1.7 pF on the tail's gate (scratch copy), to ramp the
+   tail current over about 10 ns, gave 444 mV at tt. The two diodes still turn on at different
+   times.
+
+   Best figures, with the preset as it stands and the sequencer as built, gain-change bench on the
+   variant's schematic: 444 mV at tt, 236 mV at ss_cold, 242 mV at ss_hot, 675 mV at ff_cold
+   and 450 mV at ff_hot. A fix belongs in tavbuf_preset, for example by matching the two
+   mirror paths' turn-on or by keeping the buffer's tail and mirrors biased while the
+   amplifier runs and switching only its output devices with charge.
