@@ -4,6 +4,7 @@ import argparse
 
 from . import measure, wrdata
 from .post import environment_float, main_guard, report, run_dir
+from .post_sp import requested_code
 
 # Vectors as every wake deck writes them, with wr_singlescale and wr_vecnames
 NAMES = ("v(en)", "v(source_open)", "v(load_open)", "i(vdd)",
@@ -17,7 +18,7 @@ def read(path):
     return VECTORS, *wrdata.read(path, names=VECTORS, single_scale=True, scale="time")
 
 
-def figures(folder, vdd, after=0.0):
+def figures(folder, vdd, after=0.0, minimum_gain_db=12.0):
     _, time, vectors = read(folder / "wake.txt")
     vectors = vectors[:len(NAMES)]
 
@@ -30,7 +31,8 @@ def figures(folder, vdd, after=0.0):
 
     # Measure the tone and the load's level
     # Start the periods at the given time, so that they keep the clock's phase.
-    result = measure.wake(time, enable, source, load, vdd, amp_on, charge, mute, start=after)
+    result = measure.wake(time, enable, source, load, vdd, amp_on, charge, mute, start=after,
+                          minimum_gain_db=minimum_gain_db)
 
     # Find the glitch from the en edge to the charge release
     edge = measure.crossing(time, enable, 0.5 * vdd, rising=True)
@@ -56,9 +58,16 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--after", type=float, default=0.0,
                         help="judge only the record from this time on, in seconds")
+    parser.add_argument("--code-step", type=float, default=0.0,
+                        help="gain step of the variant's code, in dB, taken off the 12 dB floor of a live amplifier")
     arguments = parser.parse_args()
+
+    # Lower the live-amplifier floor by the run's code
+    # A run without SIGNOFF_CODE is at code 0, the deck's default.
+    code = requested_code() or 0
+    minimum = 12.0 - arguments.code_step * code
     main_guard(lambda: report(figures(run_dir(), environment_float("SIGNOFF_VDD"),
-                                      arguments.after)))
+                                      arguments.after, minimum)))
 
 
 if __name__ == "__main__":

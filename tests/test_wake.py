@@ -419,3 +419,23 @@ def test_post_wake_fails_on_drifting_window(tmp_path):
     assert result.returncode != 0
     assert "drifts" in result.stderr
     assert " = " not in result.stdout
+
+
+def attenuated(gain, db):
+    return lambda time: gain(time) * 10 ** (-db / 20)
+
+
+def test_post_wake_takes_a_lower_floor_at_the_variant_code(tmp_path):
+    # A wake 9 dB under the full gain is dead at code 0 and alive at code 3
+    waveform = record(attenuated(stepped(), 9.0))
+    (tmp_path / "wake.txt").write_text(wake_text(waveform))
+    print("running the post step at code 0 and at code 3")
+    full = printed(run_post(tmp_path, "--code-step", "3").stdout)
+    assert full["t_settle_ns"] == pytest.approx(STOP / NS)
+    environment = {**os.environ, "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": str(VDD), "SIGNOFF_CODE": "3"}
+    result = subprocess.run([sys.executable, "-m", "tavbuf.post_wake", "--code-step", "3"], cwd=ROOT,
+                            capture_output=True, text=True, env=environment)
+    assert result.returncode == 0, result.stderr
+    stepped_down = printed(result.stdout)
+    assert stepped_down["gain_db"] == pytest.approx(GAIN_DB - 9.0, abs=0.02)
+    assert stepped_down["t_settle_ns"] == pytest.approx(99.75, abs=0.01)
