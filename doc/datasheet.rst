@@ -273,6 +273,48 @@ weighs a notch by the tone's phase, so the model's own wake reads that period wi
 Its wake time at ff_cold is 109.8 ns against 119.8 ns for the transistors' short wake, and
 the wake bench reads 109.75 ns there.
 
+Noise
+-----
+
+The noise bench prints each block's share of the noise factor at 300 MHz, where the source's
+own share is 1. The table gives them at tt on the extracted core and bias, at 27 C, from
+``signoff sim signoff/tavbuf.toml noise --corner tt`` on the repaired noise bench. The noise
+factor is 4.75, a noise figure of 6.76 dB, and the stretch goal of 5 dB needs 3.16.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Share
+     - Lever
+   * - source
+     - 1.000
+     -
+   * - M1, channel
+     - 1.247
+     - M1's current and gm
+   * - M1, flicker
+     - 0.592
+     - M1's gate area
+   * - MP1
+     - 0.646
+     - a lower gm in MP1, at the cost of its headroom
+   * - RS1 and its footer
+     - 0.440
+     - a smaller RS1, which lowers the voltage feedback factor with it
+   * - RF1
+     - 0.337
+     - a larger RF1, which the input match bounds
+   * - RDD1, M3, RDD2, RF2, M2
+     - 0.081, 0.084, 0.013, 0.044, 0.058
+     -
+   * - the rest (bias, preset, headers, footers, switches)
+     - 0.203
+     -
+
+M1's flicker noise is still a large share at 300 MHz, because M1 is 220 um by 0.18 um and
+runs near weak inversion. The design was not changed for noise.
+
 Curves
 ------
 

@@ -267,3 +267,116 @@ sim`` runs on the schematic unless the row names the extracted core.
      - The model mutes while charge is high and fits the error after the charge release from
        the transistors' wake at each corner.
      - model bench at every corner, ``model_wake`` row
+
+Review of the drawn core, the model and the logic
+-------------------------------------------------
+
+The drawn and extracted IP was read as a designer reads it: its netlists, the layout picture,
+the sp curves and wake records at the five corners of a clean-clone CI run, a per-device
+breakdown of the .noise run at tt, the model's run beside the transistors' wake, and
+measurement cases of known answer. Rows 25 to 29 keep what it found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The load swings for 3 to 5 ns at amp_on, +230/-434 mV at tt and +276/-663 mV at
+       ff_cold, and load_step_mv, a fitted offset per period, does not see it. A next stage
+       that is DC-coupled behind the 1 nF capacitor sees -0.66 V. This replaces row 22.
+     - medium
+     - @GLITCH_FIX@
+     - ``glitch`` row at every corner in both configurations, ``wake_code3_glitch`` and
+       ``gain_change_glitch`` in the variant's; ``tests/test_wake.py`` and
+       ``tests/test_measure.py`` read the height of tone-free pulses, under a muted tone too
+   * - 26
+     - The noise figure (6.76 dB against the 5 dB stretch goal) had no budget in the project's
+       documents, and M1's flicker noise at 300 MHz is a large share for a 220 um by 0.18 um
+       device.
+     - low
+     - The noise bench prints each block's share of the noise factor at 300 MHz, M1's channel
+       and flicker noise apart, and fails where the shares do not add up to the noise factor
+       within 1 %. The datasheet gives the table at tt with the levers. The design is not
+       changed for noise.
+     - ``noise`` bench at tt; ``tests/test_post.py`` on a written device list
+   * - 27
+     - The wake post step chose its vectors by the header's length, because the wake bench
+       wrote v(ready) and the wake-case decks did not.
+     - low
+     - Every wake deck writes the same named vectors, and the post step takes them by name.
+     - ``tests/test_decks.py``; ``tests/test_wake.py`` with a file that lacks one vector
+   * - 28
+     - The sizing report's column with the shunt loop put T + T_sh into (20) with the open
+       stage poles and read Q = 1.136 on a hand-solved network whose closed-loop pair gives
+       0.761, while its w0 agreed.
+     - low
+     - The second pole (27) lumps M3's gate and source nodes, but the shunt loop leaves at
+       M3's gate, so its return has a zero at M3's source, (1 + gm3 RS2) / (Cgs3 RS2). With
+       that zero the form reads 0.780 against 0.768 exact on the test network.
+     - ``tests/test_meyer.py``, four networks against the nodal closed-loop Q within 4 %
+   * - 29
+     - The README gave CI's time from a run on a loaded machine.
+     - low
+     - The README gives the clean-clone run's time and says what else ran on the machine.
+     - README
+
+Review of the plan for the gain variant
+---------------------------------------
+
+The plan for Tavbuf-PGA was read against the built cells, benches and records, with a small
+nodal DC network fitted to the sizing report at tt. Rows 30 to 34 keep what it found. Figures
+in the fixes come from ``signoff sim signoff/tavbuf_pga.toml`` on the variant's schematic core
+with wire estimates and the extracted bias.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - RF2 alone cannot give the steps. RDD2 at 2.8 times would need 2.7 V across it, halving
+       RF2 draws 3.2 mA more from rf_out and lowers it about 0.2 V against the output
+       keeper's 45 mV, and three shorted 12 um RF2 units would carry 533 uA per um.
+     - high
+     - RF2 gets a second branch of 250 ohms from code 1 on, blocked by 100 pF of MIM
+       capacitor with its switches on s1's side, so it carries no DC. M3 is split in four
+       parts, and a part switched out keeps its gate at the DC level of tapx and loses only
+       its drive, which lowers the loop gain with the gain so that S22 holds. Every code
+       keeps code 0's DC levels within 0.2 mV.
+     - ``step``, ``match_code`` and the other code rows at every corner; ``make headroom``
+       at every code
+   * - 31
+     - RDD1 and RF1 sit inside the input's DC loop. RDD1 at 0.4 times with RF1 at 0.6 times
+       lifts tapx about 130 mV and d1 about 146 mV, which puts MP1 into triode at ss_cold.
+     - high
+     - Neither RDD1 nor RF1 is switched, so the input's DC loop is code 0's at every code.
+     - ``make headroom`` at every code and corner
+   * - 32
+     - The shared preset builds its charge target from 20-times copies of RPU and RF1, so a
+       code that switched RF1 alone would aim the charge window 57 to 96 mV wrong.
+     - high
+     - RF1 and the pull-up are not switched, so the shared preset's target holds at every
+       code.
+     - ``wake_code3`` rows at every corner
+   * - 33
+     - A running code change steps the load by 85 to 91 mV through the input's level step,
+       over the 60 mV budget.
+     - high
+     - A running change drops ready and runs a charge window (charge high with the new code
+       applied for 40 ns) before ready rises again two cycles after the release.
+     - ``gain_change`` and ``gain_change_load`` rows at every corner; ``make seq-test``
+   * - 34
+     - A switch on d1 would cost code 0 about 86 MHz and 1.4 dB of match at ss_hot.
+     - high
+     - No switch sits on d1. Code 0 keeps a match of -12.27 dB and 1020 MHz at ss_hot, and its worst sp mismatch
+       sample there is -11.81 dB.
+     - ``match`` and ``bandwidth`` rows at ss_hot; ``make pga-mismatch-ss-hot``
