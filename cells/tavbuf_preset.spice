@@ -67,7 +67,16 @@ xm_tail_feed tail_feed charge_b vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.
 xr_tail_reference tail_feed tail_gate vss sky130_fd_pr__res_high_po w=1 l=63 $ 22 kohm, 50 uA at tt
 xm_tail_diode tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ reference diode of the tail
 xm_tail_off tail_gate charge_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the tail off
-xm_tail charge_tail tail_gate vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 20 times the diode, 1 mA
+
+* Soft start
+* The tail's gate follows the diode through 50 kohm on its own gate capacitance, so the tail
+* rises over most of the charge window instead of in 2 ns. The mirrors then come on about
+* 18 ns after the start, when the core's tapx has left its undershoot and the target is near
+* rf_in, and they come on from a small current. A hard start sent the whole tail into the port
+* side while the target sat 150 mV low, and the sink alone pulled rf_in down 90 mV.
+xr_tail_soft tail_gate tail_soft vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, about 17 ns with the tail's gate
+xm_tail_soft_off tail_soft charge_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the tail off at once at the release
+xm_tail charge_tail tail_soft vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 20 times the diode, 1 mA
 
 * Buffer input pair
 * Use lvt devices so that the tail keeps its saturation voltage with 0.82 V at the gates.
