@@ -69,12 +69,14 @@ xm_tail_diode tail_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1
 xm_tail_off tail_gate charge_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the tail off
 
 * Soft start
-* The tail's gate follows the diode through 50 kohm on its own gate capacitance, so the tail
-* rises over most of the charge window instead of in 2 ns. The mirrors then come on about
-* 18 ns after the start, when the core's tapx has left its undershoot and the target is near
+* The tail's gate follows the diode through 80 kohm on its own gate capacitance, so the tail
+* rises over the charge window instead of in 2 ns. The mirrors then come on about 25 ns
+* after the start, when the core's tapx has left its undershoot and the target is near
 * rf_in, and they come on from a small current. A hard start sent the whole tail into the port
-* side while the target sat 150 mV low, and the sink alone pulled rf_in down 90 mV.
-xr_tail_soft tail_gate tail_soft vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 50 kohm, about 17 ns with the tail's gate
+* side while the target sat 150 mV low, and the sink alone pulled rf_in down 90 mV. With
+* 50 kohm the mirrors came on at ff_hot while the target still followed the ring of the core's
+* own start. The tail reaches about 0.5 mA of its 0.83 mA at the release at tt.
+xr_tail_soft tail_gate tail_soft vss sky130_fd_pr__res_high_po w=0.35 l=80 $ 80 kohm, about 27 ns with the tail's gate
 xm_tail_soft_off tail_soft charge_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ turns the tail off at once at the release
 xm_tail charge_tail tail_soft vss vss sky130_fd_pr__nfet_01v8 w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9 $ 20 times the diode, 1 mA
 

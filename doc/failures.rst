@@ -410,6 +410,46 @@ Load glitch at the fast-charge buffer's start (open)
    With the header delay in place, glitch_mv reads 431, 241, 239, 666 and 471 mV at tt,
    ss_cold, ss_hot, ff_cold and ff_hot, all from this event. The glitch row stays open.
 
+Load glitch at the fast-charge buffer's start, soft start
+   Probes of the short wake run (to 830 ns) at tt and ff_cold showed the cause. charge rises
+   with amp_on and the buffer's tail reaches its full 0.83 mA 2.5 ns later. At that moment the
+   core's tapx sits in its undershoot (0.59 V against 0.675 V running at tt), the target follows
+   it and the falling pair source pulls it further, so the target sits 150 mV under rf_in. The
+   whole tail goes to the port side, the small port-side mirror node falls first, and the sink
+   draws 3 mA for about 1 ns with the source still off. rf_in falls 90 mV behind its 25 ohms and
+   the load follows. The tail's gate now follows its diode through 80 kohm on the tail's own
+   gate capacitance, so the tail rises over the charge window and the mirrors come on about
+   25 ns after the start, with tapx settled and a small current in each. Full wake runs read
+   glitch_mv 81.2 mV at tt, 212.5 at ff_cold, 165.7 at ss_cold, 69.0 at ss_hot and 76.7 at
+   ff_hot, with wake 109.75 ns, load_step 27.7, 19.0, 8.2, 35.3 and 34.8 mV, and gain
+   14.97, 15.55, 12.67, 13.56 and 15.15 dB. The buffer's own part, the largest excursion
+   from 6 ns after amp_on to the release, is now -68 mV at tt, -81 mV at ff_cold, -42 mV at
+   ss_cold, -30 mV at ss_hot and -52 mV at ff_hot. What still misses the row at ff_cold and
+   ss_cold lies in the first 0.3 ns after amp_on, in the header and footer event above (-212
+   and -166 mV), where the footers take M3's source down while tapx still sits at its
+   power-down level. Short runs tried on the way: 20 kohm (-148 mV at 10 ns, tt) and 35 kohm
+   (-133 mV at 14 ns, tt), where the mirrors start sooner and the sink still fires first, and
+   50 kohm (-47 mV at tt, -88 mV at ff_cold, -115 mV at ff_hot in a full run, where the
+   mirrors came on in a trough of the core's own ring and the target sat 58 mV low). With
+   80 kohm the tail reaches about 0.5 mA at the release at tt, and the load_step figures stay
+   where 50 kohm left them. Power-down current reads 3.02 uA at ff_hot and 4.66 uA at ss_hot
+   (idle runs with 50 kohm, the added switch sits with 0 V on its drain), and the start-up
+   error 0.009 % at tt (50 kohm).
+
+Load glitch at the buffer's start, matched gate on the port side
+   With the 50 kohm soft start, a dummy pfet gate of 120 um or 200 um on the port-side mirror
+   node, meant to give that node the source mirror's charge, read -73 and -90 mV at 19 to 21 ns
+   on short runs at tt, against -47 mV without it. The sink path's second node already delays
+   the sink, and the dummy made the source lead instead. Not taken into the design.
+
+Load glitch at the buffer's start, filtered target
+   With the soft start at 50 kohm and 35 kohm, a 3 pF gate capacitor on the target node (a
+   nfet_01v8 at W 30 and L 12) made the target smooth and near rf_in from the start, since the
+   power-down tapx lies within a few mV of the running target. Short runs at tt read -78 and
+   -129 mV. The buffer then no longer damps the core's own ring after amp_on (about 90 MHz,
+   +-50 mV on the load), and the mirrors' start falls into its trough. Not taken into the
+   design.
+
 Q with both loops read high
    The sizing report's column with the shunt loop put T + T_sh into (20) with the open stage
    poles. On the hand-solved network of the tests with M1's and M3's gate-source capacitances,
