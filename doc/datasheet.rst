@@ -138,12 +138,12 @@ bias_on fall a few nanoseconds later through a standard-cell delay, so the ampli
 down even when the clock has stopped. A new rising edge of en restarts the sequence from the
 off state.
 
-Note that the load sees a short glitch when amp_on and charge rise together. At tt the load
-swings about +200 mV and then -430 mV for about 4 ns, 50 ns after en (wake bench at tt, read
-from its record). The period-by-period
-measurements of the wake bench do not count it, because each period that holds a control
-edge is left out. A following stage that cannot take 0.5 V at its input for a few
-nanoseconds must ignore its input until the charge release.
+Note that the load sees a short glitch when amp_on and charge rise together. The wake bench
+prints it as glitch_mv, the largest excursion of the load from its settled DC level between
+en and the charge release with the muted tone taken away. It is under 100 mV at tt, ss_hot and
+ff_hot, and reaches about 210 mV at ff_cold and 170 mV at ss_cold in the first nanosecond after
+amp_on (wake bench, extracted core and bias). A following stage that cannot take that at its
+input must ignore its input until the charge release.
 
 Power-down
 ----------

@@ -290,7 +290,14 @@ measurement cases of known answer. Rows 25 to 29 keep what it found.
        ff_cold, and load_step_mv, a fitted offset per period, does not see it. A next stage
        that is DC-coupled behind the 1 nF capacitor sees -0.66 V. This replaces row 22.
      - medium
-     - @GLITCH_FIX@
+     - Two causes were found. The headers came on before the footers, so RDD2's rail rose
+       while M3 was off; two delay cells in tavbuf_ctrl now hold the headers behind the
+       footers. The fast-charge buffer's tail started in 2.5 ns while its target sat 150 mV
+       under rf_in, and its sink fired before its source; the tail now ramps through 80 kohm
+       on its own gate capacitance over the charge window. glitch_mv fell from 232 to 670 mV
+       to 69 to 81 mV at tt, ss_hot and ff_hot. At ff_cold and ss_cold the footers still take
+       M3's source down while tapx sits at its power-down level, and the row stays open at
+       212 and 166 mV with three recorded attempts.
      - ``glitch`` row at every corner in both configurations, ``wake_code3_glitch`` and
        ``gain_change_glitch`` in the variant's; ``tests/test_wake.py`` and
        ``tests/test_measure.py`` read the height of tone-free pulses, under a muted tone too

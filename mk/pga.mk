@@ -16,9 +16,10 @@ pga-sizing-corners:
 	$(PYTHON) -m tavbuf.sizing --code $(CODE) --corners
 
 # The variant's benches at tt, every code of its rows included
+PGA_BENCHES := sp noise wake idle startup gain_change model logic flow
 pga-typical: all
-	@echo "running sp, noise and startup of Tavbuf-PGA at tt"
-	signoff sim $(PGA_CONFIG) sp noise startup --corner tt --samples 0 -j 2 --out build/pga_typical \
+	@echo "running $(PGA_BENCHES) of Tavbuf-PGA at tt"
+	signoff sim $(PGA_CONFIG) $(PGA_BENCHES) --corner tt --samples 0 -j 4 --out build/pga_typical \
 	  | tee build/pga_typical.txt
 
 # sp at codes 0 to 3 at the five corners

@@ -9,6 +9,11 @@ sections II.A to II.D). A common-source nfet_01v8 first stage with RS1 drives a 
 second stage of nfet_01v8_lvt with RS2 and a load RDD2. RF1 returns current from the second
 stage to the input, and RF2 returns voltage from the output to the first stage's source.
 
+Tavbuf-PGA is a second IP beside it with a two-bit gain code, which switches RF2 and the
+drive of parts of M3 for steps of 3, 6 and 9 dB. It shares the bias, the presets, the gate
+drives and the sequencer with Tavbuf, whose core stays unswitched. Its section below gives
+its ports, codes and figures.
+
 Power-down keeps both external blocking capacitors charged. Supply headers and ground footers
 cut every DC path from a port, micro-power keepers hold each port near its running level from
 a buffered copy of the input tap and of stage 2, and a fast-charge buffer and an output mute
@@ -163,7 +168,10 @@ its last 200 ns, because the sequencer's 500 ns power-on charge runs first after
 | tavbuf_preset | cells/tavbuf_preset.spice | power-down keepers, input fast-charge buffer, output level for the mute switch |
 | tavbuf_ctrl | cells/tavbuf_ctrl.spice | kit cells that buffer the sequencer outputs into gate drives |
 | tavbuf | cells/tavbuf.spice | top level |
-| tavbuf_seq | rtl/tavbuf_seq.sv | wake sequencer |
+| tavbuf_pga_core | cells/tavbuf_pga_core.spice | the variant's core, with the switched RF2 branch and the parts of M3 |
+| tavbuf_pga_ctrl | cells/tavbuf_pga_ctrl.spice | kit cells that decode the applied code into the switches' gate pairs |
+| tavbuf_pga | cells/tavbuf_pga.spice | the variant's top level, with gain0 and gain1 |
+| tavbuf_seq | rtl/tavbuf_seq.sv | wake sequencer and the gain code path |
 | tavbuf_model | model/tavbuf_model.sv | real-number model for the radio's top level, with the sequencer inside |
 
 ## Operation
@@ -187,6 +195,44 @@ up, which keeps the load's DC level steady at amp_on. When en falls, mute rises 
 falls at once without the clock, and amp_on and bias_on fall a few nanoseconds later through
 a kit-cell delay, so the amplifier powers down even when the clock has stopped. A new rising
 edge of en restarts the sequence from the off state.
+
+## Tavbuf-PGA
+
+Tavbuf-PGA (cells/tavbuf_pga.spice) is Tavbuf with a gain code. Its core, tavbuf_pga_core,
+is the fixed core with two changes. RF2 gets a second branch of 250 ohms from code 1 on, which
+a 100 pF MIM capacitor blocks at DC, so that the branch changes RF2 at RF alone. M3 is split
+into four parts of 340, 200, 280 and 180 um. A part that a code switches out keeps its gate at
+the DC level of tapx through a filtered copy of that node and loses only its drive, which
+lowers the loop gain with the gain and keeps S22 matched. Every code therefore draws the same
+DC currents as code 0 and holds every port and inner level of code 0 within 0.2 mV (`make
+headroom`), well inside the keepers' tolerances, so the shared preset serves every code.
+tavbuf_pga_ctrl decodes the applied code into the switches' gate pairs with kit cells.
+
+| Port | Direction | Description |
+|---|---|---|
+| gain0, gain1 | input | gain code, static CMOS levels, asynchronous, synchronised inside |
+| others | | as Tavbuf |
+
+| Code | Nominal gain below code 0 | RF2 branch | Parts of M3 switched out |
+|---|---|---|---|
+| 0 | 0 dB | open | none |
+| 1 | 3 dB | closed | 200 um |
+| 2 | 6 dB | closed | 200 and 280 um |
+| 3 | 9 dB | closed | 200, 280 and 180 um |
+
+The sequencer samples the gain pins on its gated clock, synchronises them in two flops and
+applies a code only after two equal samples, so that a skewed change of both bits never
+applies a third code. A code taken in power-down is applied before amp_on of the next wake.
+A change while running drops ready and runs a charge window as the wake does. The times
+below run from the code's edge at the pins, taken just after a clock edge.
+
+| Time after the code's edge | Event |
+|---|---|
+| 40 ns | the code is applied, ready falls and charge rises |
+| 80 ns | charge falls, the tone is within 1 dB of the new gain |
+| 100 ns | ready rises |
+
+@PGA_RESULTS@
 
 ## Layout
 
@@ -257,7 +303,7 @@ To run the tests, including the model's known-answer check in both simulators:
 
 | Target | What it does |
 |---|---|
-| `make headroom` | every transistor's distance from triode at the five corners |
+| `make headroom` | every transistor's distance from triode at the five corners, the variant at every code too |
 | `make sizing` | the sizing script at typical, equations and nodal solution side by side against the sp bench |
 | `python3 -m tavbuf.sizing --corners` | the same figures at the five corners |
 | `make node-caps` | extracted node capacitance against the estimates |
@@ -272,6 +318,10 @@ To run the tests, including the model's known-answer check in both simulators:
 | `make noise-sweep` | the noise bench's deck swept from 3 MHz to 3 GHz at tt |
 | `make datasheet` | the datasheet's curves in doc/plots from signoff's runs |
 | `make results` | doc/results.rst, the rows of signoff's values at the five corners |
+| `make pga-typical` | every bench of Tavbuf-PGA at tt |
+| `make pga-corners` | the variant's sp at codes 0 to 3 at the five corners |
+| `make pga-sizing CODE=N` | the sizing script at code N, with `pga-sizing-corners` for the five corners and the DC levels against code 0 |
+| `make pga-mismatch-ss-hot` | the variant's sp mismatch rows at ss_hot |
 
 ## Documents
 
