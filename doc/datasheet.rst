@@ -125,13 +125,15 @@ from the rising edge of en, taken just after a clock edge.
     charge  ______________/‾‾‾‾‾‾‾‾‾‾‾‾\__________________________
     mute    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\________________________
     ready   ________________________________________/‾‾‾‾‾‾‾‾‾‾‾‾
-    gain    off (-45 dB) ........ muted (-16 dB) ..|settled within 1 dB
+    gain    off (-45 dB) ........ charging ...........|settled within 1 dB
             0      20      50          110 120      150   ns
 
 The gain is within 1 dB of its settled value from the first whole period after the charge
 release, 110 ns after en, so the radio may use the signal before ready rises. The mute
-switch is a DC preset of the output. It does not attenuate the tone, which the charge
-switches do while charge is high.
+switch is a DC preset of the output. It does not attenuate the tone. The fast-charge buffer
+starts softly, so that it does not kick rf_in at amp_on, and the tone passes at up to about the
+settled gain in the charge window (mute_db in the wake bench). Only ready says when the
+output counts.
 
 When en falls, mute rises and charge falls at once, without the clock, and amp_on and
 bias_on fall a few nanoseconds later through a standard-cell delay, so the amplifier powers
