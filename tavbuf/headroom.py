@@ -115,16 +115,21 @@ def probe(instance, model, field):
     return f"@m.{instance}.msky130_fd_pr__{model}[{field}]"
 
 
-def variant_core(code, vdd):
-    """Step levels for a gain code and the instance of Tavbuf-PGA's core."""
+def step_levels(code, vdd):
+    """Static levels of the step pins: step k is high from code k on."""
     lines = []
     for k in (1, 2, 3):
         out = code >= k
-        lines.append(f"vstep{k} step{k} 0 {vdd if out else 0}")
-        lines.append(f"vstep{k}_b step{k}_b 0 {0 if out else vdd}")
-    lines.append("xcore rf_in rf_out tapx out_preset pbias amp_on amp_on_b mute mute_b charge")
-    lines.append("+ step1 step1_b step2 step2_b step3 step3_b vdd 0 tavbuf_pga_core")
-    return "\n".join(lines)
+        lines.append(f"vstep{k} step{k} 0 {vdd if out else 0:g}")
+        lines.append(f"vstep{k}_b step{k}_b 0 {0 if out else vdd:g}")
+    return lines
+
+
+def variant_core(code, vdd):
+    """Step levels for a gain code and the instance of Tavbuf-PGA's core."""
+    return "\n".join(step_levels(code, vdd) + [
+        "xcore rf_in rf_out tapx out_preset pbias amp_on amp_on_b mute mute_b charge",
+        "+ step1 step1_b step2 step2_b step3 step3_b vdd 0 tavbuf_pga_core"])
 
 
 def run_corner(corner, devices, work, cells=CELLS, code=None):

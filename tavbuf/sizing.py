@@ -59,7 +59,7 @@ from pathlib import Path
 import numpy as np
 
 from . import measure, meyer, wrdata
-from .headroom import corner_header
+from .headroom import corner_header, step_levels
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "tavbuf.limits.toml"
@@ -252,16 +252,6 @@ def record_corner(data, corners):
 
 
 # Operating point
-
-def step_levels(code, vdd):
-    """Static levels of the step pins: step k is high from code k on."""
-    lines = []
-    for k in (1, 2, 3):
-        out = code >= k
-        lines.append(f"vstep{k} step{k} 0 {vdd if out else 0:g}")
-        lines.append(f"vstep{k}_b step{k}_b 0 {0 if out else vdd:g}")
-    return lines
-
 
 def core_instance(code, vdd):
     """The core's instance line, and the step levels for the variant's core."""

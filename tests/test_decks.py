@@ -45,12 +45,17 @@ def written(deck):
     return files
 
 
-@pytest.mark.parametrize("deck", sorted(EXPECTED))
-def test_deck_writes_what_its_post_step_reads(deck):
+def check_written(deck, expected):
+    """Assert that a deck writes exactly the expected files, names and options."""
     files = written(deck)
-    assert sorted(files) == sorted(EXPECTED[deck])
-    for name, (names, single_scale) in EXPECTED[deck].items():
+    assert sorted(files) == sorted(expected)
+    for name, (names, single_scale) in expected.items():
         vectors, options = files[name]
         assert vectors == tuple(names), name
         assert options["wr_vecnames"], f"{name} is written without wr_vecnames"
         assert options["wr_singlescale"] == single_scale, name
+
+
+@pytest.mark.parametrize("deck", sorted(EXPECTED))
+def test_deck_writes_what_its_post_step_reads(deck):
+    check_written(deck, EXPECTED[deck])

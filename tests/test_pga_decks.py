@@ -5,7 +5,7 @@ import re
 import pytest
 
 from tavbuf import post_noise, post_sp, post_startup
-from test_decks import ROOT, written
+from test_decks import ROOT, check_written
 
 EXPECTED = {
     "benches/pga/sp.sp": {"sp_code.txt": (post_sp.CODE, False),
@@ -20,13 +20,7 @@ EXPECTED = {
 
 @pytest.mark.parametrize("deck", sorted(EXPECTED))
 def test_deck_writes_what_its_post_step_reads(deck):
-    files = written(deck)
-    assert sorted(files) == sorted(EXPECTED[deck])
-    for name, (names, single_scale) in EXPECTED[deck].items():
-        vectors, options = files[name]
-        assert vectors == tuple(names), name
-        assert options["wr_vecnames"], f"{name} is written without wr_vecnames"
-        assert options["wr_singlescale"] == single_scale, name
+    check_written(deck, EXPECTED[deck])
 
 
 @pytest.mark.parametrize("deck", sorted(EXPECTED))
