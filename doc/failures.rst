@@ -586,3 +586,14 @@ Load glitch when a running change starts its charge window (open)
    and 450 mV at ff_hot. A fix belongs in tavbuf_preset, for example by matching the two
    mirror paths' turn-on or by keeping the buffer's tail and mirrors biased while the
    amplifier runs and switching only its output devices with charge.
+
+Tone through the charge window after the soft start (open)
+   With the buffer's tail ramping over the charge window, rf_in is not held for the first 20
+   to 30 ns after amp_on, and the tone passes at up to the settled gain there (the first period
+   reads up to 4 dB over it, partly the load's DC step). The wake bench's mute_db, printed and
+   not judged, rose from -13 to -18 dB to about 0 dB, and the load's DC offset in that period
+   moves by up to 35 mV, which load_step now reads (35.3 mV at ss_hot against 10.6 mV before,
+   limit 60). The model's single charge-window gain takes the loudest period, so the model's
+   wake reads 49.8 ns where the transistors' reads 109.8 ns (CI run, model bench). The wake
+   time itself is unchanged, and ready still marks when the output counts. The model's fix is
+   listed in signoff/pending.

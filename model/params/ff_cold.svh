@@ -6,8 +6,8 @@
     .GAIN(11.8425), \
     .NATURAL_HZ(1.75606e+09), \
     .Q(0.860921), \
-    .SATURATION_V(0.574815), \
-    .OFF_DB(-47.9605), \
-    .MUTE_DB(-18.3888), \
-    .RELEASE_DB(-19.1777), \
-    .RELEASE_NS(0.842382)
+    .SATURATION_V(0.574812), \
+    .OFF_DB(-47.9719), \
+    .MUTE_DB(0.493883), \
+    .RELEASE_DB(-28.1532), \
+    .RELEASE_NS(0.669128)

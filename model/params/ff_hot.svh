@@ -6,8 +6,8 @@
     .GAIN(10.3449), \
     .NATURAL_HZ(1.44208e+09), \
     .Q(0.782767), \
-    .SATURATION_V(0.584069), \
-    .OFF_DB(-44.5072), \
-    .MUTE_DB(-15.8955), \
-    .RELEASE_DB(-3.94781), \
-    .RELEASE_NS(2.37416)
+    .SATURATION_V(0.584066), \
+    .OFF_DB(-44.5144), \
+    .MUTE_DB(0.0118422), \
+    .RELEASE_DB(-20.0279), \
+    .RELEASE_NS(0.669128)

@@ -5,9 +5,9 @@
     .OUTPUT_OHMS(55.5672), \
     .GAIN(8.67622), \
     .NATURAL_HZ(1.39516e+09), \
-    .Q(0.739054), \
-    .SATURATION_V(0.426018), \
-    .OFF_DB(-45.7549), \
-    .MUTE_DB(-13.7865), \
-    .RELEASE_DB(-0.299328), \
-    .RELEASE_NS(34.3321)
+    .Q(0.739053), \
+    .SATURATION_V(0.426002), \
+    .OFF_DB(-45.7601), \
+    .MUTE_DB(2.24101), \
+    .RELEASE_DB(-0.274242), \
+    .RELEASE_NS(32.5267)

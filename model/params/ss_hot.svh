@@ -5,9 +5,9 @@
     .OUTPUT_OHMS(57.5396), \
     .GAIN(8.96782), \
     .NATURAL_HZ(1.15966e+09), \
-    .Q(0.732978), \
-    .SATURATION_V(0.494805), \
-    .OFF_DB(-44.49), \
-    .MUTE_DB(-13.2704), \
-    .RELEASE_DB(-0.092278), \
-    .RELEASE_NS(88.914)
+    .Q(0.732977), \
+    .SATURATION_V(0.494795), \
+    .OFF_DB(-44.4879), \
+    .MUTE_DB(-0.356749), \
+    .RELEASE_DB(-0.140666), \
+    .RELEASE_NS(64.8992)

@@ -5,9 +5,9 @@
     .OUTPUT_OHMS(46.0508), \
     .GAIN(10.6725), \
     .NATURAL_HZ(1.43442e+09), \
-    .Q(0.793577), \
-    .SATURATION_V(0.640245), \
-    .OFF_DB(-47.2986), \
-    .MUTE_DB(-16.2689), \
-    .RELEASE_DB(-1.78527), \
-    .RELEASE_NS(4.22191)
+    .Q(0.793576), \
+    .SATURATION_V(0.640241), \
+    .OFF_DB(-47.3003), \
+    .MUTE_DB(-0.0543741), \
+    .RELEASE_DB(-2.68573), \
+    .RELEASE_NS(2.66385)
