@@ -597,3 +597,12 @@ Tone through the charge window after the soft start (open)
    wake reads 49.8 ns where the transistors' reads 109.8 ns (CI run, model bench). The wake
    time itself is unchanged, and ready still marks when the output counts. The model's fix is
    listed in signoff/pending.
+
+Gain drifting after a running change at ss_cold
+   With the buffer's soft start, CI's gain-change bench at ss_cold refused the settled window
+   of the change from code 0 to 2, where the gain still moved 0.117 dB per 100 ns 130 ns after
+   the release, and 0.102 dB per 100 ns with 300 ns for each change. The change's 40 ns charge
+   window ended while the softly started buffer had barely taken the input, so the input's
+   level and the quiet node, which the window joins to tapx, settled slowly afterwards. A
+   running change now charges for 60 ns, as the wake does, and ready rises 120 ns after the
+   code's edge.

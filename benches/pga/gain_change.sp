@@ -6,9 +6,10 @@ Tavbuf-PGA gain-change bench
 .include $ROOT/cells/tavbuf_pga.spice
 .include $ROOT/benches/seq_cosim.spice
 .include $ROOT/benches/pga/wake_fixture.spice
-* Give each change 250 ns, which puts its settled window at least 130 ns after the charge
-* release. At ff_cold the gain still rises about 0.1 dB per 100 ns in the 80 ns before that.
-.param t_first = 950.2n t_segment = 250n t_edge = 100p
+* Give each change 300 ns. The charge window ends 100 ns after the code's edge, so the
+* settled window, the last 80 ns, starts 120 ns after the release. At ss_cold the gain
+* still moved 0.1 dB per 100 ns there with the earlier 40 ns window.
+.param t_first = 950.2n t_segment = 300n t_edge = 100p
 
 * clock, 100 MHz with 100 ps edges
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
@@ -27,7 +28,7 @@ vgain0 gain0_source 0 pwl(0 0 {t_first + 2 * t_segment} 0 {t_first + 2 * t_segme
 * block does not evaluate parameters.
 .control
 set num_threads=1
-tran 20p 2200.2n
+tran 20p 2450.2n
 set wr_singlescale
 set wr_vecnames
 wrdata gain_change.txt v(en) v(source_open) v(load_open) v(xdut.amp_on) v(xdut.charge) v(xdut.mute) v(ready) v(gain0) v(gain1)

@@ -229,8 +229,8 @@ below run from the code's edge at the pins, taken just after a clock edge.
 | Time after the code's edge | Event |
 |---|---|
 | 40 ns | the code is applied, ready falls and charge rises |
-| 80 ns | charge falls, the tone is within 1 dB of the new gain |
-| 100 ns | ready rises |
+| 100 ns | charge falls, the tone is within 1 dB of the new gain from the next period |
+| 120 ns | ready rises |
 
 @PGA_RESULTS@
 
