@@ -378,9 +378,8 @@ with wire estimates and the extracted bias.
      - A running code change steps the load by 85 to 91 mV through the input's level step,
        over the 60 mV budget.
      - high
-     - A running change drops ready and runs a charge window as long as the wake's (charge
-       high with the new code applied for 60 ns), and ready rises two cycles after the
-       release.
+     - A running change drops ready and runs a charge window (charge high with the new code
+       applied for 40 ns), and ready rises two cycles after the release.
      - ``gain_change`` and ``gain_change_load`` rows at every corner; ``make seq-test``
    * - 34
      - A switch on d1 would cost code 0 about 86 MHz and 1.4 dB of match at ss_hot.

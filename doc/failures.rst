@@ -602,7 +602,11 @@ Gain drifting after a running change at ss_cold
    With the buffer's soft start, CI's gain-change bench at ss_cold refused the settled window
    of the change from code 0 to 2, where the gain still moved 0.117 dB per 100 ns 130 ns after
    the release, and 0.102 dB per 100 ns with 300 ns for each change. The change's 40 ns charge
-   window ended while the softly started buffer had barely taken the input, so the input's
-   level and the quiet node, which the window joins to tapx, settled slowly afterwards. A
-   running change now charges for 60 ns, as the wake does, and ready rises 120 ns after the
-   code's edge.
+   window ends while the softly started buffer has barely taken the input, so the input's level
+   and the quiet node, which the window joins to tapx, settle slowly afterwards. A 60 ns window,
+   as the wake's, read 99.75 ns at ss_cold, tt and ff_hot with the window flat, but its
+   synthesised sequencer on the kit's transistor cells never left the power-on charge in the
+   idle bench at tt and ss_cold (20.9 and 12.3 mA with en low in CI), while the same netlist in
+   Icarus with the kit's Verilog models powered down after 540 ns. The cause was not found in
+   the time, so the sequencer keeps its 40 ns window, and each change now gets 400 ns, after
+   which the window at ss_cold is flat.

@@ -28,12 +28,9 @@ module tavbuf_seq (
     // A running change charges for CHANGE_CHARGE cycles and raises ready
     // CHANGE_READY cycles after the charge release. The gain-change bench reads
     // the tone within 1 dB from the first period after the release at every
-    // corner, and ready waits one period more. The window is as long as the
-    // wake's, because the fast-charge buffer starts softly and a shorter window
-    // left the input's level to settle slowly after the release. CHANGE_CHARGE
-    // must stay at most CHARGE_END - AMP_ON_AT, or a change would read as the
-    // bias warm-up.
-    localparam logic [5:0] CHANGE_CHARGE = 6'd6;
+    // corner, and ready waits one period more. CHANGE_CHARGE must stay at most
+    // CHARGE_END - AMP_ON_AT, or a change would read as the bias warm-up.
+    localparam logic [5:0] CHANGE_CHARGE = 6'd4;
     localparam logic [5:0] CHANGE_READY = 6'd2;
     localparam logic [5:0] CHANGE_START = CHARGE_END - CHANGE_CHARGE;
 

@@ -79,5 +79,5 @@ def test_code_applied_after_two_samples(record):
 def test_running_change_charges_again(record):
     assert level(record, "ready", 790)
     assert not level(record, "ready", 845) and level(record, "charge", 845)
-    assert level(record, "charge", 885) and not level(record, "charge", 905)
-    assert first_rise(record, "ready", 800) - 800.1 == pytest.approx(119.9, abs=0.2)
+    assert not level(record, "charge", 885)
+    assert first_rise(record, "ready", 800) - 800.1 == pytest.approx(99.9, abs=0.2)

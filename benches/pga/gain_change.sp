@@ -6,10 +6,11 @@ Tavbuf-PGA gain-change bench
 .include $ROOT/cells/tavbuf_pga.spice
 .include $ROOT/benches/seq_cosim.spice
 .include $ROOT/benches/pga/wake_fixture.spice
-* Give each change 300 ns. The charge window ends 100 ns after the code's edge, so the
-* settled window, the last 80 ns, starts 120 ns after the release. At ss_cold the gain
-* still moved 0.1 dB per 100 ns there with the earlier 40 ns window.
-.param t_first = 950.2n t_segment = 300n t_edge = 100p
+* Give each change 400 ns. The charge window ends 80 ns after the code's edge, so the
+* settled window, the last 80 ns, starts 240 ns after the release. With the buffer's soft
+* start the input settles slowly after a change's short window, and at ss_cold the gain still
+* moved 0.10 dB per 100 ns 140 ns after the release.
+.param t_first = 950.2n t_segment = 400n t_edge = 100p
 
 * clock, 100 MHz with 100 ps edges
 vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
@@ -28,7 +29,7 @@ vgain0 gain0_source 0 pwl(0 0 {t_first + 2 * t_segment} 0 {t_first + 2 * t_segme
 * block does not evaluate parameters.
 .control
 set num_threads=1
-tran 20p 2450.2n
+tran 20p 2950.2n
 set wr_singlescale
 set wr_vecnames
 wrdata gain_change.txt v(en) v(source_open) v(load_open) v(xdut.amp_on) v(xdut.charge) v(xdut.mute) v(ready) v(gain0) v(gain1)

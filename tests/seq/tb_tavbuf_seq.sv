@@ -147,8 +147,8 @@ module tb_tavbuf_seq;
         check_time({name, " code applied"}, t_code - gain_edge, 39.9, 0.05);
         check_time({name, " ready falls"}, t_ready_fall - gain_edge, 39.9, 0.05);
         check_time({name, " charge rises"}, t_charge_rise - gain_edge, 39.9, 0.05);
-        check_time({name, " charge falls"}, t_charge_fall - gain_edge, 99.9, 0.05);
-        check_time({name, " ready rises"}, t_ready_rise - gain_edge, 119.9, 0.05);
+        check_time({name, " charge falls"}, t_charge_fall - gain_edge, 79.9, 0.05);
+        check_time({name, " ready rises"}, t_ready_rise - gain_edge, 99.9, 0.05);
         check({name, ": amp_on stays high and mute low"}, amp_on_falls == 0 && mute_rises_since(gain_edge) == 0);
     endtask
 
@@ -295,8 +295,8 @@ module tb_tavbuf_seq;
         check($sformatf("one charge window (charge rose %0d times, fell %0d, ready fell %0d)",
                         charge_rises, charge_falls, ready_falls),
               charge_rises == 1 && charge_falls == 1 && ready_falls == 1);
-        check_time("charge falls 60 ns after the second code", t_charge_fall - t_code, 60.0, 0.05);
-        check_time("ready rises 80 ns after the second code", t_ready_rise - t_code, 80.0, 0.05);
+        check_time("charge falls 40 ns after the second code", t_charge_fall - t_code, 40.0, 0.05);
+        check_time("ready rises 60 ns after the second code", t_ready_rise - t_code, 60.0, 0.05);
         check_outputs("running at code 3", 1, 0, 0, 1);
 
         // Change applied after the charge release, on the edge that would raise ready
@@ -304,15 +304,15 @@ module tb_tavbuf_seq;
         clear_counts();
         change_gain_after_edge(2'd2);
         wait (charge === 1'b1);
-        #40.1 gain = 2'd1;
+        #20.1 gain = 2'd1;
         gain_edge = $realtime;
         #200;
         check_codes("both codes applied", "21");
         check($sformatf("a second charge window (charge rose %0d times, fell %0d, ready fell %0d)",
                         charge_rises, charge_falls, ready_falls),
               charge_rises == 2 && charge_falls == 2 && ready_falls == 1);
-        check_time("charge falls 60 ns after the second code", t_charge_fall - t_code, 60.0, 0.05);
-        check_time("ready rises 80 ns after the second code", t_ready_rise - t_code, 80.0, 0.05);
+        check_time("charge falls 40 ns after the second code", t_charge_fall - t_code, 40.0, 0.05);
+        check_time("ready rises 60 ns after the second code", t_ready_rise - t_code, 60.0, 0.05);
         check_outputs("running at code 1", 1, 0, 0, 1);
 
         // Code that changes twice within the synchroniser
@@ -354,8 +354,8 @@ module tb_tavbuf_seq;
         #200;
         check_codes("code 0 applied once the clock runs", "0");
         check_time("code applied on the fourth edge", t_code - gain_edge, 30.0, 0.05);
-        check_time("charge falls 60 ns after the code", t_charge_fall - t_code, 60.0, 0.05);
-        check_time("ready rises 80 ns after the code", t_ready_rise - t_code, 80.0, 0.05);
+        check_time("charge falls 40 ns after the code", t_charge_fall - t_code, 40.0, 0.05);
+        check_time("ready rises 60 ns after the code", t_ready_rise - t_code, 60.0, 0.05);
         check_outputs("running at code 0", 1, 0, 0, 1);
 
         // Change in power-down, applied before amp_on

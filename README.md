@@ -32,16 +32,17 @@ switch preset the ports while the amplifier wakes. A SystemVerilog sequencer, cl
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 2d6d528, which ended with
-status 0 in 2484 s (41 minutes on 8 cores, against an aim of 30). `signoff run
-signoff/tavbuf.toml` ended SIGNOFF PASS, and `signoff run signoff/tavbuf_core.toml` ended
-SIGNOFF PASS with DRC clean in KLayout and Magic, LVS matched, and the core alone at 12.88 dB
-worst on core_sp. In the column "from", extracted means that the core and the bias are the
-drawn cells' extracted netlists (`make extracted`) while the preset, the gate drives and the
-sequencer are schematic or RTL, which is why signoff labels those runs schematic. Model rows
-come from the real-number model at parameters that the model bench fitted at that corner. A
-mismatch row gives its worst sample at tt. `make results` writes the same table into
-doc/results.rst, and `make typical` prints its tt column.
+The figures below come from `.ci/run` on a clean clone of commit @COMMIT@ in an empty HOME,
+with nothing else running on the 8-core machine, which ended with status @STATUS@ in @SECONDS@ s
+(@MINUTES@ minutes, against an aim of 30). `signoff run signoff/tavbuf.toml` ended SIGNOFF OPEN
+with the glitch row alone open, `signoff run signoff/tavbuf_core.toml` ended SIGNOFF PASS with
+DRC clean in KLayout and Magic, LVS matched, and the core alone at 12.88 dB worst on core_sp,
+and `signoff run signoff/tavbuf_pga.toml` ended @PGA_VERDICT@. In the column "from", extracted
+means that the core and the bias are the drawn cells' extracted netlists (`make extracted`)
+while the preset, the gate drives and the sequencer are schematic or RTL, which is why signoff
+labels those runs schematic. Model rows come from the real-number model at parameters that the
+model bench fitted at that corner. A mismatch row gives its worst sample at tt. `make results`
+writes the same table into doc/results.rst, and `make typical` prints its tt column.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|
@@ -75,10 +76,11 @@ doc/results.rst, and `make typical` prints its tt column.
 | flow_disable (own row) | at least 0 ns | 1.982 | | | | | routed sequencer |
 
 The flow rows are the worst of the slow and fast corners. Three planted faults were caught:
-the synchroniser's asynchronous clear dropped (logic_bench, 2 failures), RS1 drawn at half its
-length (s21_100m, 11.71 dB at ss_cold) and MNC drawn with four fingers in place of seven
-(model_gain, 10.81 dB at ss_cold). In signoff/tavbuf_core.toml an RF2 unit shorted in the
-layout was caught by LVS.
+the synchroniser's asynchronous clear dropped (logic_bench), RS1 drawn at half its length
+(s21_100m) and MNC drawn with four fingers in place of seven (model_gain). In
+signoff/tavbuf_core.toml an RF2 unit shorted in the layout was caught by LVS, and in
+signoff/tavbuf_pga.toml the step decoder taking step 1 from bit 0 alone was caught by the step
+row.
 
 The wake bench also prints mute_db, the tone while amp_on and mute are both high against the
 settled gain, and window_db, the largest distance of the period gain from its settled value
@@ -104,11 +106,13 @@ compression point is the model's, from its tanh fitted to the transistors' tones
 | ff_cold | 41.0 / 38.1 | 1756 | 0.86 | -18.3 | -19.2 dB over 0.84 ns |
 | ff_hot | 51.2 / 40.8 | 1442 | 0.78 | -18.0 | -3.95 dB over 2.4 ns |
 
-signoff/pending holds two items, each with three recorded attempts in doc/failures.rst and its
-best figure: the keepers at the crossing ff_hot_lowv (output 193 mV high against 45 mV, every
-locked row still met there) and the stage-1 open-loop gain at ss_cold (-33 % against the
-architecture's 30 % window, S21 still met). Under the load of the full run each bench took the
-time below a run.
+signoff/pending lists every figure not met. The glitch rows miss at ss_cold and ff_cold in
+both IPs after three recorded attempts (doc/failures.rst). The keepers at the crossing
+ff_hot_lowv and the stage-1 open-loop gain at ss_cold keep their three recorded attempts and
+best figures from earlier. The keeper cases' load step and the model's single charge-window
+gain follow from the buffer's soft start and are open. The variant's model code input, logic
+bench cases, logic fault, datasheet section, Touchstone files and drawn core are not built yet.
+Each bench took the time below a run in the CI run, read from the run folders' file times.
 
 | Bench | Runs | Time a run under load (s) |
 |---|---|---|
@@ -128,21 +132,24 @@ three faults 332 s, most of it the model bench at five corners on the drawn bias
 slip. The 30-minute aim would need the wake benches shorter, and their records are what the
 wake rows judge, so they were left as they are.
 
-The wake cases below ran at typical with `make wake-cases`, on the same netlists. In the two
-keeper cases both external capacitors start charged off their level, the input by 30 mV and
-the output by 60 mV, beyond the keepers' tolerances of 30 and 45 mV. The input capacitor
-charges through the 50-ohm source with a time constant of about 50 ns, so the 60 ns charge
-window leaves part of the input error. The rest relaxes through 1 nF and about 100 ohms
-after the release, and moves the gain by up to 0.5 dB after 150 ns (window_db) while the
-wake time holds.
+The three wake cases below ran at typical through `signoff sim benches/cases/cases.toml`, as
+`make wake-cases` runs them, on the cells of this commit. The last two rows come from the CI
+run. In the two keeper cases both external capacitors start charged off their level, the input
+by 30 mV and the output by 60 mV, beyond the keepers' tolerances of 30 and 45 mV. The input
+capacitor charges through the 50-ohm source with a time constant of about 50 ns, and the softly
+started buffer takes the input only in the second half of the 60 ns charge window, so the
+load's level moves by up to 97 mV in the first periods. That is over the 60 mV that the
+architecture budgets from en, and signoff/pending lists it. The rest relaxes through 1 nF and
+about 100 ohms after the release, and moves the gain by up to 0.6 dB after 150 ns (window_db)
+while the wake time holds.
 
-| Case | Wake time | Settled gain | load_step | window_db | Current with en low |
-|---|---|---|---|---|---|
-| external capacitors started at the high keeper tolerance | 109.75 ns | 14.98 dB | 42.5 mV | 0.33 dB | |
-| external capacitors started at the low keeper tolerance | 109.75 ns | 14.96 dB | 43.1 mV | 0.51 dB | |
-| clock stopped after en falls | | | | | 1.78 uA |
-| both capacitors empty at power-on | 109.75 ns | 14.97 dB | 12.3 mV | 0.05 dB | |
-| running, 10 us of power-down, then re-enabled | 119.75 ns | 14.92 dB | 9.2 mV | 0.05 dB | |
+| Case | Wake time | Settled gain | load_step | glitch_mv | window_db | Current with en low |
+|---|---|---|---|---|---|---|
+| external capacitors started at the high keeper tolerance | 109.75 ns | 14.98 dB | 96.0 mV | 104.3 mV | 0.40 dB | |
+| external capacitors started at the low keeper tolerance | 109.75 ns | 14.96 dB | 97.2 mV | 133.3 mV | 0.60 dB | |
+| clock stopped after en falls | | | | | | 1.79 uA |
+| both capacitors empty at power-on | @EMPTY@ | |
+| running, 10 us of power-down, then re-enabled | @REENABLE@ | |
 
 The idle bench runs for 1000 ns, with steps of up to 1 ns, and averages the supply current over
 its last 200 ns, because the sequencer's 500 ns power-on charge runs first after reset.
@@ -229,8 +236,8 @@ below run from the code's edge at the pins, taken just after a clock edge.
 | Time after the code's edge | Event |
 |---|---|
 | 40 ns | the code is applied, ready falls and charge rises |
-| 100 ns | charge falls, the tone is within 1 dB of the new gain from the next period |
-| 120 ns | ready rises |
+| 80 ns | charge falls, the tone is within 1 dB of the new gain from the next period |
+| 100 ns | ready rises |
 
 @PGA_RESULTS@
 
