@@ -268,12 +268,12 @@ the model's, from its tanh fitted to the transistors' tones at -30 and -18 dBm.
      - -18.0
      - -3.95 dB over 2.4 ns
 
-At ff_cold the release error is a notch of under a nanosecond. It stands for the transistors'
-release period, which reads 1.09 dB low in the model bench's wake from power-down. The fit
-takes a period's gain as the mean of its linear amplitude, while the period fit of a tone
-weighs a notch by the tone's phase, so the model's own wake reads that period within 1 dB.
-Its wake time at ff_cold is 109.8 ns against 119.8 ns for the transistors' short wake, and
-the wake bench reads 109.75 ns there.
+The charge-window gain is the model's gain while charge is high, fitted to the loudest
+period of the transistors' charge window. The fast-charge buffer starts softly, so the
+transistors pass the tone early in the window and hold it down only towards its end. With
+one gain for the whole window the model's wake reads about 50 ns where the transistors' reads
+110 ns at most corners. Take the wake time from the wake bench or from ready, not from the
+model, until the model carries a second charge-window gain.
 
 Noise
 -----
