@@ -14,13 +14,33 @@ module tavbuf_model #(
     parameter real OFF_DB = -40.0,
     parameter real MUTE_DB = -16.0,
     parameter real RELEASE_DB = -2.0,
-    parameter real RELEASE_NS = 4.0
+    parameter real RELEASE_NS = 4.0,
+
+    // Codes 1 to 3
+    // The parameters above hold code 0. Each further code has its own gain,
+    // poles and port resistances, and the defaults step code 0's gain by 3 dB a code.
+    parameter real GAIN_1 = 5.664,
+    parameter real GAIN_2 = 4.010,
+    parameter real GAIN_3 = 2.839,
+    parameter real NATURAL_HZ_1 = 1.75e9,
+    parameter real NATURAL_HZ_2 = 1.75e9,
+    parameter real NATURAL_HZ_3 = 1.75e9,
+    parameter real Q_1 = 0.74,
+    parameter real Q_2 = 0.74,
+    parameter real Q_3 = 0.74,
+    parameter real INPUT_OHMS_1 = 50.0,
+    parameter real INPUT_OHMS_2 = 50.0,
+    parameter real INPUT_OHMS_3 = 50.0,
+    parameter real OUTPUT_OHMS_1 = 50.0,
+    parameter real OUTPUT_OHMS_2 = 50.0,
+    parameter real OUTPUT_OHMS_3 = 50.0
 ) (
     input real rf_in,
     output real rf_out,
     input logic en,
     input logic clk,
     input logic rst_n,
+    input logic [1:0] gain,
     output logic ready
 );
 
@@ -35,7 +55,8 @@ module tavbuf_model #(
     logic amp_on;
     logic charge;
     logic mute;
-    logic [1:0] code_unused;
+    logic [1:0] code;
+    logic [1:0] code_now;
 
     real v_port;
     real v_stage;
@@ -44,23 +65,29 @@ module tavbuf_model #(
     real wake_db;
     real now_ns;
     real release_ns;
+    real gain_now;
+    real natural_hz_now;
+    real q_now;
+    real input_ohms_now;
+    real output_ohms_now;
 
     real b0, b1, b2, a1, a2;
     real pole_state1, pole_state2;
 
     // Wake sequencer
-    // The model is the fixed IP, so its gain code is tied to 0.
+    // The sequencer synchronises the gain pins and applies a code as the
+    // transistors' switches see it. The fixed IP ties gain to 0.
     tavbuf_seq sequencer (
         .clk,
         .rst_n,
         .en,
-        .gain(2'd0),
+        .gain,
         .bias_on,
         .amp_on,
         .charge,
         .mute,
         .ready,
-        .code(code_unused)
+        .code
     );
 
     // Note the charge release
@@ -78,25 +105,63 @@ module tavbuf_model #(
         return RELEASE_DB * $exp(-(at_ns - release_ns) / RELEASE_NS);
     endfunction
 
+    // Take the applied code's parameters
+    // An unknown code keeps the parameters of the last known one.
+    function automatic void select_code(input logic [1:0] code_in);
+        case (code_in)
+            2'd0: begin
+                gain_now = GAIN;
+                natural_hz_now = NATURAL_HZ;
+                q_now = Q;
+                input_ohms_now = INPUT_OHMS;
+                output_ohms_now = OUTPUT_OHMS;
+            end
+            2'd1: begin
+                gain_now = GAIN_1;
+                natural_hz_now = NATURAL_HZ_1;
+                q_now = Q_1;
+                input_ohms_now = INPUT_OHMS_1;
+                output_ohms_now = OUTPUT_OHMS_1;
+            end
+            2'd2: begin
+                gain_now = GAIN_2;
+                natural_hz_now = NATURAL_HZ_2;
+                q_now = Q_2;
+                input_ohms_now = INPUT_OHMS_2;
+                output_ohms_now = OUTPUT_OHMS_2;
+            end
+            2'd3: begin
+                gain_now = GAIN_3;
+                natural_hz_now = NATURAL_HZ_3;
+                q_now = Q_3;
+                input_ohms_now = INPUT_OHMS_3;
+                output_ohms_now = OUTPUT_OHMS_3;
+            end
+            default: ;
+        endcase
+    endfunction
+
     // Derive the pole pair
     // H(s) = w0^2 / (s^2 + s w0 / Q + w0^2) by the bilinear transform, with
     // s = k (1 - 1/z) / (1 + 1/z) and k prewarped so that the response at
-    // NATURAL_HZ is exact.
+    // the code's natural frequency is exact.
     function automatic void derive_poles();
         real w0, k, a0;
 
-        w0 = 2.0 * PI * NATURAL_HZ;
+        w0 = 2.0 * PI * natural_hz_now;
         k = w0 / $tan(w0 * STEP_NS * 1.0e-9 / 2.0);
-        a0 = k * k + k * w0 / Q + w0 * w0;
+        a0 = k * k + k * w0 / q_now + w0 * w0;
         b0 = w0 * w0 / a0;
         b1 = 2.0 * w0 * w0 / a0;
         b2 = w0 * w0 / a0;
         a1 = 2.0 * (w0 * w0 - k * k) / a0;
-        a2 = (k * k - k * w0 / Q + w0 * w0) / a0;
+        a2 = (k * k - k * w0 / q_now + w0 * w0) / a0;
     endfunction
 
     // Signal path, one step
     initial begin
+        code_now = 2'd0;
+        select_code(code_now);
         derive_poles();
         pole_state1 = 0.0;
         pole_state2 = 0.0;
@@ -105,11 +170,19 @@ module tavbuf_model #(
 
         forever begin
 
+            // Follow the applied code
+            // The pole states carry over, as the transistors' node voltages do.
+            if (code !== code_now && !$isunknown(code)) begin
+                code_now = code;
+                select_code(code_now);
+                derive_poles();
+            end
+
             // Divide at the input port
-            v_port = rf_in * INPUT_OHMS / (SOURCE_OHMS + INPUT_OHMS);
+            v_port = rf_in * input_ohms_now / (SOURCE_OHMS + input_ohms_now);
 
             // Compress softly
-            v_stage = SATURATION_V * $tanh(GAIN * v_port / SATURATION_V);
+            v_stage = SATURATION_V * $tanh(gain_now * v_port / SATURATION_V);
 
             // Filter through the two poles
             v_pole = b0 * v_stage + pole_state1;
@@ -124,7 +197,7 @@ module tavbuf_model #(
             v_open = v_pole * 10.0 ** (wake_db / 20.0);
 
             // Divide at the output port
-            rf_out = v_open * LOAD_OHMS / (OUTPUT_OHMS + LOAD_OHMS);
+            rf_out = v_open * LOAD_OHMS / (output_ohms_now + LOAD_OHMS);
 
             #(STEP_NS);
         end

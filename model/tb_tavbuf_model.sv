@@ -39,6 +39,7 @@ module tb_tavbuf_model;
         .en,
         .clk,
         .rst_n,
+        .gain(2'd0),
         .ready
     );
 

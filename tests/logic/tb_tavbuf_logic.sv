@@ -72,6 +72,7 @@ module tb_tavbuf_logic;
         .en,
         .clk,
         .rst_n,
+        .gain(2'd0),
         .ready
     );
 
@@ -81,6 +82,7 @@ module tb_tavbuf_logic;
         .en(reset_en),
         .clk(reset_clk),
         .rst_n(reset_rst_n),
+        .gain(2'd0),
         .ready(reset_ready)
     );
 
