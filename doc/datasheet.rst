@@ -214,7 +214,7 @@ Figures
 -------
 
 The table gives every row of the specification and the project's own rows at the five
-corners, from the clean-clone CI run of commit 2d6d528 (``signoff run signoff/tavbuf.toml``,
+corners, from the clean-clone CI run of commit edc8402 (``signoff run signoff/tavbuf.toml``,
 written into this folder by ``make results``). Extracted means that the core and the bias are
 their extracted layout while the preset, the gate drives and the sequencer are schematic or
 RTL. Model rows come from the real-number model at the parameters that the model bench fitted
@@ -242,31 +242,31 @@ the model's, from its tanh fitted to the transistors' tones at -30 and -18 dBm.
      - 1434
      - 0.79
      - -17.5
-     - -1.79 dB over 4.2 ns
+     - -2.69 dB over 2.7 ns
    * - ss_cold
      - 57.6 / 55.6
      - 1395
      - 0.74
      - -19.7
-     - -0.30 dB over 34 ns
+     - -0.27 dB over 33 ns
    * - ss_hot
      - 68.8 / 57.5
      - 1160
      - 0.73
      - -19.4
-     - -0.09 dB over 89 ns
+     - -0.14 dB over 65 ns
    * - ff_cold
      - 41.0 / 38.1
      - 1756
      - 0.86
      - -18.3
-     - -19.2 dB over 0.84 ns
+     - -28.2 dB over 0.67 ns
    * - ff_hot
      - 51.2 / 40.8
      - 1442
      - 0.78
      - -18.0
-     - -3.95 dB over 2.4 ns
+     - -20.0 dB over 0.67 ns
 
 The charge-window gain is the model's gain while charge is high, fitted to the loudest
 period of the transistors' charge window. The fast-charge buffer starts softly, so the

@@ -1,12 +1,13 @@
 """Results table from signoff values
 
-Usage: python3 mk/results_table.py VALUES_CSV [--corner NAME] [--markdown | --rst]
+Usage: python3 mk/results_table.py VALUES_CSV [--config TOML] [--corner NAME] [--markdown | --rst]
 
 Reads the values.csv that `signoff run` or `signoff sim` leaves in spec/, and
-the rows of signoff/tavbuf.toml with its included limits, and prints each row
-with its limit, its figure at each corner (the worst sample for a mismatch
-row) and where the figure comes from. A row whose figure is missing prints as
-not run.
+the rows of a configuration (signoff/tavbuf.toml by default) with its included
+limits, and prints each row with its limit, its figure at each corner (the
+worst sample for a mismatch row) and where the figure comes from. A row run at
+several gain codes prints a line for each code. A row whose figure is missing
+prints as not run.
 """
 
 import argparse
@@ -25,14 +26,18 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SOURCES = {
     "sp": "extracted", "noise": "extracted", "wake": "extracted", "idle": "extracted",
     "startup": "extracted", "wake_empty": "extracted", "wake_reenable": "extracted",
-    "model": "model", "logic": "RTL", "flow": "routed sequencer",
+    "gain_change": "extracted", "model": "model", "logic": "RTL", "flow": "routed sequencer",
 }
 
+# The variant's core is not drawn, so its transistor benches run its schematic with wire
+# estimates beside the drawn bias.
+SCHEMATIC_CORE = {"tavbuf_pga"}
 
-def rows():
+
+def rows(path):
     """Every [[spec]] row of the configuration and its included files, in order."""
     found = []
-    config = tomllib.loads(CONFIG.read_text())
+    config = tomllib.loads(path.read_text())
     for include in [config.get("include")] if isinstance(config.get("include"), str) else config.get("include", []):
         found += tomllib.loads((ROOT / include).read_text()).get("spec", [])
     return found + config.get("spec", [])
@@ -68,6 +73,7 @@ def worst(row, samples):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values")
+    parser.add_argument("--config", type=Path, default=CONFIG, help="signoff configuration of the run")
     parser.add_argument("--corner", help="print one corner only")
     parser.add_argument("--markdown", action="store_true", help="print a Markdown table")
     parser.add_argument("--rst", action="store_true", help="print a reStructuredText list-table")
@@ -75,18 +81,29 @@ def main():
     table = values(arguments.values)
     corners = [arguments.corner] if arguments.corner else list(CORNERS)
 
+    schematic = tomllib.loads(arguments.config.read_text()).get("name") in SCHEMATIC_CORE
     lines = [["row", "limit", *corners, "from"]]
-    for row in rows():
+    for row in rows(arguments.config):
         figures = table.get(row["name"], {})
-        cells = []
-        for corner in corners:
-            samples = figures.get(corner)
-            cells.append(f"{worst(row, samples):.4g}" if samples else "-")
-        if not figures:
-            cells = ["not run"] * len(corners)
         bench = row["figure"].split(".")[0]
-        source = "model against extracted" if row["figure"] == "model.s21_error_db" else SOURCES.get(bench, bench)
-        lines.append([row["name"], limit(row), *cells, source])
+        source = SOURCES.get(bench, bench)
+        if schematic and source == "extracted":
+            source = "schematic"
+        if row["figure"] == "model.s21_error_db":
+            source = f"model against {'schematic' if schematic else 'extracted'}"
+
+        # Split a row run at several codes
+        codes = row.get("at", {}).get("code")
+        for code in codes or [None]:
+            suffix = "" if code is None else f" code={code}"
+            cells = []
+            for corner in corners:
+                samples = figures.get(corner + suffix)
+                cells.append(f"{worst(row, samples):.4g}" if samples else "-")
+            if not any(corner + suffix in figures for corner in corners):
+                cells = ["not run"] * len(corners)
+            name = row["name"] if code is None else f"{row['name']} (code {code})"
+            lines.append([name, limit(row), *cells, source])
 
     # Print
     if arguments.rst:

@@ -69,11 +69,13 @@ def test_missing_record_fails(tmp_path):
 
 def test_model_defaults_from_source():
     defaults = model_run.model_defaults()
-    assert len(defaults) == 12
+    assert len(defaults) == 27
     assert defaults["GAIN"] == 8.0
     assert defaults["NATURAL_HZ"] == 1.75e9
     assert defaults["Q"] == 0.74
     assert defaults["OFF_DB"] == -40.0
+    assert defaults["GAIN_3"] == 2.839
+    assert defaults["OUTPUT_OHMS_3"] == 50.0
 
 
 def test_default_file_matches_model_defaults():

@@ -32,12 +32,14 @@ switch preset the ports while the amplifier wakes. A SystemVerilog sequencer, cl
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit @COMMIT@ in an empty HOME,
-with nothing else running on the 8-core machine, which ended with status @STATUS@ in @SECONDS@ s
-(@MINUTES@ minutes, against an aim of 30). `signoff run signoff/tavbuf.toml` ended SIGNOFF OPEN
-with the glitch row alone open, `signoff run signoff/tavbuf_core.toml` ended SIGNOFF PASS with
-DRC clean in KLayout and Magic, LVS matched, and the core alone at 12.88 dB worst on core_sp,
-and `signoff run signoff/tavbuf_pga.toml` ended @PGA_VERDICT@. In the column "from", extracted
+The figures below come from `.ci/run` on a clean clone of commit edc8402 in an empty HOME,
+on the 8-core machine while three other checkouts on it ran builds and logic compiles but no
+simulation. It ended with status 0 in 2271 s (37.9 minutes, against an aim of 30), of which
+the variant's configuration took 1223 s and the fixed Tavbuf's 738 s with 191 s of faults.
+`signoff run signoff/tavbuf.toml` ended SIGNOFF OPEN with the glitch row alone open, `signoff
+run signoff/tavbuf_core.toml` ended SIGNOFF PASS with DRC clean in KLayout and Magic, LVS
+matched, and the core alone at 12.88 dB worst on core_sp, and `signoff run
+signoff/tavbuf_pga.toml` ended SIGNOFF OPEN with its glitch rows at codes 0 and 3 open. In the column "from", extracted
 means that the core and the bias are the drawn cells' extracted netlists (`make extracted`)
 while the preset, the gate drives and the sequencer are schematic or RTL, which is why signoff
 labels those runs schematic. Model rows come from the real-number model at parameters that the
@@ -48,32 +50,36 @@ writes the same table into doc/results.rst, and `make typical` prints its tt col
 |---|---|---|---|---|---|---|---|
 | s21_100m | at least 12 dB | 15.07 | 12.87 | 13.68 | 15.65 | 15.22 | extracted |
 | bandwidth | at least 800 MHz | 1596 | 1460 | 1203 | 2075 | 1586 | extracted |
-| bandwidth_stretch | at least 1500 MHz (stretch), met | 1596 | | | | | extracted |
+| bandwidth_stretch | at least 1500 MHz (stretch) | 1596 | - | - | - | - | extracted |
 | match | at most -10 dB | -19.52 | -17.39 | -12.46 | -15.91 | -17.36 | extracted |
-| peaking | at most 1 dB | 0.019 | 0.001 | 0.001 | 0.121 | 0.013 | extracted |
-| stability (mu) | at least 1 | 1.293 | 1.263 | 1.272 | 1.304 | 1.323 | extracted |
-| noise_stretch | at most 5 dB (stretch), missed | 6.76 | | | | | extracted |
-| wake | at most 150 ns | 109.75 | 109.75 | 109.75 | 109.75 | 109.75 | extracted |
-| function (settled gain) | at least 12 dB | 14.97 | 12.67 | 13.56 | 15.55 | 15.15 | extracted |
-| power | at most 45 mW | 27.83 | | | | | extracted |
-| power_down | at most 5 uA | 2.23 | 1.93 | 4.66 | 2.58 | 3.02 | extracted |
-| startup | at most 2 % | 0.008 | 0.005 | 0.012 | 0.005 | 0.010 | extracted |
-| s21_mismatch | at least 12 dB | 14.59 | | | | | extracted |
-| match_mismatch | at most -10 dB | -19.32 | | | | | extracted |
-| wake_mismatch | at most 150 ns | 109.75 | | | | | extracted |
-| wake_power_on | at most 150 ns | 109.75 | 109.75 | 109.75 | 109.75 | 109.75 | extracted |
-| wake_after_disable | at most 150 ns | 119.75 | 119.75 | 119.75 | 119.75 | 119.75 | extracted |
-| load_step (own row) | at most 60 mV | 7.8 | 5.7 | 10.6 | 10.1 | 6.4 | extracted |
-| model_agreement | at most 0.5 dB | 0.0006 | 0.0014 | 0.0075 | 0.0008 | 0.0007 | model against extracted |
-| model_gain (own row) | at least 12 dB | 15.07 | 12.87 | 13.68 | 15.65 | 15.22 | model |
-| model_bandwidth (own row) | at least 800 MHz | 1586 | 1453 | 1199 | 2057 | 1578 | model |
-| model_wake (own row) | at most 150 ns | 109.8 | 109.8 | 109.8 | 109.8 | 109.8 | model |
-| logic_bench | at most 0 failures | 0 | | | | | RTL |
-| logic_reset | at most 0 unknown outputs | 0 | | | | | RTL |
-| flow_setup | at least 0 ns | 0.360 | | | | | routed sequencer |
-| flow_hold | at least 0 ns | 0.175 | | | | | routed sequencer |
-| flow_route | at most 0 violations | 0 | | | | | routed sequencer |
-| flow_disable (own row) | at least 0 ns | 1.982 | | | | | routed sequencer |
+| peaking | at most 1 dB | 0.01898 | 0.0005314 | 0.001373 | 0.1206 | 0.01287 | extracted |
+| stability | at least 1 | 1.293 | 1.263 | 1.272 | 1.304 | 1.323 | extracted |
+| noise_stretch | at most 5 dB (stretch) | 6.763 | - | - | - | - | extracted |
+| wake | at most 150 ns | 109.8 | 109.8 | 109.8 | 109.8 | 109.8 | extracted |
+| function_tt | at least 12 dB | 14.97 | - | - | - | - | extracted |
+| function | at least 12 dB | 14.97 | 12.67 | 13.56 | 15.55 | 15.15 | extracted |
+| power | at most 45 mW | 27.83 | - | - | - | - | extracted |
+| power_down | at most 5 uA | 2.229 | 1.969 | 4.659 | 2.584 | 3.022 | extracted |
+| startup | at most 2 % | 0.007148 | 0.003765 | 0.009938 | 0.004214 | 0.008098 | extracted |
+| s21_mismatch | at least 12 dB | 14.68 | - | - | - | - | extracted |
+| match_mismatch | at most -10 dB | -19.31 | - | - | - | - | extracted |
+| wake_mismatch | at most 150 ns | 109.8 | - | - | - | - | extracted |
+| model_agreement | at most 0.5 dB | 0.0006103 | 0.001289 | 0.004789 | 0.0007737 | 0.0006674 | model against extracted |
+| logic_bench | at most 0 | 0 | - | - | - | - | RTL |
+| logic_reset | at most 0 | 0 | - | - | - | - | RTL |
+| flow_setup | at least 0 ns | 0.299 | - | - | - | - | routed sequencer |
+| flow_hold | at least 0 ns | 0.16 | - | - | - | - | routed sequencer |
+| flow_route | at most 0 | 0 | - | - | - | - | routed sequencer |
+| wake_power_on | at most 150 ns | 109.8 | 109.8 | 109.8 | 109.8 | 109.8 | extracted |
+| wake_power_on_gain | at least 12 dB | 14.97 | 12.67 | 13.56 | 15.55 | 15.15 | extracted |
+| wake_after_disable | at most 150 ns | 119.8 | 119.8 | 119.8 | 119.8 | 119.8 | extracted |
+| wake_after_disable_gain | at least 12 dB | 14.92 | 12.6 | 13.52 | 15.49 | 15.11 | extracted |
+| load_step | at most 60 mV | 27.65 | 8.234 | 35.32 | 18.99 | 34.76 | extracted |
+| glitch | at most 100 mV | 81.19 | 165.7 | 69 | 212.5 | 76.71 | extracted |
+| model_gain | at least 12 dB | 15.07 | 12.87 | 13.68 | 15.65 | 15.22 | model |
+| model_bandwidth | at least 800 MHz | 1586 | 1453 | 1199 | 2057 | 1578 | model |
+| model_wake | at most 150 ns | 49.81 | 109.8 | 49.81 | 49.81 | 49.81 | model |
+| flow_disable | at least 0 ns | 2.011 | - | - | - | - | routed sequencer |
 
 The flow rows are the worst of the slow and fast corners. Three planted faults were caught:
 the synchroniser's asynchronous clear dropped (logic_bench), RS1 drawn at half its length
@@ -148,8 +154,8 @@ while the wake time holds.
 | external capacitors started at the high keeper tolerance | 109.75 ns | 14.98 dB | 96.0 mV | 104.3 mV | 0.40 dB | |
 | external capacitors started at the low keeper tolerance | 109.75 ns | 14.96 dB | 97.2 mV | 133.3 mV | 0.60 dB | |
 | clock stopped after en falls | | | | | | 1.79 uA |
-| both capacitors empty at power-on | @EMPTY@ | |
-| running, 10 us of power-down, then re-enabled | @REENABLE@ | |
+| both capacitors empty at power-on | 109.75 ns | 14.97 dB | 36.2 mV | 80.0 mV | 0.04 dB | |
+| running, 10 us of power-down, then re-enabled | 119.75 ns | 14.92 dB | 22.0 mV | 84.7 mV | 0.04 dB | |
 
 The idle bench runs for 1000 ns, with steps of up to 1 ns, and averages the supply current over
 its last 200 ns, because the sequencer's 500 ns power-on charge runs first after reset.
@@ -239,7 +245,61 @@ below run from the code's edge at the pins, taken just after a clock edge.
 | 80 ns | charge falls, the tone is within 1 dB of the new gain from the next period |
 | 100 ns | ready rises |
 
-@PGA_RESULTS@
+The variant's rows from the same CI run follow. Its core is not drawn yet, so its transistor
+benches run the core's schematic with wire estimates beside the drawn bias, marked schematic.
+A row run at codes 1 to 3 has a line for each code, and a dash marks a corner that the row
+does not run. `python3 mk/results_table.py VALUES --config signoff/tavbuf_pga.toml --markdown`
+writes this table from a run's values.csv.
+
+| row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
+|---|---|---|---|---|---|---|---|
+| s21_100m | at least 12 dB | 15.1 | 12.89 | 13.71 | 15.69 | 15.28 | schematic |
+| bandwidth | at least 800 MHz | 1381 | 1236 | 1020 | 1827 | 1382 | schematic |
+| bandwidth_stretch | at least 1500 MHz (stretch) | 1381 | - | - | - | - | schematic |
+| match | at most -10 dB | -16.95 | -16 | -12.27 | -14.5 | -15.57 | schematic |
+| peaking | at most 1 dB | 0.005074 | 0.01285 | 0.01866 | 0.001284 | 0.00369 | schematic |
+| stability | at least 1 | 1.275 | 1.245 | 1.24 | 1.301 | 1.304 | schematic |
+| noise_stretch | at most 5 dB (stretch) | 6.771 | - | - | - | - | schematic |
+| wake | at most 150 ns | 109.8 | 109.8 | 109.8 | 109.8 | 109.8 | schematic |
+| function_tt | at least 12 dB | 15 | - | - | - | - | schematic |
+| function | at least 12 dB | 15 | 12.67 | 13.58 | 15.58 | 15.21 | schematic |
+| power | at most 45 mW | 27.83 | - | - | - | - | schematic |
+| power_down | at most 5 uA | 1.162 | 1.92 | 3.971 | 0.9976 | 1.611 | schematic |
+| startup | at most 2 % | 0.01751 | 0.0434 | 0.01965 | 0.01388 | 0.00941 | schematic |
+| s21_mismatch | at least 12 dB | 14.67 | - | - | - | - | schematic |
+| match_mismatch | at most -10 dB | -16.8 | - | - | - | - | schematic |
+| wake_mismatch | at most 150 ns | 109.8 | - | - | - | - | schematic |
+| model_agreement | at most 0.5 dB | 0.0006792 | 0.001553 | 0.006243 | 0.000761 | 0.0007126 | model against schematic |
+| logic_bench | at most 0 | 0 | - | - | - | - | RTL |
+| logic_reset | at most 0 | 0 | - | - | - | - | RTL |
+| flow_setup | at least 0 ns | 0.299 | - | - | - | - | routed sequencer |
+| flow_hold | at least 0 ns | 0.16 | - | - | - | - | routed sequencer |
+| flow_route | at most 0 | 0 | - | - | - | - | routed sequencer |
+| glitch | at most 100 mV | 66.08 | 155.7 | 52.15 | 190.5 | 76.74 | schematic |
+| step (code 1) | at least -1 dB and at most 1 dB | 0.1628 | 0.004264 | -0.02502 | 0.315 | 0.1987 | schematic |
+| step (code 2) | at least -1 dB and at most 1 dB | 0.1254 | 0.07415 | 0.003984 | 0.2588 | 0.1249 | schematic |
+| step (code 3) | at least -1 dB and at most 1 dB | 0.1941 | 0.1593 | 0.09109 | 0.3356 | 0.18 | schematic |
+| match_code (code 1) | at most -10 dB | -14.45 | -17.34 | -12.6 | -11.12 | -12.3 | schematic |
+| match_code (code 2) | at most -10 dB | -16.59 | -18.81 | -13.6 | -12.79 | -14.35 | schematic |
+| match_code (code 3) | at most -10 dB | -17.01 | -17.85 | -14.41 | -13.86 | -15.23 | schematic |
+| bandwidth_code (code 1) | at least 800 MHz | 1687 | 1504 | 1249 | 2226 | 1702 | schematic |
+| bandwidth_code (code 2) | at least 800 MHz | 1686 | 1513 | 1282 | 2209 | 1710 | schematic |
+| bandwidth_code (code 3) | at least 800 MHz | 1694 | 1534 | 1332 | 2190 | 1724 | schematic |
+| peaking_code (code 1) | at most 1 dB | 0.01937 | 0.005391 | 0.006044 | 0.2171 | 0.1191 | schematic |
+| peaking_code (code 2) | at most 1 dB | 0.005394 | 0.00557 | 0.006524 | 0.1373 | 0.06192 | schematic |
+| peaking_code (code 3) | at most 1 dB | 0.003958 | 0.005572 | 0.006353 | 0.0811 | 0.02825 | schematic |
+| stability_code (code 1) | at least 1 | 1.262 | 1.239 | 1.235 | 1.288 | 1.288 | schematic |
+| stability_code (code 2) | at least 1 | 1.26 | 1.241 | 1.236 | 1.286 | 1.283 | schematic |
+| stability_code (code 3) | at least 1 | 1.26 | 1.244 | 1.236 | 1.29 | 1.281 | schematic |
+| noise_code (code 1) | at most 5 dB (stretch) | 6.813 | - | - | - | - | schematic |
+| noise_code (code 2) | at most 5 dB (stretch) | 7.169 | - | - | - | - | schematic |
+| noise_code (code 3) | at most 5 dB (stretch) | 7.842 | - | - | - | - | schematic |
+| wake_code3 (code 3) | at most 150 ns | 109.8 | 109.8 | 109.8 | 109.8 | 109.8 | schematic |
+| wake_code3_load_step (code 3) | at most 60 mV | 12.88 | 5.97 | 19.46 | 4.679 | 14.06 | schematic |
+| wake_code3_glitch (code 3) | at most 100 mV | 55.03 | 124.2 | 57.18 | 141.1 | 106.8 | schematic |
+| gain_change | at most 150 ns | 79.75 | 79.75 | 79.75 | 79.75 | 79.75 | schematic |
+| gain_change_load | at most 60 mV | 6.006 | 22.84 | 8.53 | 14.81 | 52.53 | schematic |
+| gain_change_glitch | at most 100 mV | 61.01 | 49.45 | 37.41 | 65.44 | 76.81 | schematic |
 
 ## Layout
 
