@@ -380,7 +380,8 @@ with wire estimates and the extracted bias.
      - high
      - A running change drops ready and runs a charge window (charge high with the new code
        applied for 40 ns), and ready rises two cycles after the release.
-     - ``gain_change`` and ``gain_change_load`` rows at every corner; ``make seq-test``
+     - ``gain_change`` and ``gain_change_load`` rows at every corner; ``logic_bench`` row
+       of Tavbuf-PGA; ``make seq-test``
    * - 34
      - A switch on d1 would cost code 0 about 86 MHz and 1.4 dB of match at ss_hot.
      - high

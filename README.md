@@ -279,13 +279,20 @@ datasheet (doc/datasheet.rst) says how to use the model.
 
 The logic bench (`logic`) is a self-checking testbench around the model and the sequencer in
 Icarus. It checks the wake against the model's gain, disables with the clock running and
-stopped, a re-enable while charging, reset in the middle of a wake and en glitches shorter
-than a clock period, and a reset test counts unknown outputs. The flow bench (`flow`) takes
-the sequencer through the stock OpenROAD flow on sky130hd with flow/run.sh, with a 10 ns
-clock, the slow and fast corners and a 5 % derate, and keeps the hand-placed delay chain and
-clock gate. Besides setup and hold slack and routing violations it prints the disable margin:
-when en falls, mute and the charge release must leave the sequencer before the delay chain
-clears amp_on, a minimum delay between two paths that the setup and hold checks do not test.
+stopped, a re-enable while charging, reset in the middle of a wake and en glitches shorter than
+a clock period, and a reset test counts unknown outputs. For Tavbuf-PGA (`python3 -m
+tavbuf.logic_bench --top tavbuf_pga`) it adds the gain code cases: running changes, changes in
+the charge window of a wake and of a running change, in power-down and with the clock stopped,
+codes that change twice within the synchroniser, both bits changing on different edges, and
+unknown gain pins, also in the reset test. Each case checks which codes are applied and when,
+and that ready stays low until the model's tone is within 1 dB of the applied code's settled
+gain. The bench prints the count of cases and checks of each group as it runs. The flow bench
+(`flow`) takes the sequencer through the stock OpenROAD flow on sky130hd with flow/run.sh, with
+a 10 ns clock, the slow and fast corners and a 5 % derate, and keeps the hand-placed delay
+chain and clock gate. Besides setup and hold slack and routing violations it prints the disable
+margin: when en falls, mute and the charge release must leave the sequencer before the delay
+chain clears amp_on, a minimum delay between two paths that the setup and hold checks do not
+test.
 
 ## Running it
 
