@@ -708,7 +708,8 @@ module tb_tavbuf_logic;
     // Change the pins inside a wake's charge window
     // Pins that change three edges after en reach the code at count 3 and
     // leave the wake's window as it is. From count 4 the code restarts the
-    // window, also after the release, with mute low again.
+    // window, and after the release it opens a second window with the output
+    // already unmuted.
     task automatic wake_change(int edges, logic [1:0] to_code);
         string name = $sformatf("code %0d at the pins %0d clock edges after en", to_code, edges);
         bit restarts = edges >= 4;
@@ -751,7 +752,7 @@ module tb_tavbuf_logic;
                              windows);
     endtask
 
-    // Take a code in power-down to the next wake
+    // Check a code from power-down at the next wake
     task automatic check_code_at_wake(string name, logic [1:0] to_code, realtime after_en);
         check_applied(name, $sformatf("%0d", to_code));
         check_time({name, ": code applied after en"}, t_code - en_rise, after_en, 0.05);
