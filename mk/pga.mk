@@ -4,7 +4,7 @@ PGA_CONFIG := signoff/tavbuf_pga.toml
 PGA_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
 CODE ?= 3
 
-.PHONY: pga-sizing pga-sizing-corners pga-typical pga-corners pga-mismatch-ss-hot
+.PHONY: pga-sizing pga-sizing-corners pga-typical pga-corners pga-mismatch-ss-hot pga-wake-cases
 
 # Sizing report of one code at typical, equations and nodal solution against the sizing deck
 # Give COMPARE as the post.log of an sp run at the same code to add the bench's column.
@@ -32,3 +32,9 @@ pga-corners: all
 pga-mismatch-ss-hot: all
 	@echo "running the sp mismatch rows of Tavbuf-PGA at ss_hot"
 	signoff sim $(PGA_CONFIG) sp --corner ss_hot -j 2 --out build/pga_mismatch | tee build/pga_mismatch.txt
+
+# A code in the wake's charge window, at the five corners
+pga-wake-cases: all
+	@echo "running the variant's wake cases at $(PGA_CORNERS)"
+	signoff sim benches/pga/cases/cases.toml wake_code_in_window --corner $(PGA_CORNERS) \
+	  --samples 0 --at code=3 -j 2 --out build/pga_cases | tee build/pga_cases.txt

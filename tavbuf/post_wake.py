@@ -20,6 +20,7 @@ def read(path):
 
 def figures(folder, vdd, after=0.0, minimum_gain_db=12.0):
     _, time, vectors = read(folder / "wake.txt")
+    ready = vectors[len(NAMES)]
     vectors = vectors[:len(NAMES)]
 
     # Keep the record from the given time on
@@ -27,6 +28,7 @@ def figures(folder, vdd, after=0.0, minimum_gain_db=12.0):
     if keep.sum() < 2:
         raise measure.MeasureError(f"wake.txt has no record after {after} s")
     time = time[keep]
+    ready = ready[keep]
     enable, source, load, current, amp_on, charge, mute = (values[keep] for values in vectors)
 
     # Measure the tone and the load's level
@@ -38,6 +40,13 @@ def figures(folder, vdd, after=0.0, minimum_gain_db=12.0):
     edge = measure.crossing(time, enable, 0.5 * vdd, rising=True)
     release = measure.falling_edge_after(time, charge, 0.5 * vdd, edge)
     glitch = measure.glitch(time, load, edge, release, result["load_level"], start=after)
+
+    # Time ready from the en edge
+    # ready must rise no earlier than the tone settles, so the margin must not be negative.
+    rises = [t for t in measure.crossings(time, ready, 0.5 * vdd, rising=True) if t > edge]
+    if not rises:
+        raise measure.MeasureError("ready does not rise after the en edge")
+    t_ready = rises[0] - edge
 
     # Average power over the settled window
     stop = time[-1]
@@ -51,6 +60,8 @@ def figures(folder, vdd, after=0.0, minimum_gain_db=12.0):
         "mute_db": result["mute_db"],
         "window_db": result["window_db"],
         "glitch_mv": glitch * 1e3,
+        "t_ready_ns": t_ready * 1e9,
+        "ready_margin_ns": (t_ready - result["t_settle"]) * 1e9,
     }
 
 

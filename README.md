@@ -245,6 +245,13 @@ below run from the code's edge at the pins, taken just after a clock edge.
 | 80 ns | charge falls, the tone is within 1 dB of the new gain from the next period |
 | 100 ns | ready rises |
 
+A code that reaches the sequencer inside a wake's charge window restarts the window, so the
+wake ends later and ready rises 10 ns after the charge release in place of 30 ns. `make
+pga-wake-cases` runs that case on the transistors, the pins changing from code 0 to code 3
+four clock edges after en (benches/pga/cases/wake_code_in_window.sp). At tt, ss_hot and
+ff_cold the tone settles within 1 dB of code 3 at 119.75 ns after en and ready rises at
+139.84 ns, 20.1 ns later, in runs of this case on the variant's schematic core.
+
 The variant's rows from the same CI run follow. Its core is not drawn yet, so its transistor
 benches run the core's schematic with wire estimates beside the drawn bias, marked schematic.
 A row run at codes 1 to 3 has a line for each code, and a dash marks a corner that the row
