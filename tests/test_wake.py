@@ -291,6 +291,10 @@ def test_post_wake_prints_known_figures(tmp_path):
     assert figures["window_db"] == pytest.approx(0.3, abs=0.002)
     assert figures["glitch_mv"] == pytest.approx(45.0, rel=0.02)
 
+    # ready rises at 850.2 ns and en at 700.25 ns
+    assert figures["t_ready_ns"] == pytest.approx(149.95, abs=0.01)
+    assert figures["ready_margin_ns"] == pytest.approx(149.95 - 99.75, abs=0.02)
+
 
 def pulsed(waveform, start, width, height):
     """The waveform with a trapezoid pulse on the load."""
