@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 MODEL_BUILD := build/model
-MODEL_PARAMS := model/params/default.svh
+MODEL_PARAMS := tests/cases/model_codes.svh
 
 .PHONY: model-test
 

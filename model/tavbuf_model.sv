@@ -15,6 +15,7 @@ module tavbuf_model #(
     parameter real MUTE_DB = -16.0,
     parameter real RELEASE_DB = -2.0,
     parameter real RELEASE_NS = 4.0,
+    parameter real CHANGE_DB = -6.0,
 
     // Codes 1 to 3
     // The parameters above hold code 0. Each further code has its own gain,
@@ -57,6 +58,7 @@ module tavbuf_model #(
     logic mute;
     logic [1:0] code;
     logic [1:0] code_now;
+    logic changing;
 
     real v_port;
     real v_stage;
@@ -98,10 +100,12 @@ module tavbuf_model #(
     // Gain of the wake relative to the settled gain, in dB
     // The fast-charge switches hold both ports while charge is high, and the tone passes
     // again once they let go. mute only presets the output's DC level, so it leaves the
-    // gain alone.
-    function automatic real wake_gain_db(input logic amp_on_now, input logic charge_now, input real at_ns);
+    // gain alone. A running change's charge window has a gain of its own, against the new
+    // code's settled gain, and lets go as the wake's does.
+    function automatic real wake_gain_db(input logic amp_on_now, input logic charge_now, input logic changing_now,
+                                         input real at_ns);
         if (amp_on_now !== 1'b1) return OFF_DB;
-        if (charge_now !== 1'b0) return MUTE_DB;
+        if (charge_now !== 1'b0) return changing_now ? CHANGE_DB : MUTE_DB;
         return RELEASE_DB * $exp(-(at_ns - release_ns) / RELEASE_NS);
     endfunction
 
@@ -161,6 +165,7 @@ module tavbuf_model #(
     // Signal path, one step
     initial begin
         code_now = 2'd0;
+        changing = 1'b0;
         select_code(code_now);
         derive_poles();
         pole_state1 = 0.0;
@@ -171,12 +176,16 @@ module tavbuf_model #(
         forever begin
 
             // Follow the applied code
-            // The pole states carry over, as the transistors' node voltages do.
+            // The pole states carry over, as the transistors' node voltages do. A code
+            // applied with the output unmuted is a running change, which lasts until its
+            // charge release.
             if (code !== code_now && !$isunknown(code)) begin
                 code_now = code;
                 select_code(code_now);
                 derive_poles();
+                changing = amp_on === 1'b1 && mute === 1'b0;
             end
+            if (charge !== 1'b1) changing = 1'b0;
 
             // Divide at the input port
             v_port = rf_in * input_ohms_now / (SOURCE_OHMS + input_ohms_now);
@@ -193,7 +202,7 @@ module tavbuf_model #(
             // Copy the time first, because Verilator 5.046 truncates $realtime to
             // whole time units inside a product.
             now_ns = $realtime;
-            wake_db = wake_gain_db(amp_on, charge, now_ns);
+            wake_db = wake_gain_db(amp_on, charge, changing, now_ns);
             v_open = v_pole * 10.0 ** (wake_db / 20.0);
 
             // Divide at the output port

@@ -15,6 +15,9 @@ module tb_tavbuf_model;
     real amplitude_v;
     real enable_ns;
     real stop_ns;
+    real change_ns;
+    int start_code;
+    int change_code;
     string record_path;
 
     real rf_in = 0.0;
@@ -22,6 +25,7 @@ module tb_tavbuf_model;
     logic clk = 1'b1;
     logic rst_n;
     logic en = 1'b0;
+    logic [1:0] gain = 2'd0;
     logic ready;
 
     int record;
@@ -39,7 +43,7 @@ module tb_tavbuf_model;
         .en,
         .clk,
         .rst_n,
-        .gain(2'd0),
+        .gain,
         .ready
     );
 
@@ -48,6 +52,15 @@ module tb_tavbuf_model;
         real value;
 
         if (!$value$plusargs({name, "=%f"}, value)) $fatal(1, "tb_tavbuf_model: +%s is missing", name);
+        return value;
+    endfunction
+
+    // Read an optional code plusarg
+    function automatic int optional_code(input string name, input int default_code);
+        int value;
+
+        if (!$value$plusargs({name, "=%d"}, value)) return default_code;
+        if (value < 0 || value > 3) $fatal(1, "tb_tavbuf_model: +%s=%0d is not a code from 0 to 3", name, value);
         return value;
     endfunction
 
@@ -72,19 +85,36 @@ module tb_tavbuf_model;
         enable_ns = required_real("enable_ns");
         stop_ns = required_real("stop_ns");
         if (!$value$plusargs("record=%s", record_path)) $fatal(1, "tb_tavbuf_model: +record is missing");
+
+        // Set the gain pins before reset and, if asked, change them once
+        start_code = optional_code("code", 0);
+        change_code = optional_code("change_code", start_code);
+        if (!$value$plusargs("change_ns=%f", change_ns)) change_ns = 0.0;
+        if ((change_ns > 0.0) != (change_code != start_code))
+            $fatal(1, "tb_tavbuf_model: give +change_ns and +change_code together, to another code");
+        if (change_ns > 0.0 && (change_ns <= enable_ns || change_ns >= stop_ns))
+            $fatal(1, "tb_tavbuf_model: change_ns %g is not between en and the stop", change_ns);
+        gain = 2'(start_code);
         if (tone_hz <= 0.0 || amplitude_v < 0.0 || enable_ns <= 0.0 || stop_ns <= enable_ns)
             $fatal(1, "tb_tavbuf_model: tone_hz %g, amplitude_v %g, enable_ns %g, stop_ns %g out of range",
                    tone_hz, amplitude_v, enable_ns, stop_ns);
         $display("tb_tavbuf_model: tone %g Hz at %g V, en at %g ns, stop at %g ns", tone_hz, amplitude_v,
                  enable_ns, stop_ns);
+        $display("tb_tavbuf_model: code %0d%s", start_code,
+                 change_ns > 0.0 ? $sformatf(", code %0d at %g ns", change_code, change_ns) : "");
 
         fork
             #(enable_ns) en = 1'b1;
         join_none
+        if (change_ns > 0.0) begin
+            fork
+                #(change_ns) gain = 2'(change_code);
+            join_none
+        end
 
         record = $fopen(record_path, "w");
         if (record == 0) $fatal(1, "tb_tavbuf_model: cannot open %s", record_path);
-        $fdisplay(record, "time rf_in rf_out en amp_on charge mute ready");
+        $fdisplay(record, "time rf_in rf_out en amp_on charge mute ready code");
 
         // Copy the time before any arithmetic on it, because Verilator 5.046
         // truncates $realtime to whole time units inside a product.
@@ -97,8 +127,8 @@ module tb_tavbuf_model;
 
             // Sample the model's last step
             if (tick % RECORD_EVERY == 0) begin
-                $fdisplay(record, "%.9e %.9e %.9e %b %b %b %b %b", now_ns * 1.0e-9, rf_in, rf_out, en,
-                          dut.amp_on, dut.charge, dut.mute, ready);
+                $fdisplay(record, "%.9e %.9e %.9e %b %b %b %b %b %0d", now_ns * 1.0e-9, rf_in, rf_out, en,
+                          dut.amp_on, dut.charge, dut.mute, ready, dut.code);
                 rows++;
             end
 

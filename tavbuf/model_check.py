@@ -20,10 +20,22 @@ SOURCE_TOLERANCE = 1e-4
 
 # Run timing in ns
 # en rises 0.2 ns after a clock edge once the 500 ns power-on charge is over,
-# and charge falls 110 ns after en.
+# and charge falls 110 ns after en. A running change's charge falls 80 ns
+# after the pins change, and the pins change 0.2 ns after a clock edge.
 ENABLE_NS = 700.2
 RELEASE_AFTER_NS = 110.0
+CHANGE_RELEASE_NS = 80.0
 WINDOW_NS = 200.0
+CODES = (0, 1, 2, 3)
+
+# Running change, and the periods read before the sequencer applies it
+CHANGE_FROM = 0
+CHANGE_TO = 3
+HELD_PERIODS = 3
+WINDOW_PERIODS = 2
+
+# Parameters that each code has of its own
+CODE_PARAMETERS = ("GAIN", "NATURAL_HZ", "Q", "INPUT_OHMS", "OUTPUT_OHMS")
 
 
 class CheckError(RuntimeError):
@@ -31,6 +43,15 @@ class CheckError(RuntimeError):
 
 
 # Model equations
+
+def code_parameters(parameters, code):
+    """The parameters with a code's own in place of code 0's."""
+    if code not in CODES:
+        raise CheckError(f"code {code} is not one of {CODES}")
+    if code == 0:
+        return dict(parameters)
+    return {**parameters, **{name: parameters[f"{name}_{code}"] for name in CODE_PARAMETERS}}
+
 
 def port_gain(parameters):
     """Low-frequency voltage gain from rf_in to rf_out."""
@@ -119,21 +140,29 @@ def window_periods(frequency, length_ns=WINDOW_NS):
     return max(1, int(round(length_ns * 1e-9 * frequency)))
 
 
-def tone_gain(record, frequency, amplitude, settle, chunks=10):
-    """Transducer gain over whole periods from settle ns after the last mute fall.
+def last_fall(record, name):
+    """Index of the first sample after the last fall of a logic column, or None."""
+    signal = record[name]
+    falls = np.nonzero((signal[:-1] == 1.0) & (signal[1:] == 0.0))[0]
+    return None if falls.size == 0 else int(falls[-1]) + 1
+
+
+def tone_gain(record, frequency, amplitude, settle, chunks=10, code=None):
+    """Transducer gain over whole periods from settle ns after the last mute or charge fall.
 
     The window is cut into chunks, each fitted on its own, to show that the
-    gain no longer moves. Returns (gain in dB, spread of the chunks in dB,
+    gain no longer moves. With code given, the sequencer must hold that code
+    through the window. Returns (gain in dB, spread of the chunks in dB,
     window start in s).
     """
     time = record["time"]
-    mute = record["mute"]
-    falls = np.nonzero((mute[:-1] == 1.0) & (mute[1:] == 0.0))[0]
-    if falls.size == 0:
+    mute_fall = last_fall(record, "mute")
+    if mute_fall is None:
         raise CheckError("mute never falls in the record")
+    charge_fall = last_fall(record, "charge")
 
     # Start the window on a record sample
-    start = time[falls[-1] + 1] + settle * 1e-9
+    start = time[max(mute_fall, charge_fall or 0)] + settle * 1e-9
     start = time[np.searchsorted(time, start)] if start <= time[-1] else start
     periods = window_periods(frequency)
     chunk = max(1, periods // chunks)
@@ -147,6 +176,8 @@ def tone_gain(record, frequency, amplitude, settle, chunks=10):
     for name, level in (("amp_on", 1.0), ("mute", 0.0), ("ready", 1.0)):
         if not np.all(record[name][keep] == level):
             raise CheckError(f"{name} is not {level:g} through the measured window")
+    if code is not None and not np.all(record["code"][keep] == code):
+        raise CheckError(f"the applied code is not {code} through the measured window")
 
     # Fit the whole window and each chunk
     source = tone_fit(time, record["rf_in"], frequency, start, periods)
@@ -177,11 +208,11 @@ class Tally:
               f"error {error:+.4f} dB (within {tolerance:g})", flush=True)
 
 
-def measure_tone(command, folder, parameters, frequency, amplitude, label):
-    settle = settle_ns(parameters)
+def measure_tone(command, folder, parameters, frequency, amplitude, label, code=0):
+    settle = settle_ns(code_parameters(parameters, code))
     stop = ENABLE_NS + RELEASE_AFTER_NS + settle + WINDOW_NS + 20.0
-    record = model_run.run(command, frequency, amplitude, ENABLE_NS, stop, Path(folder) / f"{label}.txt")
-    gain, spread, start = tone_gain(record, frequency, amplitude, settle)
+    record = model_run.run(command, frequency, amplitude, ENABLE_NS, stop, Path(folder) / f"{label}.txt", code)
+    gain, spread, start = tone_gain(record, frequency, amplitude, settle, code=code)
     print(f"  {label}: {gain:.4f} dB over whole periods from {start * 1e9:.1f} ns, "
           f"chunk spread {spread:.5f} dB", flush=True)
     if spread > SETTLED_SPREAD_DB:
@@ -189,11 +220,68 @@ def measure_tone(command, folder, parameters, frequency, amplitude, label):
     return gain
 
 
+def change_start_ns(parameters):
+    """Pin edge of the running change, 0.2 ns after a clock edge once the wake has settled."""
+    settle = settle_ns(code_parameters(parameters, CHANGE_FROM))
+    return ENABLE_NS + 10.0 * math.ceil((RELEASE_AFTER_NS + settle) / 10.0)
+
+
+def measure_change(command, folder, parameters, amplitude):
+    """Gain before the sequencer applies a running change, in its charge window, and after it settles.
+
+    The pins change well before the sequencer applies the code, so the periods
+    just before the applied code moves must still read the old code's gain. The
+    last periods before the change's charge release read CHANGE_DB against the
+    new code's gain.
+    """
+    settle = settle_ns(code_parameters(parameters, CHANGE_TO))
+    edge = change_start_ns(parameters)
+    stop = edge + CHANGE_RELEASE_NS + settle + WINDOW_NS + 20.0
+    record = model_run.run(command, LOW_HZ, amplitude, ENABLE_NS, stop, Path(folder) / "change.txt",
+                           CHANGE_FROM, (edge, CHANGE_TO))
+    time = record["time"]
+
+    # Find where the sequencer applies the new code
+    applied = np.nonzero((time > edge * 1e-9) & (record["code"] == CHANGE_TO))[0]
+    if applied.size == 0:
+        raise CheckError(f"the sequencer never applies code {CHANGE_TO}")
+    applied_at = float(time[applied[0]])
+    held_start = applied_at - HELD_PERIODS / LOW_HZ
+    if held_start < edge * 1e-9:
+        raise CheckError(f"code {CHANGE_TO} is applied {(applied_at - edge * 1e-9) * 1e9:.1f} ns after "
+                         f"the pins, under {HELD_PERIODS} periods")
+    held = window_gain(time, record, held_start, HELD_PERIODS)
+
+    # Read the charge window's last whole periods
+    release = last_fall(record, "charge")
+    if release is None or time[release] <= applied_at:
+        raise CheckError("the running change's charge never falls")
+    window_start = time[release] - WINDOW_PERIODS / LOW_HZ
+    if window_start < applied_at + 1.0 / LOW_HZ:
+        raise CheckError(f"the running change's charge window holds under {WINDOW_PERIODS + 1} periods")
+    if not np.all(record["charge"][(time >= window_start) & (time < time[release])] == 1.0):
+        raise CheckError("charge is not high through the running change's window")
+    window = window_gain(time, record, window_start, WINDOW_PERIODS)
+
+    gain, spread, start = tone_gain(record, LOW_HZ, amplitude, settle, code=CHANGE_TO)
+    print(f"  change: pins to code {CHANGE_TO} at {edge:.1f} ns, applied at {applied_at * 1e9:.2f} ns, "
+          f"{held:.4f} dB before it, {window:.4f} dB before the charge release at {time[release] * 1e9:.2f} ns, "
+          f"{gain:.4f} dB from {start * 1e9:.1f} ns, chunk spread {spread:.5f} dB", flush=True)
+    if spread > SETTLED_SPREAD_DB:
+        raise CheckError(f"change: period gains spread {spread:.4f} dB, the response has not settled")
+    return held, window, gain
+
+
+def window_gain(time, record, start, periods):
+    """Transducer gain over whole periods at LOW_HZ from start."""
+    return 20.0 * math.log10(2.0 * tone_fit(time, record["rf_out"], LOW_HZ, start, periods)
+                             / tone_fit(time, record["rf_in"], LOW_HZ, start, periods))
+
+
 def check(parameter_path, build_folder, simulators=model_run.SIMULATORS):
     parameters = model_run.read_parameters(parameter_path)
     build_folder = Path(build_folder)
     include = model_run.include_folder(parameter_path, build_folder / "include")
-    natural = parameters["NATURAL_HZ"]
     small = source_amplitude(parameters, SMALL_DRIVE)
     drive = compression_drive()
     large = source_amplitude(parameters, drive)
@@ -208,21 +296,43 @@ def check(parameter_path, build_folder, simulators=model_run.SIMULATORS):
         print(f"model_check: {simulator}", flush=True)
         folder = build_folder / simulator
         command = model_run.build(simulator, include, folder)
-        low = measure_tone(command, folder, parameters, LOW_HZ, small, "low_small")
-        peak = measure_tone(command, folder, parameters, natural, small, "natural_small")
+        figures = []
+
+        # Each code at 100 MHz and at its natural frequency
+        for code in CODES:
+            own = code_parameters(parameters, code)
+            natural = own["NATURAL_HZ"]
+            low = measure_tone(command, folder, parameters, LOW_HZ, small, f"code{code}_low_small", code)
+            peak = measure_tone(command, folder, parameters, natural, small, f"code{code}_natural_small", code)
+            tally.judge(f"{simulator} code {code} S21 at {LOW_HZ / 1e6:g} MHz", low,
+                        expected_gain_db(own, LOW_HZ), GAIN_TOLERANCE_DB)
+            tally.judge(f"{simulator} code {code} S21 at {natural / 1e6:g} MHz", peak,
+                        expected_gain_db(own, natural), GAIN_TOLERANCE_DB)
+            figures += [(f"code {code} 100 MHz", low), (f"code {code} NATURAL_HZ", peak)]
+            if code == 0:
+                code0_low = low
+
+        # Compression at code 0
         compressed = measure_tone(command, folder, parameters, LOW_HZ, large, "low_compressed")
-        tally.judge(f"{simulator} S21 at {LOW_HZ / 1e6:g} MHz", low, expected_gain_db(parameters, LOW_HZ),
-                    GAIN_TOLERANCE_DB)
-        tally.judge(f"{simulator} S21 at NATURAL_HZ {natural / 1e6:g} MHz", peak,
-                    expected_gain_db(parameters, natural), GAIN_TOLERANCE_DB)
         tally.judge(f"{simulator} S21 at {large * 1e3:.4g} mV, {LOW_HZ / 1e6:g} MHz", compressed,
-                    low - COMPRESSION_DB, COMPRESSION_TOLERANCE_DB)
-        results[simulator] = (low, peak, compressed)
+                    code0_low - COMPRESSION_DB, COMPRESSION_TOLERANCE_DB)
+        figures.append(("compressed", compressed))
+
+        # Running change, held until the sequencer applies it
+        held, window, changed = measure_change(command, folder, parameters, small)
+        new_gain = expected_gain_db(code_parameters(parameters, CHANGE_TO), LOW_HZ)
+        tally.judge(f"{simulator} code {CHANGE_FROM} held until the code is applied", held,
+                    expected_gain_db(code_parameters(parameters, CHANGE_FROM), LOW_HZ), GAIN_TOLERANCE_DB)
+        tally.judge(f"{simulator} code {CHANGE_TO} with CHANGE_DB in the change's window", window,
+                    new_gain + parameters["CHANGE_DB"], GAIN_TOLERANCE_DB)
+        tally.judge(f"{simulator} code {CHANGE_TO} after the running change", changed, new_gain, GAIN_TOLERANCE_DB)
+        figures += [("change held", held), ("change window", window), ("change settled", changed)]
+        results[simulator] = figures
 
     # Compare the simulators
     if len(results) == 2:
         first, second = (results[name] for name in simulators)
-        for label, a, b in zip(("100 MHz", "NATURAL_HZ", "compressed"), first, second):
+        for (label, a), (_, b) in zip(first, second):
             tally.judge(f"{simulators[1]} against {simulators[0]}, {label}", b, a, SIMULATOR_TOLERANCE_DB)
     return tally.failures
 

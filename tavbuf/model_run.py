@@ -24,9 +24,10 @@ SIMULATORS = ("verilator", "icarus")
 
 # Record layout as the testbench writes it
 RECORD_STEP = 20e-12
-COLUMNS = ("time", "rf_in", "rf_out", "en", "amp_on", "charge", "mute", "ready")
+COLUMNS = ("time", "rf_in", "rf_out", "en", "amp_on", "charge", "mute", "ready", "code")
 ANALOG = ("time", "rf_in", "rf_out")
 LOGIC_VALUES = {"0": 0.0, "1": 1.0, "x": math.nan, "z": math.nan}
+CODE_VALUES = {"0": 0.0, "1": 1.0, "2": 2.0, "3": 3.0, "x": math.nan, "z": math.nan}
 
 
 class ModelRunError(RuntimeError):
@@ -131,15 +132,23 @@ def build(simulator, include, folder):
     return [str(objects / TOP)]
 
 
-def run(command, tone_hz, amplitude_v, enable_ns, stop_ns, record_path):
-    """Run one tone and return the record as arrays."""
+def run(command, tone_hz, amplitude_v, enable_ns, stop_ns, record_path, code=0, change=None):
+    """Run one tone and return the record as arrays.
+
+    The gain pins hold code from time zero, and change, a pair of a time in ns
+    and a code, changes them once.
+    """
     record_path = Path(record_path).resolve()
     if record_path.exists():
         record_path.unlink()
     arguments = [f"+tone_hz={tone_hz:.12g}", f"+amplitude_v={amplitude_v:.12g}",
-                 f"+enable_ns={enable_ns:.12g}", f"+stop_ns={stop_ns:.12g}", f"+record={record_path}"]
-    print(f"model_run: tone {tone_hz:.6g} Hz at {amplitude_v:.6g} V, en at {enable_ns:g} ns, "
-          f"stop at {stop_ns:g} ns", flush=True)
+                 f"+enable_ns={enable_ns:.12g}", f"+stop_ns={stop_ns:.12g}", f"+record={record_path}",
+                 f"+code={code:d}"]
+    if change is not None:
+        arguments += [f"+change_ns={change[0]:.12g}", f"+change_code={change[1]:d}"]
+    print(f"model_run: tone {tone_hz:.6g} Hz at {amplitude_v:.6g} V, code {code}, en at {enable_ns:g} ns, "
+          + (f"code {change[1]} at {change[0]:g} ns, " if change is not None else "")
+          + f"stop at {stop_ns:g} ns", flush=True)
     output = _call(command + arguments, record_path.parent, Path(command[-1]).name)
     if not re.search(rf"^{TOP}: \d+ rows", output, re.MULTILINE):
         raise ModelRunError(f"the testbench did not report its record:\n{output}")
@@ -209,6 +218,10 @@ def read_record(path):
                     raise ModelRunError(f"{path}:{number}: {COLUMNS[column]} {token!r} is not a number") from error
                 if not math.isfinite(value):
                     raise ModelRunError(f"{path}:{number}: {COLUMNS[column]} is not finite")
+            elif COLUMNS[column] == "code":
+                if token.lower() not in CODE_VALUES:
+                    raise ModelRunError(f"{path}:{number}: code {token!r} is not 0 to 3, x or z")
+                value = CODE_VALUES[token.lower()]
             else:
                 if token.lower() not in LOGIC_VALUES:
                     raise ModelRunError(f"{path}:{number}: {COLUMNS[column]} {token!r} is not 0, 1, x or z")
@@ -237,13 +250,19 @@ def main(argv=None):
     parser.add_argument("--enable-ns", type=float, required=True)
     parser.add_argument("--stop-ns", type=float, required=True)
     parser.add_argument("--record", default=None, help="record file, by default model.txt in the build folder")
+    parser.add_argument("--code", type=int, choices=range(4), default=0, help="gain code from time zero")
+    parser.add_argument("--change", nargs=2, metavar=("NS", "CODE"), default=None,
+                        help="change the gain pins to CODE at NS")
     options = parser.parse_args(argv)
     try:
         command = build(options.simulator, options.include, options.build)
         record_path = options.record or str(Path(options.build) / "model.txt")
+        change = None
+        if options.change:
+            change = (_number(options.change[0], "--change"), int(options.change[1]))
         record = run(command, options.tone_hz, options.amplitude_v, options.enable_ns, options.stop_ns,
-                     record_path)
-    except ModelRunError as error:
+                     record_path, options.code, change)
+    except (ModelRunError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     print(f"model_run: {len(record['time'])} rows in {record_path}")

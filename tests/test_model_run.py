@@ -6,10 +6,10 @@ import pytest
 
 from tavbuf import model_run
 
-HEADER = "time rf_in rf_out en amp_on charge mute ready\n"
-ROWS = ("0.000000000e+00 0.000000000e+00 0.000000000e+00 0 x x 1 0\n"
-        "2.000000000e-11 1.256603988e-05 3.532501958e-10 0 0 0 1 0\n"
-        "4.000000000e-11 2.513009544e-05 6.346369158e-09 1 1 1 0 1\n")
+HEADER = "time rf_in rf_out en amp_on charge mute ready code\n"
+ROWS = ("0.000000000e+00 0.000000000e+00 0.000000000e+00 0 x x 1 0 x\n"
+        "2.000000000e-11 1.256603988e-05 3.532501958e-10 0 0 0 1 0 0\n"
+        "4.000000000e-11 2.513009544e-05 6.346369158e-09 1 1 1 0 1 3\n")
 RECORD = HEADER + ROWS + "end 3\n"
 
 PARAMETERS = ("// Tavbuf model test corner\n\n"
@@ -32,6 +32,7 @@ def test_record_columns(tmp_path):
     assert record["rf_out"][2] == pytest.approx(6.346369158e-09)
     assert list(record["en"]) == [0.0, 0.0, 1.0]
     assert list(record["mute"]) == [1.0, 1.0, 0.0]
+    assert list(record["code"][1:]) == [0.0, 3.0]
 
 
 def test_record_unknown_logic_reads_nan(tmp_path):
@@ -39,6 +40,7 @@ def test_record_unknown_logic_reads_nan(tmp_path):
     assert math.isnan(record["amp_on"][0])
     assert math.isnan(record["charge"][0])
     assert record["amp_on"][1] == 0.0
+    assert math.isnan(record["code"][0])
 
 
 @pytest.mark.parametrize("text, message", [
@@ -52,6 +54,7 @@ def test_record_unknown_logic_reads_nan(tmp_path):
     (HEADER + ROWS.replace("3.532501958e-10", "3.53250l958e-10") + "end 3\n", "not a number"),
     (HEADER + ROWS.replace("3.532501958e-10", "nan") + "end 3\n", "not finite"),
     (HEADER + ROWS.replace("1 1 1 0 1", "1 1 2 0 1") + "end 3\n", "not 0, 1, x or z"),
+    (HEADER + ROWS.replace("1 1 1 0 1 3", "1 1 1 0 1 4") + "end 3\n", "not 0 to 3"),
     (HEADER + ROWS.replace("4.000000000e-11", "5.000000000e-11") + "end 3\n", "off the 20 ps step"),
     (HEADER + ROWS + "end three\n", "expected 'end N'"),
 ])
@@ -69,8 +72,10 @@ def test_missing_record_fails(tmp_path):
 
 def test_model_defaults_from_source():
     defaults = model_run.model_defaults()
-    assert len(defaults) == 12
+    assert len(defaults) == 13 + 3 * 5
     assert defaults["GAIN"] == 8.0
+    assert defaults["GAIN_3"] == 2.839
+    assert defaults["CHANGE_DB"] == -6.0
     assert defaults["NATURAL_HZ"] == 1.75e9
     assert defaults["Q"] == 0.74
     assert defaults["OFF_DB"] == -40.0
