@@ -34,3 +34,17 @@ model-params:
 	  echo "model-params: $$corner from $$source"; \
 	  cp $$source model/params/$$corner.svh; \
 	done
+
+# The variant's corner parameter files, with each code's parameters
+# Copy the files that the model bench wrote in a signoff run of Tavbuf-PGA, CI's by default.
+PGA_MODEL_RUNS ?= build/signoff/tavbuf_pga
+.PHONY: model-params-pga
+model-params-pga:
+	@mkdir -p model/params/pga
+	@for corner in $(MODEL_CORNERS); do \
+	  source=$(PGA_MODEL_RUNS)/spec/model/$$corner/tavbuf_model_params.svh; \
+	  test -f $$source || { echo "model-params-pga: $$source is missing"; exit 1; }; \
+	  grep -q "GAIN_3" $$source || { echo "model-params-pga: $$source holds no code parameters"; exit 1; }; \
+	  echo "model-params-pga: $$corner from $$source"; \
+	  cp $$source model/params/pga/$$corner.svh; \
+	done

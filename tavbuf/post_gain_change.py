@@ -65,6 +65,20 @@ def settled(ends, gain, offset, stop):
     return float(np.mean(gain[inside])), float(np.mean(offset[inside]))
 
 
+def change_duration(ends, gain, moment, stop, before_gain, new_gain, old, new):
+    """Time from the pins' change until the period gains stay within 1 dB of the new settled gain.
+
+    A change that leaves the gain where it was, or moves it the wrong way, reads the whole
+    segment, so that it fails its row.
+    """
+    during = (ends > moment) & (ends <= stop + 1e-12)
+    step = new_gain - before_gain
+    if abs(step) <= WINDOW_DB or (step > 0) != (new < old):
+        return stop - moment
+    outside = np.nonzero(during & (np.abs(gain - new_gain) > WINDOW_DB))[0]
+    return 0.0 if outside.size == 0 else float(ends[outside[-1]] - moment)
+
+
 def figures(folder, vdd):
     time, vectors = read(folder / "gain_change.txt")
     edge = measure.crossing(time, vectors["enable"], 0.5 * vdd, rising=True)
@@ -96,14 +110,8 @@ def figures(folder, vdd):
         print(f"post_gain_change: code {old} to {new} at {moment * 1e9:.1f} ns, "
               f"{before_gain:.2f} dB to {new_gain:.2f} dB")
 
-        # Time the change, refusing one that leaves the gain where it was
+        change_time = change_duration(ends, gain, moment, stop, before_gain, new_gain, old, new)
         during = (ends > moment) & (ends <= stop + 1e-12)
-        step = new_gain - before_gain
-        if abs(step) <= WINDOW_DB or (step > 0) != (new < old):
-            change_time = stop - moment
-        else:
-            outside = np.nonzero(during & (np.abs(gain - new_gain) > WINDOW_DB))[0]
-            change_time = 0.0 if outside.size == 0 else float(ends[outside[-1]] - moment)
         load_step = float(np.max(np.abs(offset[during] - new_offset)))
 
         # Look for the glitch up to the change's charge release

@@ -34,12 +34,12 @@ set num_threads=1
 * forward
 ac dec 40 1meg 10g
 set wr_vecnames
-wrdata ac_fwd.txt v(src_in) v(port_in) v(port_out)
+wrdata ac_fwd@SUFFIX@.txt v(src_in) v(port_in) v(port_out)
 
 * reverse
 alter vsrc_in acmag=0
 alter vsrc_out acmag=1
 ac dec 40 1meg 10g
-wrdata ac_rev.txt v(src_out) v(port_in) v(port_out)
+wrdata ac_rev@SUFFIX@.txt v(src_out) v(port_in) v(port_out)
 .endc
 .end
