@@ -171,6 +171,15 @@ output divider of the output resistance against the load. The wake gain is OFF_D
 amp_on low, MUTE_DB while charge is high, and RELEASE_DB exp(-t / RELEASE_NS) after the
 charge release. The model steps every 10 ps, so update rf_in at least that often.
 
+The gain pins reach the model through the sequencer, and the applied code selects the gain,
+poles and port resistances of that code. The fixed Tavbuf ties gain to 0. A code applied
+while the output is unmuted is a running change, whose charge window has the gain CHANGE_DB
+against the new code's settled gain in place of MUTE_DB, so the model's tone reaches the new
+gain at the change's charge release. In the model bench's change from code 0 to 2 on the
+schematic core, the transistors' tone does so too at tt, ss_hot, ff_cold and ff_hot, and one
+period earlier at ss_cold. Inside the window the transistors pass the tone a few dB above the
+new gain before they hold it down, which the single CHANGE_DB does not follow.
+
 Each corner's parameters are in model/params/CORNER.svh, written by the model bench from
 its transistor runs in CI (make model-params copies them). Each file defines one macro:
 
@@ -179,8 +188,11 @@ its transistor runs in CI (make model-params copies them). Each file defines one
    `include "ss_hot.svh"
 
    tavbuf_model #(`TAVBUF_MODEL_PARAMS) amplifier (
-       .rf_in(source_open_v), .rf_out(load_v), .en, .clk, .rst_n, .ready);
+       .rf_in(source_open_v), .rf_out(load_v), .en, .clk, .rst_n, .gain(2'd0), .ready);
 
+For Tavbuf-PGA, include model/params/pga/CORNER.svh, which make model-params-pga copies from
+the variant's CI run, and connect gain to the gain pins. The compression and the wake
+parameters are code 0's at every code.
 Compile it with Icarus (``iverilog -g2012 -I model/params rtl/tavbuf_seq.sv
 model/tavbuf_model.sv ...``) or Verilator (``verilator --binary --timing``). SOURCE_OHMS and
 LOAD_OHMS default to 50 ohms. The port resistances are fixed at their 50-ohm values, so
@@ -204,11 +216,17 @@ and no DC level, and its compression is fitted at 100 MHz.
      - gain against settled with amp_on low and while charge is high
    * - RELEASE_DB, RELEASE_NS
      - gain error at the charge release and its time constant
+   * - GAIN_N, NATURAL_HZ_N, Q_N, INPUT_OHMS_N, OUTPUT_OHMS_N
+     - the same figures of code N from 1 to 3, from that code's AC run
+   * - CHANGE_DB
+     - gain against the new code's settled gain while a running change charges, the period of
+       the transistors' change from code 0 to 2 that lies furthest from it
 
 The model bench (``model`` in signoff/tavbuf.toml) runs the transistors at each corner, fits
 these parameters, runs the model in Verilator and Icarus, and compares the model's S21 at
-100 MHz with the transistors'. ``make model-test`` checks the model against its own equations
-in both simulators, and ``make compression`` sweeps the source power through the model at tt.
+100 MHz with the transistors', for the variant at each code. ``make model-test`` checks the
+model against its own equations at each code and across a running change in both simulators,
+and ``make compression`` sweeps the source power through the model at tt.
 
 Figures
 -------

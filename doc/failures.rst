@@ -371,6 +371,17 @@ Compressed tone read low with a slope in the fit
    compression point, and the third harmonic falls with the square of the level, which puts
    the error near 0.01 dB by the model's tanh (an estimate, not a run).
 
+Model gain change settled at the code's application
+   With the wake's MUTE_DB in a running change's charge window, the model's tone reached the
+   new code's gain as soon as the sequencer applied the code, and the model read a change
+   from code 0 to 2 in 39.8 ns (Icarus, tt parameters of the model bench, CHANGE_DB set to
+   MUTE_DB). The transistors read 79.8 ns in the model bench's run at tt, because the last
+   period of the change's window sits 5.9 dB below the new gain, and the gain-change bench
+   reads 79.75 ns. A running change's window now has its own gain, CHANGE_DB, fitted to the
+   period of the window furthest from the new gain, and the model reads 79.8 ns in both
+   simulators. The window's shape is still one gain, where the transistors pass the tone 2 to
+   5 dB above the new gain for 30 ns before they hold it down.
+
 Gain variant
 ------------
 

@@ -110,8 +110,8 @@ signoff/pending lists every figure not met. The glitch rows miss at ss_cold and 
 both IPs after three recorded attempts (doc/failures.rst). The keepers at the crossing
 ff_hot_lowv and the stage-1 open-loop gain at ss_cold keep their three recorded attempts and
 best figures from earlier. The keeper cases' load step and the model's single charge-window
-gain follow from the buffer's soft start and are open. The variant's model code input, logic
-bench cases, logic fault, datasheet section, Touchstone files and drawn core are not built yet.
+gain follow from the buffer's soft start and are open. The variant's logic bench cases, logic
+fault, datasheet section, Touchstone files and drawn core are not built yet.
 Each bench took the time below a run in the CI run, read from the run folders' file times.
 
 | Bench | Runs | Time a run under load (s) |
@@ -277,6 +277,15 @@ writes them as tavbuf_model_params.svh in its run folder, and runs the model in 
 simulators. model/params/CORNER.svh holds the parameters of CI's run at each corner. The
 datasheet (doc/datasheet.rst) says how to use the model.
 
+The same model serves Tavbuf-PGA through its gain pins, which the sequencer's applied code
+follows. For the variant (`model` in signoff/tavbuf_pga.toml) the model bench also runs the
+AC at codes 1 to 3 and fits each code's gain, poles and port resistances, and its wake run
+goes on into a running change from code 0 to 2, the gain-change bench's first, which gives
+the change's charge-window gain. It prints the model's S21 at 100 MHz against the
+transistors' for each code in each simulator, and the change time of the model beside the
+transistors'. `make model-params-pga` copies the variant's files into model/params/pga. The
+fixed IP keeps its gain pins at 0 and its figures.
+
 The logic bench (`logic`) is a self-checking testbench around the model and the sequencer in
 Icarus. It checks the wake against the model's gain, disables with the clock running and
 stopped, a re-enable while charging, reset in the middle of a wake and en glitches shorter
@@ -317,9 +326,10 @@ To run the tests, including the model's known-answer check in both simulators:
 | `make wake-cases` | the wake cases below at typical |
 | `make crossings` | sp, startup and wake at the crossings of the specification's ranges, written to doc/crossings.rst |
 | `make mismatch-ss-hot` | the sp and wake mismatch rows at ss_hot, written to doc/mismatch_ss_hot.rst |
-| `make model-test` | tones through the model in Verilator and Icarus against its own equations |
+| `make model-test` | tones through the model at each gain code and across a running change, in Verilator and Icarus, against its own equations |
 | `make compression` | the model bench at tt, then the source power swept through the model (build/model/compression.csv) |
 | `make model-params` | copies the model bench's parameter files of a signoff run into model/params |
+| `make model-params-pga` | the same for Tavbuf-PGA's run, with each code's parameters, into model/params/pga |
 | `make flow` | the sequencer's OpenROAD flow in build/flow |
 | `make touchstone` | a two-port .s2p file for each corner from the sp runs, in build/touchstone |
 | `make noise-sweep` | the noise bench's deck swept from 3 MHz to 3 GHz at tt |
