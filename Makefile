@@ -7,7 +7,8 @@ CONFIG := signoff/tavbuf.toml
 BENCHES := sp noise wake idle startup
 export TMPDIR ?= /tmp
 
-.PHONY: all test seq-test typical headroom sizing wake-cases crossings mismatch-ss-hot signoff clean
+.PHONY: all test seq-test typical headroom sizing wake-cases crossings crossings-tavbuf mismatch-ss-hot \
+  mismatch-ss-hot-tavbuf signoff clean
 WAKE_CASES := wake_keeper_high wake_keeper_low wake_clock_stop
 WAKE_ROWS := wake_empty wake_reenable
 
@@ -73,7 +74,10 @@ CROSSINGS_NOTE := These figures come from make crossings, one run of each bench 
   $(NETLIST_NOTE) The stretch bandwidth row binds at tt only.
 MISMATCH_NOTE := These figures come from make mismatch-ss-hot, with the fixed seeds of signoff. \
   $(NETLIST_NOTE)
-crossings: all
+# Both IPs, the variant's in mk/pga.mk
+crossings: crossings-tavbuf pga-crossings
+
+crossings-tavbuf: all
 	@echo "running sp, startup and wake at $(CROSSINGS)"
 	signoff sim benches/crossings/crossings.toml sp startup wake --corner $(CROSSINGS) \
 	  --samples 0 --out build/crossings | tee build/crossings.txt
@@ -82,7 +86,9 @@ crossings: all
 
 # mismatch at ss_hot, outside CI
 # Each mismatch row keeps its own sample count (20 for sp, 10 for wake) and fixed seeds.
-mismatch-ss-hot: all
+mismatch-ss-hot: mismatch-ss-hot-tavbuf pga-mismatch-ss-hot
+
+mismatch-ss-hot-tavbuf: all
 	@echo "running the sp and wake mismatch rows at ss_hot"
 	signoff sim $(CONFIG) sp wake --corner ss_hot --out build/mismatch | tee build/mismatch.txt
 	$(PYTHON) mk/values_table.py build/mismatch/spec/values.csv doc/mismatch_ss_hot.rst \

@@ -2,8 +2,10 @@
 
 # Give DATASHEET_RUNS as a signoff output folder (spec/sp/CORNER, spec/values.csv) to use other
 # runs than those of signoff run, and WAKE_RUNS where the wake run at tt is kept apart.
+# PGA_RUNS is the variant's output folder in the same way.
 DATASHEET_RUNS ?= build/signoff/tavbuf
 WAKE_RUNS ?= $(DATASHEET_RUNS)
+PGA_RUNS ?= build/signoff/tavbuf_pga
 TOUCHSTONE_DIR ?= build/touchstone
 NOISE_SWEEP_RUNS ?= build/datasheet/noise
 COMPRESSION ?= build/model/compression.csv
@@ -16,9 +18,10 @@ NOISE_SWEEP := noise v(port_out) vsrc_in dec 20 3meg 3g 1
 
 .PHONY: touchstone noise-sweep datasheet
 
-# Two-port files of the five corners
+# Two-port files of the five corners, and of each gain code of the variant
 touchstone:
 	$(PYTHON) -m tavbuf.touchstone --runs $(DATASHEET_RUNS) --out $(TOUCHSTONE_DIR)
+	$(PYTHON) -m tavbuf.touchstone --top tavbuf_pga --runs $(PGA_RUNS) --out $(TOUCHSTONE_DIR)
 
 # Widen the noise bench's one point to a sweep
 # Select the spectrum plot before wrdata, because a sweep leaves the integrated noise

@@ -2,9 +2,12 @@
 
 PGA_CONFIG := signoff/tavbuf_pga.toml
 PGA_CORNERS := tt,ss_cold,ss_hot,ff_cold,ff_hot
+
+# Runs at once outside CI
+PGA_JOBS ?= 3
 CODE ?= 3
 
-.PHONY: pga-sizing pga-sizing-corners pga-typical pga-corners pga-mismatch-ss-hot
+.PHONY: pga-sizing pga-sizing-corners pga-typical pga-corners pga-mismatch-ss-hot pga-crossings pga-results
 
 # Sizing report of one code at typical, equations and nodal solution against the sizing deck
 # Give COMPARE as the post.log of an sp run at the same code to add the bench's column.
@@ -28,7 +31,35 @@ pga-corners: all
 	signoff sim $(PGA_CONFIG) sp --corner $(PGA_CORNERS) --samples 0 -j 2 --out build/pga_corners \
 	  | tee build/pga_corners.txt
 
-# The sp mismatch rows of code 0 at ss_hot, with the fixed seeds of signoff
+# Crossings of the specification's ranges, codes 0 to 3 on sp and codes 0 and 3 on the wake
+PGA_NETLIST_NOTE := The bias is its extracted netlist of make extracted, and the variant's core, \
+  the preset and the gate drives are schematic, which is why signoff labels the runs schematic.
+PGA_CROSSINGS_NOTE := These figures come from make pga-crossings (benches/crossings/crossings_pga.toml), \
+  one run of each bench at each corner and code. A column named code=N holds the rows at that code. \
+  $(PGA_NETLIST_NOTE) The stretch bandwidth row binds at tt only.
+PGA_MISMATCH_NOTE := These figures come from make pga-mismatch-ss-hot \
+  (benches/mismatch/mismatch_pga.toml), with the fixed seeds of signoff, the locked rows at code 0 \
+  and the rows named code3 at code 3. $(PGA_NETLIST_NOTE)
+pga-crossings: all
+	@echo "running sp, startup and wake of Tavbuf-PGA at $(CROSSINGS)"
+	signoff sim benches/crossings/crossings_pga.toml sp startup wake --corner $(CROSSINGS) \
+	  --samples 0 -j $(PGA_JOBS) --out build/pga_crossings | tee build/pga_crossings.txt
+	$(PYTHON) mk/values_table.py build/pga_crossings/spec/values.csv doc/crossings_pga.rst \
+	  "Crossings of Tavbuf-PGA" "$(PGA_CROSSINGS_NOTE)" build/pga_crossings.txt
+
+# The sp and wake mismatch rows at ss_hot at codes 0 and 3, with the fixed seeds of signoff
 pga-mismatch-ss-hot: all
-	@echo "running the sp mismatch rows of Tavbuf-PGA at ss_hot"
-	signoff sim $(PGA_CONFIG) sp --corner ss_hot -j 2 --out build/pga_mismatch | tee build/pga_mismatch.txt
+	@echo "running the sp and wake mismatch rows of Tavbuf-PGA at ss_hot, codes 0 and 3"
+	signoff sim benches/mismatch/mismatch_pga.toml sp wake --corner ss_hot -j $(PGA_JOBS) \
+	  --out build/pga_mismatch | tee build/pga_mismatch.txt
+	$(PYTHON) mk/values_table.py build/pga_mismatch/spec/values.csv doc/mismatch_ss_hot_pga.rst \
+	  "Mismatch of Tavbuf-PGA at ss_hot" "$(PGA_MISMATCH_NOTE)" build/pga_mismatch.txt
+
+# Datasheet table and curves of the variant from a signoff output folder, CI's by default
+# Give PGA_NOISE_RUNS and PGA_GAIN_CHANGE_RUNS where the noise runs and the gain-change run at tt
+# are kept apart.
+PGA_NOISE_RUNS ?= $(PGA_RUNS)
+PGA_GAIN_CHANGE_RUNS ?= $(PGA_RUNS)
+pga-results:
+	$(PYTHON) -m tavbuf.pga_results --runs $(PGA_RUNS) --noise-runs $(PGA_NOISE_RUNS) \
+	  --gain-change-runs $(PGA_GAIN_CHANGE_RUNS) --table doc/pga_results.rst --plots $(PLOTS_DIR)

@@ -50,10 +50,14 @@ def table(records):
 
 
 def printed(path):
-    """Figures from lines such as 'wake tt: t_settle_ns=109.75, gain_db=14.97'."""
+    """Figures from lines such as 'wake tt: t_settle_ns=109.75, gain_db=14.97'.
+
+    A run of a row's `at` key names its parameter after the corner, as in 'sp tt code=3: ...',
+    and a mismatch run its sample, as in 'sp ss_hot sample 3: ...'.
+    """
     figures = {}
     places = []
-    pattern = re.compile(r"^(\w+) (\w+): (\w+=[^,]+(, \w+=[^,]+)*)$")
+    pattern = re.compile(r"^(\w+) (\w+(?: \w+=[\w.-]+| sample \d+)*): (\w+=[^,]+(, \w+=[^,]+)*)$")
     for line in Path(path).read_text(encoding="ascii").splitlines():
         match = pattern.match(line.strip())
         if not match:

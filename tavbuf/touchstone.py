@@ -9,13 +9,20 @@ import numpy as np
 import skrf
 
 from . import measure, wrdata
-from .post_sp import read_sweeps
+from .post_sp import applied_code, read_sweeps
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 IMPEDANCE = 50.0
 CONDITIONS = re.compile(r"^\* run at (\w+), (-?[0-9.]+) V, (-?[0-9.]+) C((, \w+ \w+)*)\s*$")
 NUMBER = "{:.10e}"
 CELL_LINE = re.compile(r"^\* (tavbuf_\w+)(, extracted by .+)?\s*$")
+
+# Tops and their gain codes
+TITLES = {"tavbuf": "Tavbuf", "tavbuf_pga": "Tavbuf-PGA"}
+CODES = (0, 1, 2, 3)
+
+# signoff's folder for a run of a row's `at` key, spec/BENCH/tt_code_1
+AT_FOLDER = "{corner}_code_{code}"
 
 
 class TouchstoneError(RuntimeError):
@@ -30,6 +37,30 @@ def run_folder(runs, bench, corner):
     if not folder.is_dir():
         raise TouchstoneError(f"no {bench} run at {corner}: {folder} is missing")
     return folder
+
+
+def code_folder(runs, bench, corner, code):
+    """A code's run folder of the variant. Code 0 is the deck's default, run for the locked rows."""
+    if code == 0:
+        return run_folder(runs, bench, corner)
+    folder = Path(runs) / "spec" / bench / AT_FOLDER.format(corner=corner, code=code)
+    if not folder.is_dir():
+        raise TouchstoneError(f"no {bench} run of code {code} at {corner}: {folder} is missing")
+    return folder
+
+
+def checked_code_folder(runs, corner, code):
+    """A code's sp run folder, refused unless the sequencer applied that code in it."""
+    folder = code_folder(runs, "sp", corner, code)
+    applied = applied_code(folder / "sp_code.txt")
+    if applied != code:
+        raise TouchstoneError(f"{folder}: the sequencer applied code {applied}, not {code}")
+    return folder
+
+
+def file_stem(top, corner, code=None):
+    """A two-port's name, as tavbuf_tt or tavbuf_pga_code1_tt."""
+    return f"{top}_{corner}" if code is None else f"{top}_code{code}_{corner}"
 
 
 def conditions(folder):
@@ -100,18 +131,19 @@ def s_parameters(folder):
     return frequency, matrix
 
 
-def network(folder, corner):
+def network(folder, corner, top="tavbuf", code=None):
     """A scikit-rf two-port of a run, with its conditions and netlists as comments."""
     frequency, matrix = s_parameters(folder)
+    title = TITLES[top] + " S-parameters" + (f" of gain code {code}" if code is not None else "")
     comments = "\n".join([
-        f" Tavbuf S-parameters at {corner} ({describe(conditions(folder))})",
+        f" {title} at {corner} ({describe(conditions(folder))})",
         f" From the sp bench run in {folder}",
         f" {netlist_note(folder)}",
         " The ports are the sp bench's 50-ohm terminations, so its blocking capacitors and",
         " pad capacitance are inside the two-port.",
     ])
     return skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"), s=matrix,
-                        z0=IMPEDANCE, name=f"tavbuf_{corner}", comments=comments)
+                        z0=IMPEDANCE, name=file_stem(top, corner, code), comments=comments)
 
 
 def write(two_port, path):
@@ -134,37 +166,59 @@ def write(two_port, path):
     return back
 
 
+def parse_codes(text, top):
+    """Gain codes to convert, [None] for the fixed IP, whose runs have no code."""
+    if top == "tavbuf":
+        if text:
+            raise TouchstoneError("the fixed Tavbuf has no gain code")
+        return [None]
+    words = [word for word in (text or ",".join(str(code) for code in CODES)).split(",") if word]
+    if not words or any(word not in {str(code) for code in CODES} for word in words):
+        raise TouchstoneError(f"codes {text!r} are not gain codes 0 to 3")
+    return [int(word) for word in dict.fromkeys(words)]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff/tavbuf",
                         help="signoff output folder that holds spec/sp/CORNER")
     parser.add_argument("--out", default="build/touchstone", help="folder for the .s2p files")
     parser.add_argument("--corners", default=",".join(CORNERS), help="corners, with commas between")
+    parser.add_argument("--top", default="tavbuf", choices=sorted(TITLES),
+                        help="the IP whose runs these are")
+    parser.add_argument("--codes", help="gain codes of the variant's runs, with commas between")
     arguments = parser.parse_args()
     try:
-        # Find every corner's run before writing any file
         corners = [corner for corner in arguments.corners.split(",") if corner]
         if not corners:
             raise TouchstoneError("no corner given")
+        codes = parse_codes(arguments.codes, arguments.top)
+
+        # Find every run before writing any file
         folders = {}
         missing = []
         for corner in corners:
-            try:
-                folders[corner] = run_folder(arguments.runs, "sp", corner)
-            except TouchstoneError as error:
-                missing.append(str(error))
+            for code in codes:
+                try:
+                    if code is None:
+                        folders[(corner, code)] = run_folder(arguments.runs, "sp", corner)
+                    else:
+                        folders[(corner, code)] = checked_code_folder(arguments.runs, corner, code)
+                except (TouchstoneError, wrdata.WrdataError, measure.MeasureError) as error:
+                    missing.append(str(error))
         if missing:
             raise TouchstoneError("; ".join(missing))
 
-        # Convert every corner before writing any file
-        networks = {corner: network(folder, corner) for corner, folder in folders.items()}
+        # Convert every run before writing any file
+        networks = {key: network(folder, key[0], arguments.top, key[1]) for key, folder in folders.items()}
 
-        # Write each corner
-        for corner, two_port in networks.items():
-            path = Path(arguments.out) / f"tavbuf_{corner}.s2p"
+        # Write each run
+        for (corner, code), two_port in networks.items():
+            path = Path(arguments.out) / f"{file_stem(arguments.top, corner, code)}.s2p"
             back = write(two_port, path)
             s21 = measure.value_at(back.f, measure.db(back.s[:, 1, 0]), 100e6)
-            print(f"touchstone: {corner}: wrote {path}, {len(back.f)} points from "
+            which = corner if code is None else f"{corner} code {code}"
+            print(f"touchstone: {which}: wrote {path}, {len(back.f)} points from "
                   f"{back.f[0] / 1e6:g} MHz to {back.f[-1] / 1e9:g} GHz, read back, "
                   f"S21 at 100 MHz {s21:.3f} dB")
     except (TouchstoneError, wrdata.WrdataError, measure.MeasureError) as error:

@@ -175,3 +175,90 @@ def test_missing_corner_fails_before_writing(tmp_path):
     assert result.returncode != 0
     assert "no sp run at ff_hot" in result.stderr
     assert not (tmp_path / "out").exists()
+
+
+# The variant's runs at each gain code
+# Code 0 is the deck's default run in spec/sp/CORNER, and codes 1 to 3 are the runs of the
+# rows' `at` key in spec/sp/CORNER_code_N. Each holds the code that the sequencer applied.
+
+def code_levels(path, code, supply=1.8):
+    levels = [supply * (code % 2), supply * (code // 2)]
+    header = "vdd v(xdut.code0) vdd v(xdut.code1) vdd v(vdd)"
+    path.write_text(header + "\n" + " ".join(f"{supply:.6e} {value:.6e}" for value in levels + [supply]) + "\n")
+
+
+def write_code_run(runs, corner, code, two_port, applied=None):
+    name = corner if code == 0 else f"{corner}_code_{code}"
+    folder = write_run(runs, name, two_port)
+    (folder / "run.sp").write_text(f"* run at {corner}, 1.8 V, 27 C\n.include cells.spice\n")
+    (folder / "cells.spice").write_text("* The cells of bench sp\n* tavbuf_pga_core\n"
+                                        "* tavbuf_bias, extracted by the project\n")
+    code_levels(folder / "sp_code.txt", code if applied is None else applied)
+    return folder
+
+
+def convert_variant(runs, out, corners="tt", codes=None):
+    command = [sys.executable, "-m", "tavbuf.touchstone", "--top", "tavbuf_pga", "--runs", str(runs),
+               "--out", str(out), "--corners", corners]
+    if codes is not None:
+        command += ["--codes", codes]
+    return subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+
+def test_variant_writes_each_code(tmp_path):
+    pads = {0: through, 1: attenuator, 2: l_pad, 3: unilateral}
+    for code, two_port in pads.items():
+        write_code_run(tmp_path / "runs", "tt", code, two_port)
+    result = convert_variant(tmp_path / "runs", tmp_path / "out")
+    print(result.stdout, end="")
+    assert result.returncode == 0, result.stderr
+
+    # Each code's file holds its own run
+    for code, two_port in pads.items():
+        path = tmp_path / "out" / f"tavbuf_pga_code{code}_tt.s2p"
+        text = path.read_text()
+        assert f"Tavbuf-PGA S-parameters of gain code {code} at tt" in text
+        assert "tavbuf_bias extracted, tavbuf_pga_core schematic" in text
+        network = skrf.Network(str(path))
+        s11, s21, s12, s22 = KNOWN[two_port.__name__][1]()
+        assert np.allclose(network.s[:, 1, 0], s21, rtol=0, atol=1e-9)
+        assert np.allclose(network.s[:, 0, 0], s11, rtol=0, atol=1e-9)
+    assert "tt code 3: wrote" in result.stdout
+
+
+def test_variant_code_other_than_its_folder_fails(tmp_path):
+    for code in range(4):
+        write_code_run(tmp_path / "runs", "tt", code, through, applied=1 if code == 2 else None)
+    result = convert_variant(tmp_path / "runs", tmp_path / "out")
+    print(result.stderr, end="")
+    assert result.returncode != 0
+    assert "applied code 1, not 2" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+def test_variant_missing_code_fails_before_writing(tmp_path):
+    for code in (0, 1, 2):
+        write_code_run(tmp_path / "runs", "tt", code, through)
+    result = convert_variant(tmp_path / "runs", tmp_path / "out")
+    print(result.stderr, end="")
+    assert result.returncode != 0
+    assert "no sp run of code 3 at tt" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("codes", ["4", "1,x", ","])
+def test_variant_unknown_code_fails(tmp_path, codes):
+    for code in range(4):
+        write_code_run(tmp_path / "runs", "tt", code, through)
+    result = convert_variant(tmp_path / "runs", tmp_path / "out", codes=codes)
+    assert result.returncode != 0
+    assert "not gain codes" in result.stderr
+
+
+def test_fixed_ip_takes_no_code(tmp_path):
+    write_run(tmp_path / "runs", "tt", through)
+    result = subprocess.run([sys.executable, "-m", "tavbuf.touchstone", "--runs", str(tmp_path / "runs"),
+                             "--out", str(tmp_path / "out"), "--corners", "tt", "--codes", "1"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "has no gain code" in result.stderr
