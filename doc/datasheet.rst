@@ -331,6 +331,20 @@ The curves come from the runs that ``make datasheet`` names in each plot's capti
 .. image:: plots/compression.png
 .. image:: layout.png
 
+Touchstone files
+----------------
+
+``make touchstone`` writes a two-port Touchstone file for each corner of Tavbuf,
+build/touchstone/tavbuf_CORNER.s2p, and one for each gain code at each corner of Tavbuf-PGA,
+build/touchstone/tavbuf_pga_codeN_CORNER.s2p, from the sp runs of a signoff output folder
+(CI's by default, or give DATASHEET_RUNS and PGA_RUNS). Each file holds S11, S21, S12 and S22
+as real and imaginary parts at 50 ohms, from 1 MHz to 10 GHz at 100 points a decade. Its
+comment lines name the corner, the run folder and which cells were simulated as extracted or
+schematic. The ports are the sp bench's 50-ohm terminations, so the bench's 1 pF pads and 1 nF
+blocking capacitors are inside the two-port. For the variant, the script refuses a run in
+which the sequencer applied another code than the run's folder names. The files are written
+into build/ and are not kept in the repository.
+
 Departures from the published design
 ------------------------------------
 
@@ -365,3 +379,193 @@ Departures from the published design
      - The radio is duty-cycled. The published amplifier is always on, and a plain power
        switch would let the blocking capacitors drift, so the first microseconds after
        enable would be lost to their recharge.
+
+Tavbuf-PGA, the gain-code variant
+---------------------------------
+
+Tavbuf-PGA (top cell tavbuf_pga in cells/tavbuf_pga.spice) is Tavbuf with a two-bit gain
+code. It shares the bias, the presets, the gate drives and the sequencer with Tavbuf, and has
+its own core, tavbuf_pga_core. Code 0 is the full gain and meets every row of the
+specification. Codes 1, 2 and 3 lower the gain by nominal steps of 3, 6 and 9 dB and keep both
+ports matched.
+
+Two things change the gain. A second RF2 branch of 250 ohms joins RF2 from code 1 on, through
+100 pF of MIM capacitor that blocks its DC. M3 is split into four parts of 340, 200, 280 and
+180 um, and each code switches the AC drive off one more part. A part that is switched out
+keeps its gate at the DC level of tapx through a filtered copy of that node, so every code
+draws the same DC currents as code 0 and holds every port and inner level of code 0 (``make
+headroom``). The keepers, the fast-charge buffer and the output preset therefore serve every
+code unchanged. tavbuf_pga_ctrl decodes the applied code into the switches' gate pairs with
+kit cells.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - gain0, gain1
+     - input
+     - gain code, bit 0 and bit 1, static CMOS levels, asynchronous, synchronised inside
+   * - others
+     -
+     - as Tavbuf
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code
+     - Nominal gain below code 0
+     - RF2 branch
+     - Parts of M3 switched out
+   * - 0
+     - 0 dB
+     - open
+     - none
+   * - 1
+     - 3 dB
+     - closed
+     - 200 um
+   * - 2
+     - 6 dB
+     - closed
+     - 200 and 280 um
+   * - 3
+     - 9 dB
+     - closed
+     - 200, 280 and 180 um
+
+Using the code in an AGC loop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+You may change gain0 and gain1 at any time. The sequencer samples them on its gated clock,
+synchronises them in two flops and applies a code only after two equal samples, so a change
+of both bits that reaches the pins on different edges never applies a third code. Hold each
+new code for at least three clock periods (30 ns), or it may never be applied.
+
+A change while the amplifier runs goes through a short charge window, as the wake does. The
+old gain stays in force, and ready stays high, until the code is applied. Then ready falls, the
+fast-charge buffer presets the input again for 40 ns, and ready rises once the new gain has
+settled. The output stays unmuted. The times run from the code's edge at the pins, taken just
+after a clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Time after the code's edge
+     - Event
+   * - 40 ns
+     - the code is applied, ready falls and charge rises
+   * - 80 ns
+     - charge falls, and the tone is within 1 dB of the new gain from the next period
+   * - 100 ns
+     - ready rises
+
+While charge is high the buffer holds the input, so the tone passes at a changing gain and
+drops well below either code's gain near the end of the window (see the gain-change curve
+below). Read your level detector only while ready is high, and make the next decision after
+ready has risen again, so that a loop steps at most once every 100 ns. A new code that arrives
+during a change's window restarts the window at the new code.
+
+While en is low the sequencer's clock is gated off and the pins are not sampled. Set the code
+for the next burst before you raise en and hold it. The sequencer samples the pins in the
+first clock periods of the wake and applies the code before amp_on, so the wake runs at the
+new code with no extra charge window, and ready rises at the wake's usual time. A code
+change in power-down therefore costs nothing, neither current nor time. The wake at code 3
+is judged by the variant's own wake rows at the five corners. After rst_n the applied code is
+0 until the pins have been sampled in the power-on charge.
+
+Figures at each code
+~~~~~~~~~~~~~~~~~~~~
+
+The tables below are generated by ``make pga-results`` from a signoff output folder of
+signoff/tavbuf_pga.toml (PGA_RUNS, CI's build/signoff/tavbuf_pga by default). This edition
+comes from runs made for the datasheet on the variant's schematic core with the extracted
+bias, not yet from CI's run. The sp runs are ``signoff sim signoff/tavbuf_pga.toml sp noise
+--corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 --out build/pga_runs``. At ff_cold
+ngspice gives no sound noise figure (Design failures, Noise figure at ff_cold gives no value),
+so the noise figures come from the same command without ff_cold into build/pga_noise. The
+noise figure is taken at the simulation temperature of each corner against the 50-ohm
+source, and the rows judge it at tt only. Every code meets its step, match, bandwidth,
+peaking and stability rows at the five corners. Code 0 misses the specification's stretch
+goals at tt, the bandwidth of 1500 MHz and the noise figure of 5 dB, and the lower codes
+have a higher noise figure still.
+
+.. include:: pga_results.rst
+
+The variant's figures at the crossings of the specification's ranges are in "Crossings of
+Tavbuf-PGA" (``make pga-crossings``), and its mismatch samples at ss_hot at codes 0 and 3 in
+"Mismatch of Tavbuf-PGA at ss_hot" (``make pga-mismatch-ss-hot``). Every mismatch sample there
+meets its row at both codes. At the crossings every code holds its sp rows, and two things
+are open. At ff_rc_high the supply current at code 3
+settles over about a microsecond after a slow supply ramp, because the quiet node's
+capacitors sit on vdd (Design failures, Supply current at code 3 after a slow supply ramp).
+At codes 1 to 3 a supply change slower than the quiet node's filter therefore moves M3's
+current for that time, so give the IP a supply that settles before you use the lower codes.
+At ss_rc_low the wake bench reads code 3 as a dead amplifier although its gain settles at the
+usual time (Design failures, Wake time of code 3 read as the run length at ss_rc_low).
+
+Curves at each code
+~~~~~~~~~~~~~~~~~~~
+
+The S-parameter curves come from the sp runs at tt in build/pga_runs, and the gain-change
+curve from ``signoff sim signoff/tavbuf_pga.toml gain_change --corner tt --out build/pga_gc``,
+in which the pins step through the codes 0, 2, 0, 1, 3 and 1 under a -30 dBm tone at
+100 MHz. ``make pga-results`` draws them with the table.
+
+.. image:: plots/pga_s21.png
+.. image:: plots/pga_s11.png
+.. image:: plots/pga_s22.png
+.. image:: plots/pga_gain_change.png
+
+Departures from a variant that switches RF2 alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan for the variant was to switch RF2. Every element of this amplifier carries DC, so
+the variant was solved for DC and small-signal together, and it departs from that plan as
+below. The reasons cite the design failures record, section Gain variant, and the
+architecture's section on the programmable-gain variant.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Departure
+     - Reason
+   * - A second RF2 branch of 250 ohms joins RF2 through a 100 pF MIM capacitor, in place of
+       shorting units of RF2
+     - RF2 carries 3.2 mA of DC. Shorting one of its units gave only 0.3 dB and moved rf_out
+       by 44 to 65 mV against the output keeper's 45 mV. The capacitor keeps the branch out
+       of the DC path, so every code keeps code 0's levels.
+   * - Most of each step comes from switching off parts of M3
+     - RF2 lowers the output resistance with the gain, and only a lower loop gain holds S22.
+       The branch alone gave 1.5 to 1.9 dB with S22 at -10.0 dB at ff_cold, and a lower
+       branch resistance that gave 3 dB took the match to -7.5 dB. 250 ohms is the largest
+       share of the first step that leaves code 1 a match margin.
+   * - A part of M3 that is switched out keeps its gate at the DC level of tapx, from a
+       filtered copy of tapx (the quiet node, 100 kohm and about 6 pF)
+     - A part that is simply turned off would change M3's current and every DC level with it.
+       The filter's corner sits near 270 kHz, because a corner near 4 MHz let the parts
+       amplify at 10 MHz and gave up to 3.3 dB of peaking at code 3. A switch joins the quiet
+       node to tapx in each charge window, since the filter alone takes about 1 us to follow
+       tapx at a wake.
+   * - No switch on d1, RDD1, RF1 or RDD2, and the fixed Tavbuf stays unswitched
+     - A switch on d1 costs code 0 bandwidth and match at ss_hot. RDD1 and RF1 sit inside the
+       input's DC loop and would move d1 and tapx, and with them the preset's charge target.
+       RDD2 cannot be raised by a switch at its 9 mA. The shared preset therefore needs no
+       copy that follows the code.
+   * - The branch's switches sit on s1's side of the capacitor, two nfet_01v8 in series, one
+       driven by the code and one by amp_on, with a bleeder to vss
+     - At rf_out's DC level a switch of 100 um still had 274 ohms at ss_cold, while near s1
+       two switches stay under a tenth of the branch at every corner. The switch on amp_on
+       opens the branch in power-down, where s1 rises to rf_out's level and a closed branch
+       would let the capacitor lose its charge and recharge it at the wake.
+   * - The switches from tapx to the parts' gates sit in isolated p-wells with their bodies on
+       tapx, at a quarter of their parts' widths
+     - With their bodies on vss and at 12 % of their parts, code 0 lost about 150 MHz of
+       bandwidth at ss_hot. The p-wells remove the body effect and a junction from tapx.
+   * - A running change runs a 40 ns charge window with ready low
+     - The architecture asks for a charge window at a running change, so that the input's
+       level is preset again before the new gain is used. The window is 40 ns, not the wake's
+       60 ns, because the 60 ns window's synthesised sequencer did not leave its power-on
+       charge in the idle bench (Design failures, Gain variant sequencing, Gain drifting
+       after a running change at ss_cold).

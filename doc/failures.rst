@@ -332,6 +332,26 @@ Idle bench timed out in CI
    still falls slowly at the end of the record (4.69 uA from 800 to 850 ns, 4.64 uA from
    900 to 950 ns), so the 800 to 1000 ns window reads a little high.
 
+Noise figure at ff_cold gives no value (open)
+   On Tavbuf-PGA at ff_cold, at every code, ngspice writes the channel noise of the footers
+   MF1, MF2 and MF3 as not-a-number in the noise bench's device list, so the noise post step
+   fails and signoff gives the noise rows no value (``signoff sim signoff/tavbuf_pga.toml sp
+   noise`` at the five corners, build/pga_runs). The footers sit in deep triode, and this
+   happens only with fast devices at -40 C. ngspice still writes a finite total output noise,
+   but with three devices' channel noise undefined it is not trusted, so no noise figure is
+   given at ff_cold. The rows judge the noise at tt, where the run is sound, and the
+   datasheet's table takes the other three corners from a run without ff_cold
+   (build/pga_noise). The fixed Tavbuf's noise bench was not run at ff_cold.
+
+Wake time of code 3 read as the run length at ss_rc_low (open)
+   At the crossing ss_rc_low (slow devices, 1.62 V, 85 C, low passives) the wake bench at
+   code 3 printed 1350 ns, the run length, because its settled gain of 2.93 dB lies under the
+   post step's live-amplifier floor of 12 dB less 3 dB a code, 3 dB at code 3. Code 0 reads
+   12.14 dB there and code 3 is 9.21 dB below it. The period gains of that run settle at
+   109.75 ns, as at code 0, with 0.06 dB left in the window after 150 ns
+   (``make pga-crossings``). The floor assumes nominal steps, so a code whose step is larger
+   than nominal at a corner near the 12 dB limit reads as a dead amplifier.
+
 Model
 -----
 
@@ -456,6 +476,21 @@ RF2 alone does not give the first step with match
    branch lowers the output resistance with the gain, and only a lower loop gain holds S22, so
    every code takes part of its step from M3. The branch stays at 250 ohms, the largest share
    that leaves code 1 a match margin (-11.1 dB at ff_cold with the first part of M3 out).
+
+Supply current at code 3 after a slow supply ramp (open)
+   At the crossing ff_rc_high (fast devices, 1.98 V, -40 C, high passives) the start-up bench
+   at code 3 read the supply current 4.14 % above the enabled operating point in its first
+   window, 1.5 to 2 us after the 10 us supply ramp, against 2 %. Code 0 read 0.04 % there, and
+   code 3 read 0.22 to 0.49 % at the three other crossings (``make pga-crossings``). The
+   current peaks at 18.1 mA at the end of the ramp and falls towards 14.2 mA with a time
+   constant of about 0.7 us. A probe of the same deck showed the cause. The quiet node's gate
+   capacitors sit on vdd, so the ramp lifts the quiet node, and with it the gates of the parts
+   of M3 that are switched out, 139 mV above tapx, and the 100 kohm filter returns it only
+   slowly (31 mV above tapx 1.5 us after the ramp). The bench holds charge low through the
+   ramp, so the charge switch does not join the node to tapx. The same coupling lets a supply
+   step below the filter's corner move M3's current at codes 1 to 3. The five locked corners
+   were not run at code 3 in this bench. A fix belongs in the core, for example capacitors on
+   vss for the quiet node.
 
 Wake glitch and analysis
 ------------------------

@@ -32,6 +32,7 @@ pga-corners: all
 	  | tee build/pga_corners.txt
 
 # Crossings of the specification's ranges, codes 0 to 3 on sp and codes 0 and 3 on the wake
+# The table is written also when a row misses, and the target then fails with signoff's status.
 PGA_NETLIST_NOTE := The bias is its extracted netlist of make extracted, and the variant's core, \
   the preset and the gate drives are schematic, which is why signoff labels the runs schematic.
 PGA_CROSSINGS_NOTE := These figures come from make pga-crossings (benches/crossings/crossings_pga.toml), \
@@ -43,17 +44,17 @@ PGA_MISMATCH_NOTE := These figures come from make pga-mismatch-ss-hot \
 pga-crossings: all
 	@echo "running sp, startup and wake of Tavbuf-PGA at $(CROSSINGS)"
 	signoff sim benches/crossings/crossings_pga.toml sp startup wake --corner $(CROSSINGS) \
-	  --samples 0 -j $(PGA_JOBS) --out build/pga_crossings | tee build/pga_crossings.txt
+	  --samples 0 -j $(PGA_JOBS) --out build/pga_crossings | tee build/pga_crossings.txt; status=$$?; \
 	$(PYTHON) mk/values_table.py build/pga_crossings/spec/values.csv doc/crossings_pga.rst \
-	  "Crossings of Tavbuf-PGA" "$(PGA_CROSSINGS_NOTE)" build/pga_crossings.txt
+	  "Crossings of Tavbuf-PGA" "$(PGA_CROSSINGS_NOTE)" build/pga_crossings.txt && exit $$status
 
 # The sp and wake mismatch rows at ss_hot at codes 0 and 3, with the fixed seeds of signoff
 pga-mismatch-ss-hot: all
 	@echo "running the sp and wake mismatch rows of Tavbuf-PGA at ss_hot, codes 0 and 3"
 	signoff sim benches/mismatch/mismatch_pga.toml sp wake --corner ss_hot -j $(PGA_JOBS) \
-	  --out build/pga_mismatch | tee build/pga_mismatch.txt
+	  --out build/pga_mismatch | tee build/pga_mismatch.txt; status=$$?; \
 	$(PYTHON) mk/values_table.py build/pga_mismatch/spec/values.csv doc/mismatch_ss_hot_pga.rst \
-	  "Mismatch of Tavbuf-PGA at ss_hot" "$(PGA_MISMATCH_NOTE)" build/pga_mismatch.txt
+	  "Mismatch of Tavbuf-PGA at ss_hot" "$(PGA_MISMATCH_NOTE)" build/pga_mismatch.txt && exit $$status
 
 # Datasheet table and curves of the variant from a signoff output folder, CI's by default
 # Give PGA_NOISE_RUNS and PGA_GAIN_CHANGE_RUNS where the noise runs and the gain-change run at tt

@@ -213,7 +213,7 @@ def plot_codes(figures, folders, runs, out, key, title, name):
         axes.set_ylim(-5, 20)
     else:
         axes.plot([50e6, 500e6], [-10, -10], **LIMIT_STYLE, label="at every code: -10 dB from 50 to 500 MHz")
-        axes.set_ylim(-35, 0)
+        axes.set_ylim(-45, 0)
     settings = conditions(folders[("tt", 0)])
     finish(axes, f"{title} (dB)",
            f"Tavbuf-PGA {title} of each gain code at tt ({settings['vdd']:g} V, {settings['temperature']:g} C)",

@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tavbuf import measure, pga_results, post_noise, post_sp
+from tavbuf import measure, pga_results, post_gain_change, post_noise, post_sp
 from tavbuf.datasheet_plots import PlotError
 from tavbuf.touchstone import CODES, CORNERS, TouchstoneError
 
@@ -229,3 +229,65 @@ def test_pga_results_target_takes_the_run_folders():
     assert result.returncode == 0, result.stderr
     assert ("tavbuf.pga_results --runs build/ci_pga --noise-runs build/ci_pga --gain-change-runs build/ci_pga"
             in " ".join(result.stdout.replace("\\\n", " ").split()))
+
+
+# Gain-change curve from a written record
+
+def gain_change_run(runs):
+    """A gain-change record of the bench's form, each code 3 dB below the last, settling 80 ns after its edge."""
+    folder = runs / "spec" / "gain_change" / "tt"
+    folder.mkdir(parents=True)
+    (folder / "run.sp").write_text("* run at tt, 1.8 V, 27 C\n.include cells.spice\n")
+    (folder / "cells.spice").write_text("* The cells of bench gain_change\n* tavbuf_pga_core\n")
+    time = np.arange(0, 29501) * 0.1e-9
+    edges = [950.2e-9 + 400e-9 * index for index in range(5)]
+    codes = [0, 2, 0, 1, 3, 1]
+
+    # Code at the pins, and the gain it sets 80 ns later
+    segment = np.searchsorted(edges, time, side="right")
+    pins = np.array(codes)[segment]
+    applied = np.array(codes)[np.searchsorted(np.array(edges) + 80e-9, time, side="right")]
+    gain = 10.0 ** ((15.0 - 3.0 * applied) / 20.0)
+    tone = np.sin(2 * math.pi * 100e6 * time)
+    source = 0.02 * tone
+    load = 0.01 * gain * tone
+    enable = np.where(time > 700.3e-9, SUPPLY, 0.0)
+    charge = np.zeros_like(time)
+    ready = np.where(time > 850e-9, SUPPLY, 0.0)
+    for edge in edges:
+        charge[(time > edge + 40e-9) & (time <= edge + 80e-9)] = SUPPLY
+        ready[(time > edge + 40e-9) & (time <= edge + 100e-9)] = 0.0
+    amp_on = np.where(time > 750e-9, SUPPLY, 0.0)
+    mute = np.where(time > 820e-9, 0.0, SUPPLY)
+    columns = [enable, source, load, amp_on, charge, mute, ready, SUPPLY * (pins % 2), SUPPLY * (pins // 2)]
+    header = "time " + " ".join(post_gain_change.NAMES)
+    rows = np.column_stack([time] + columns)
+    np.savetxt(folder / "gain_change.txt", rows, fmt="%.9e", header=header, comments="")
+    return folder
+
+
+def gain_change_values(runs, shift=0.0):
+    found = post_gain_change.figures(runs / "spec" / "gain_change" / "tt", SUPPLY)
+    (runs / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\n"
+        f"gain_change,tt,{found['t_change_ns'] + shift:.6g},ns,schematic\n"
+        f"gain_change_load,tt,{found['load_step_mv']:.6g},mV,schematic\n"
+        f"gain_change_glitch,tt,{found['glitch_mv']:.6g},mV,schematic\n")
+    return found
+
+
+def test_gain_change_curve_is_drawn(tmp_path):
+    gain_change_run(tmp_path)
+    found = gain_change_values(tmp_path)
+    assert found["t_change_ns"] == pytest.approx(80.0, abs=10.0)
+    path = pga_results.plot_gain_change(tmp_path, tmp_path / "plots")
+    assert path.name == "pga_gain_change.png"
+    assert path.stat().st_size < 80_000
+
+
+def test_gain_change_of_another_run_fails(tmp_path):
+    gain_change_run(tmp_path)
+    gain_change_values(tmp_path, shift=10.0)
+    with pytest.raises(PlotError, match="gain_change at tt"):
+        pga_results.plot_gain_change(tmp_path, tmp_path / "plots")
+    assert not (tmp_path / "plots").exists()

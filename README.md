@@ -231,7 +231,10 @@ The sequencer samples the gain pins on its gated clock, synchronises them in two
 applies a code only after two equal samples, so that a skewed change of both bits never
 applies a third code. A code taken in power-down is applied before amp_on of the next wake.
 A change while running drops ready and runs a charge window as the wake does. The times
-below run from the code's edge at the pins, taken just after a clock edge.
+below run from the code's edge at the pins, taken just after a clock edge. The datasheet's
+section "Tavbuf-PGA, the gain-code variant" says how to use the code in an AGC loop and gives
+each code's figures at the five corners, its curves and the departures from a variant that
+switches RF2 alone.
 
 | Time after the code's edge | Event |
 |---|---|
@@ -315,20 +318,22 @@ To run the tests, including the model's known-answer check in both simulators:
 | `python3 -m tavbuf.sizing --corners` | the same figures at the five corners |
 | `make node-caps` | extracted node capacitance against the estimates |
 | `make wake-cases` | the wake cases below at typical |
-| `make crossings` | sp, startup and wake at the crossings of the specification's ranges, written to doc/crossings.rst |
-| `make mismatch-ss-hot` | the sp and wake mismatch rows at ss_hot, written to doc/mismatch_ss_hot.rst |
+| `make crossings` | sp, startup and wake at the crossings of the specification's ranges, written to doc/crossings.rst, then `make pga-crossings` |
+| `make mismatch-ss-hot` | the sp and wake mismatch rows at ss_hot, written to doc/mismatch_ss_hot.rst, then `make pga-mismatch-ss-hot` |
 | `make model-test` | tones through the model in Verilator and Icarus against its own equations |
 | `make compression` | the model bench at tt, then the source power swept through the model (build/model/compression.csv) |
 | `make model-params` | copies the model bench's parameter files of a signoff run into model/params |
 | `make flow` | the sequencer's OpenROAD flow in build/flow |
-| `make touchstone` | a two-port .s2p file for each corner from the sp runs, in build/touchstone |
+| `make touchstone` | a two-port .s2p file for each corner, and for each code of the variant at each corner, from the sp runs, in build/touchstone |
 | `make noise-sweep` | the noise bench's deck swept from 3 MHz to 3 GHz at tt |
 | `make datasheet` | the datasheet's curves in doc/plots from signoff's runs |
 | `make results` | doc/results.rst, the rows of signoff's values at the five corners |
 | `make pga-typical` | every bench of Tavbuf-PGA at tt |
 | `make pga-corners` | the variant's sp at codes 0 to 3 at the five corners |
 | `make pga-sizing CODE=N` | the sizing script at code N, with `pga-sizing-corners` for the five corners and the DC levels against code 0 |
-| `make pga-mismatch-ss-hot` | the variant's sp mismatch rows at ss_hot |
+| `make pga-crossings` | the variant's sp, startup and wake at the crossings, codes 0 to 3 on sp and 0 and 3 on the rest, written to doc/crossings_pga.rst |
+| `make pga-mismatch-ss-hot` | the variant's sp and wake mismatch rows at ss_hot at codes 0 and 3, written to doc/mismatch_ss_hot_pga.rst |
+| `make pga-results` | doc/pga_results.rst and the variant's curves in doc/plots from signoff's runs of the variant |
 
 ## Documents
 
@@ -340,5 +345,7 @@ To run the tests, including the model's known-answer check in both simulators:
 | doc/failures.rst | design failures met on the way, with cause and fix |
 | doc/crossings.rst | figures at the crossings of the specification's ranges |
 | doc/mismatch_ss_hot.rst | the mismatch samples at ss_hot |
+| doc/pga_results.rst | each code's figures of Tavbuf-PGA at the five corners, written by `make pga-results` |
+| doc/crossings_pga.rst, doc/mismatch_ss_hot_pga.rst | the same records of Tavbuf-PGA at codes 0 and 3 |
 | doc/layout.png, doc/plots | the drawn core and the datasheet's curves |
 | signoff/pending | every figure not yet met and every part not yet built |
