@@ -385,8 +385,8 @@ Tavbuf-PGA, the gain-code variant
 
 Tavbuf-PGA (top cell tavbuf_pga in cells/tavbuf_pga.spice) is Tavbuf with a two-bit gain
 code. It shares the bias, the presets, the gate drives and the sequencer with Tavbuf, and has
-its own core, tavbuf_pga_core. Code 0 is the full gain and meets every row of the
-specification. Codes 1, 2 and 3 lower the gain by nominal steps of 3, 6 and 9 dB and keep both
+its own core, tavbuf_pga_core. Code 0 is the full gain and is judged by every row of the
+specification, and signoff/pending lists the rows still open. Codes 1, 2 and 3 lower the gain by nominal steps of 3, 6 and 9 dB and keep both
 ports matched.
 
 Two things change the gain. A second RF2 branch of 250 ohms joins RF2 from code 1 on, through
