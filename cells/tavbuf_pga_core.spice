@@ -81,14 +81,14 @@ xmq2 gate2 step2 quiet vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 a
 xmq3 gate3 step3 quiet vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ as xmq1
 
 * quiet node
-* The filter corner sits near 270 kHz, because a part's residual drive at 10 MHz reads as
+* The filter corner sits near 190 kHz, because a part's residual drive at 10 MHz reads as
 * peaking against the 100 MHz gain. The charge switch sets the node within the charge
 * window, since tapx moves by about 0.24 V at a wake and the filter alone takes 1 us.
 xrq tapx quiet vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm, no DC current, so the quiet node holds the DC level of tapx
-xcq1 vdd quiet vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 1.9 pF gate capacitor to the supply, inverted at every corner with the gate near 0.7 V
-xcq2 vdd quiet vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second of three, about 6 pF in all, 70 times a part's gate-drain overlap
-xcq3 vdd quiet vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ third of three
-xmc quiet charge tapx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 2 ns on 6 pF, well within the 60 ns charge window
+xcq1 vss quiet vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 2.8 pF gate capacitor to ground, so that a supply ramp does not lift the quiet node, low Vt to stay inverted near 0.7 V
+xcq2 vss quiet vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ second of three, about 8.5 pF in all, 100 times a part's gate-drain overlap
+xcq3 vss quiet vss vss sky130_fd_pr__nfet_01v8_lvt w=20 l=20 nf=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ third of three
+xmc quiet charge tapx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 3 ns on 8.5 pF, well within the 40 ns charge window
 
 * mute switch
 xmmn rf_out mute out_preset vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.4 as=2.9 pd=0.56 ps=11.16 $ mute switch, small to keep capacitance off rf_out

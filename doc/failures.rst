@@ -488,7 +488,7 @@ RF2 alone does not give the first step with match
    every code takes part of its step from M3. The branch stays at 250 ohms, the largest share
    that leaves code 1 a match margin (-11.1 dB at ff_cold with the first part of M3 out).
 
-Supply current at code 3 after a slow supply ramp (open)
+Supply current at code 3 after a slow supply ramp
    At the crossing ff_rc_high (fast devices, 1.98 V, -40 C, high passives) the start-up bench
    at code 3 read the supply current 4.14 % above the enabled operating point in its first
    window, 1.5 to 2 us after the 10 us supply ramp, against 2 %. Code 0 read 0.04 % there, and
@@ -500,8 +500,14 @@ Supply current at code 3 after a slow supply ramp (open)
    slowly (31 mV above tapx 1.5 us after the ramp). The bench holds charge low through the
    ramp, so the charge switch does not join the node to tapx. The same coupling lets a supply
    step below the filter's corner move M3's current at codes 1 to 3. The five locked corners
-   were not run at code 3 in this bench. A fix belongs in the core, for example capacitors on
-   vss for the quiet node.
+   were not run at code 3 in this bench. The fix puts the quiet node's three gate capacitors
+   on vss as low-Vt nfets, which stay inverted near 0.7 V at every corner and give 2.8 to
+   2.9 pF each. The same crossing then reads 0.32 % at code 3 and ss_cold 0.81 % (``signoff
+   sim benches/crossings/crossings_pga.toml startup --corner ff_rc_high,ss_cold``, schematic
+   core). The old pfets gave only 0.93 pF each at ss_cold, not the 1.9 pF that their comment
+   claimed, so the quiet node there carried 1.9 % of tapx's signal at 100 MHz, and now 0.8 %.
+   The switched-out parts therefore add less gain, and code 3's step error at ss_cold grows
+   from 0.16 to 0.31 dB. The other corners and codes move by at most 0.05 dB on sp.
 
 Wake glitch and analysis
 ------------------------
