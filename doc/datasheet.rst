@@ -482,7 +482,9 @@ after a clock edge.
 While charge is high the buffer holds the input, so the tone passes at a changing gain and
 drops well below either code's gain near the end of the window (see the gain-change curve
 below). Read your level detector only while ready is high, and make the next decision after
-ready has risen again, so that a loop steps at most once every 100 ns. A new code that arrives
+ready has risen again, so that a loop steps at most once every 100 ns. ready still reads high
+at the old gain for the first 40 ns after you write a code, so wait those 40 ns before you
+take a high ready as the new gain. A new code that arrives
 during a change's window restarts the window at the new code.
 
 While en is low the sequencer's clock is gated off and the pins are not sampled. Set the code
@@ -514,14 +516,12 @@ have a higher noise figure still.
 The variant's figures at the crossings of the specification's ranges are in "Crossings of
 Tavbuf-PGA" (``make pga-crossings``), and its mismatch samples at ss_hot at codes 0 and 3 in
 "Mismatch of Tavbuf-PGA at ss_hot" (``make pga-mismatch-ss-hot``). Every mismatch sample there
-meets its row at both codes. At the crossings every code holds its sp rows, and two things
-are open. At ff_rc_high the supply current at code 3
-settles over about a microsecond after a slow supply ramp, because the quiet node's
-capacitors sit on vdd (Design failures, Supply current at code 3 after a slow supply ramp).
-At codes 1 to 3 a supply change slower than the quiet node's filter therefore moves M3's
-current for that time, so give the IP a supply that settles before you use the lower codes.
-At ss_rc_low the wake bench reads code 3 as a dead amplifier although its gain settles at the
-usual time (Design failures, Wake time of code 3 read as the run length at ss_rc_low).
+meets its row at both codes. At the crossings every code holds its sp rows. At ss_rc_low the
+wake bench reads code 3 as a dead amplifier although its gain settles at the usual time
+(Design failures, Wake time of code 3 read as the run length at ss_rc_low). At ff_rc_high
+the supply current at code 3 once settled over about a microsecond after a slow supply ramp,
+because the quiet node's capacitors sat on vdd. They now sit on vss, and the crossing reads
+0.32 % against 2 % (Design failures, Supply current at code 3 after a slow supply ramp).
 
 Curves at each code
 ~~~~~~~~~~~~~~~~~~~
