@@ -10,8 +10,8 @@ import pytest
 from tavbuf import measure, pga_results, post_gain_change, post_noise, post_sp
 from tavbuf.datasheet_plots import PlotError
 from tavbuf.touchstone import CODES, CORNERS, TouchstoneError
+from test_post_sp_step import FREQUENCY, complex_file, gain as s21
 
-FREQUENCY = np.logspace(6, 10, 401)
 SUPPLY = 1.8
 REFLECTION = 0.1
 
@@ -26,21 +26,6 @@ def step_db(code):
 
 
 # Run folders of the variant's sp and noise decks
-
-def complex_file(path, names, columns):
-    """Complex vectors with wr_vecnames, each behind its own frequency column."""
-    header = []
-    for name in names:
-        header += ["frequency", name, name]
-    rows = [" ".join(" ".join(f"{value:.10e}" for value in (f, c.real, c.imag)) for c in row)
-            for f, row in zip(FREQUENCY, zip(*columns))]
-    path.write_text(" ".join(header) + "\n" + "\n".join(rows) + "\n")
-
-
-def s21(db):
-    """A one-pole S21 of db at low frequency, -3 dB at 1 GHz."""
-    return 10.0 ** (db / 20.0) / (1.0 + 1j * FREQUENCY / 1e9)
-
 
 def forward(path, gain_db):
     source = np.ones_like(FREQUENCY, dtype=complex)
