@@ -89,7 +89,7 @@ def main():
         source = SOURCES.get(bench, bench)
         if schematic and source == "extracted":
             source = "schematic"
-        if row["figure"] == "model.s21_error_db":
+        if row["figure"] in ("model.s21_error_db", "model.s21_error_code_db"):
             source = f"model against {'schematic' if schematic else 'extracted'}"
 
         # Split a row run at several codes

@@ -32,10 +32,10 @@ switch preset the ports while the amplifier wakes. A SystemVerilog sequencer, cl
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit edc8402 in an empty HOME,
-on the 8-core machine while three other checkouts on it ran builds and logic compiles but no
-simulation. It ended with status 0 in 2271 s (37.9 minutes, against an aim of 30), of which
-the variant's configuration took 1223 s and the fixed Tavbuf's 738 s with 191 s of faults.
+The figures below come from `.ci/run` on a clean clone of commit 2b7829f in an empty HOME,
+on the 8-core machine with no other simulation running. It ended with status 0 in 1925 s
+(32.1 minutes, against an aim of 30), of which the variant's configuration took 1011 s with
+37 s of faults and the fixed Tavbuf's 619 s with 153 s of faults.
 `signoff run signoff/tavbuf.toml` ended SIGNOFF OPEN with the glitch row alone open, `signoff
 run signoff/tavbuf_core.toml` ended SIGNOFF PASS with DRC clean in KLayout and Magic, LVS
 matched, and the core alone at 12.88 dB worst on core_sp, and `signoff run
@@ -253,7 +253,8 @@ wake ends later and ready rises 10 ns after the charge release in place of 30 ns
 pga-wake-cases` runs that case on the transistors, the pins changing from code 0 to code 3
 four clock edges after en (benches/pga/cases/wake_code_in_window.sp). At tt, ss_hot and
 ff_cold the tone settles within 1 dB of code 3 at 119.75 ns after en and ready rises at
-139.84 ns, 20.1 ns later, in runs of this case on the variant's schematic core.
+139.84 ns, 20.1 ns later, in runs of this case on the variant's schematic core, at tt
+with the quiet node's capacitors on vss and at ss_hot and ff_cold before that change.
 
 The variant's rows from the same CI run follow. Its core is not drawn yet, so its transistor
 benches run the core's schematic with wire estimates beside the drawn bias, marked schematic.
@@ -274,42 +275,43 @@ writes this table from a run's values.csv.
 | function_tt | at least 12 dB | 15 | - | - | - | - | schematic |
 | function | at least 12 dB | 15 | 12.67 | 13.58 | 15.58 | 15.21 | schematic |
 | power | at most 45 mW | 27.83 | - | - | - | - | schematic |
-| power_down | at most 5 uA | 1.162 | 1.92 | 3.971 | 0.9976 | 1.611 | schematic |
-| startup | at most 2 % | 0.01751 | 0.0434 | 0.01965 | 0.01388 | 0.00941 | schematic |
+| power_down | at most 5 uA | 2.213 | 1.934 | 4.635 | 2.568 | 3.006 | schematic |
+| startup | at most 2 % | 0.01726 | 0.04356 | 0.01951 | 0.01359 | 0.00898 | schematic |
 | s21_mismatch | at least 12 dB | 14.67 | - | - | - | - | schematic |
 | match_mismatch | at most -10 dB | -16.8 | - | - | - | - | schematic |
 | wake_mismatch | at most 150 ns | 109.8 | - | - | - | - | schematic |
-| model_agreement | at most 0.5 dB | 0.0006792 | 0.001553 | 0.006243 | 0.000761 | 0.0007126 | model against schematic |
+| model_agreement | at most 0.5 dB | 0.0006791 | 0.001732 | 0.006782 | 0.0007609 | 0.0007125 | model against schematic |
 | logic_bench | at most 0 | 0 | - | - | - | - | RTL |
 | logic_reset | at most 0 | 0 | - | - | - | - | RTL |
 | flow_setup | at least 0 ns | 0.299 | - | - | - | - | routed sequencer |
 | flow_hold | at least 0 ns | 0.16 | - | - | - | - | routed sequencer |
 | flow_route | at most 0 | 0 | - | - | - | - | routed sequencer |
-| glitch | at most 100 mV | 66.08 | 155.7 | 52.15 | 190.5 | 76.74 | schematic |
-| step (code 1) | at least -1 dB and at most 1 dB | 0.1628 | 0.004264 | -0.02502 | 0.315 | 0.1987 | schematic |
-| step (code 2) | at least -1 dB and at most 1 dB | 0.1254 | 0.07415 | 0.003984 | 0.2588 | 0.1249 | schematic |
-| step (code 3) | at least -1 dB and at most 1 dB | 0.1941 | 0.1593 | 0.09109 | 0.3356 | 0.18 | schematic |
-| match_code (code 1) | at most -10 dB | -14.45 | -17.34 | -12.6 | -11.12 | -12.3 | schematic |
-| match_code (code 2) | at most -10 dB | -16.59 | -18.81 | -13.6 | -12.79 | -14.35 | schematic |
-| match_code (code 3) | at most -10 dB | -17.01 | -17.85 | -14.41 | -13.86 | -15.23 | schematic |
+| glitch | at most 100 mV | 65.96 | 148.9 | 50.46 | 187.2 | 77.78 | schematic |
+| step (code 1) | at least -1 dB and at most 1 dB | 0.1636 | 0.01183 | -0.02219 | 0.3151 | 0.1989 | schematic |
+| step (code 2) | at least -1 dB and at most 1 dB | 0.132 | 0.1295 | 0.02465 | 0.2596 | 0.1259 | schematic |
+| step (code 3) | at least -1 dB and at most 1 dB | 0.213 | 0.3056 | 0.1452 | 0.3386 | 0.1829 | schematic |
+| match_code (code 1) | at most -10 dB | -14.47 | -17.34 | -12.6 | -11.12 | -12.31 | schematic |
+| match_code (code 2) | at most -10 dB | -16.64 | -18.49 | -13.6 | -12.81 | -14.37 | schematic |
+| match_code (code 3) | at most -10 dB | -17.05 | -17.19 | -14.41 | -13.9 | -15.27 | schematic |
 | bandwidth_code (code 1) | at least 800 MHz | 1687 | 1504 | 1249 | 2226 | 1702 | schematic |
-| bandwidth_code (code 2) | at least 800 MHz | 1686 | 1513 | 1282 | 2209 | 1710 | schematic |
-| bandwidth_code (code 3) | at least 800 MHz | 1694 | 1534 | 1332 | 2190 | 1724 | schematic |
-| peaking_code (code 1) | at most 1 dB | 0.01937 | 0.005391 | 0.006044 | 0.2171 | 0.1191 | schematic |
-| peaking_code (code 2) | at most 1 dB | 0.005394 | 0.00557 | 0.006524 | 0.1373 | 0.06192 | schematic |
-| peaking_code (code 3) | at most 1 dB | 0.003958 | 0.005572 | 0.006353 | 0.0811 | 0.02825 | schematic |
+| bandwidth_code (code 2) | at least 800 MHz | 1685 | 1516 | 1284 | 2208 | 1709 | schematic |
+| bandwidth_code (code 3) | at least 800 MHz | 1692 | 1547 | 1337 | 2189 | 1723 | schematic |
+| peaking_code (code 1) | at most 1 dB | 0.01936 | 0.00527 | 0.006013 | 0.2172 | 0.1191 | schematic |
+| peaking_code (code 2) | at most 1 dB | 0.005372 | 0.00527 | 0.006389 | 0.1373 | 0.06191 | schematic |
+| peaking_code (code 3) | at most 1 dB | 0.003945 | 0.004923 | 0.006059 | 0.08081 | 0.02813 | schematic |
 | stability_code (code 1) | at least 1 | 1.262 | 1.239 | 1.235 | 1.288 | 1.288 | schematic |
-| stability_code (code 2) | at least 1 | 1.26 | 1.241 | 1.236 | 1.286 | 1.283 | schematic |
-| stability_code (code 3) | at least 1 | 1.26 | 1.244 | 1.236 | 1.29 | 1.281 | schematic |
+| stability_code (code 2) | at least 1 | 1.26 | 1.242 | 1.236 | 1.285 | 1.282 | schematic |
+| stability_code (code 3) | at least 1 | 1.26 | 1.244 | 1.236 | 1.288 | 1.279 | schematic |
 | noise_code (code 1) | at most 5 dB (stretch) | 6.813 | - | - | - | - | schematic |
-| noise_code (code 2) | at most 5 dB (stretch) | 7.169 | - | - | - | - | schematic |
-| noise_code (code 3) | at most 5 dB (stretch) | 7.842 | - | - | - | - | schematic |
+| noise_code (code 2) | at most 5 dB (stretch) | 7.176 | - | - | - | - | schematic |
+| noise_code (code 3) | at most 5 dB (stretch) | 7.866 | - | - | - | - | schematic |
+| model_code | at most 0.5 dB | 0.00026 | 0.001088 | 0.006186 | 0.000308 | 0.0002831 | model against schematic |
 | wake_code3 (code 3) | at most 150 ns | 109.8 | 109.8 | 109.8 | 109.8 | 109.8 | schematic |
-| wake_code3_load_step (code 3) | at most 60 mV | 12.88 | 5.97 | 19.46 | 4.679 | 14.06 | schematic |
-| wake_code3_glitch (code 3) | at most 100 mV | 55.03 | 124.2 | 57.18 | 141.1 | 106.8 | schematic |
+| wake_code3_load_step (code 3) | at most 60 mV | 11.83 | 6.152 | 16.6 | 4.68 | 14.07 | schematic |
+| wake_code3_glitch (code 3) | at most 100 mV | 53.19 | 127.6 | 49.4 | 141.1 | 107.6 | schematic |
 | gain_change | at most 150 ns | 79.75 | 79.75 | 79.75 | 79.75 | 79.75 | schematic |
-| gain_change_load | at most 60 mV | 6.006 | 22.84 | 8.53 | 14.81 | 52.53 | schematic |
-| gain_change_glitch | at most 100 mV | 61.01 | 49.45 | 37.41 | 65.44 | 76.81 | schematic |
+| gain_change_load | at most 60 mV | 6.289 | 22.38 | 8.918 | 14.72 | 52.52 | schematic |
+| gain_change_glitch | at most 100 mV | 60.66 | 46.18 | 37.37 | 65.07 | 76.65 | schematic |
 
 ## Layout
 
