@@ -12,7 +12,7 @@ export TMPDIR ?= /tmp
 WAKE_CASES := wake_keeper_high wake_keeper_low wake_clock_stop
 WAKE_ROWS := wake_empty wake_reenable
 
-all: seq-cosim seq-netlist layout extracted
+all: seq-cosim seq-netlist seq-edges layout extracted
 
 include mk/logic.mk
 include mk/layout.mk

@@ -26,11 +26,13 @@ SEQ_YOSYS := read_liberty -lib $(SEQ_LIBERTY); \
 	write_json $(SEQ_BUILD)/tavbuf_seq.json; \
 	write_verilog -noattr $(SEQ_BUILD)/tavbuf_seq_netlist.v
 
-.PHONY: seq-cosim seq-netlist
+.PHONY: seq-cosim seq-netlist seq-edges
 
 seq-cosim: $(SEQ_BUILD)/tavbuf_seq.vvp
 
 seq-netlist: $(SEQ_BUILD)/tavbuf_seq.spice
+
+seq-edges: $(SEQ_BUILD)/wake/seq_vectors.txt
 
 # Compile the RTL for d_cosim in Icarus
 $(SEQ_BUILD)/tavbuf_seq.vvp: $(SEQ_RTL)
@@ -48,3 +50,8 @@ $(SEQ_BUILD)/tavbuf_seq.json: $(SEQ_RTL) mk/logic.mk
 $(SEQ_BUILD)/tavbuf_seq.spice: $(SEQ_BUILD)/tavbuf_seq.json mk/seq_spice.py
 	@echo "seq-netlist: writing $@"
 	python3 mk/seq_spice.py $< $(SEQ_KIT_SPICE) tavbuf_seq "$(SEQ_PORTS)" $@
+
+# Write the RTL's wake edges for the benches that replay them
+$(SEQ_BUILD)/wake/seq_vectors.txt: $(SEQ_RTL) benches/model/seq_edges.sv tavbuf/wake_edges.py tavbuf/model_bench.py
+	@echo "seq-edges: running the RTL's wake in Icarus"
+	python3 -m tavbuf.wake_edges $(@D)

@@ -153,6 +153,15 @@ def sequencer_standin(edges, folder, with_code=False):
 
     With with_code, the applied code's bits follow the RTL too, from code 0.
     """
+    write_vectors(edges, folder, with_code)
+    text = (DECKS / ("seq_vectors_code.spice" if with_code else "seq_vectors.spice")).read_text()
+    path = folder / "seq_wake.spice"
+    path.write_text(text)
+    return path
+
+
+def write_vectors(edges, folder, with_code=False):
+    """seq_vectors.txt in folder, a row for the start and one for each edge time after en."""
     names = ("bias_on", "amp_on", "charge", "mute", "ready")
     levels = {"bias_on": False, "amp_on": False, "charge": False, "mute": True, "ready": False}
     if with_code:
@@ -172,11 +181,8 @@ def sequencer_standin(edges, folder, with_code=False):
                         raise BenchError(f"{name} {'rises' if rising else 'falls'} twice")
                     levels[name] = rising
         rows.append(_vector_row(EN_AT_NS + time, levels, names))
-    (folder / "seq_vectors.txt").write_text("".join(rows))
-
-    text = (DECKS / ("seq_vectors_code.spice" if with_code else "seq_vectors.spice")).read_text()
-    path = folder / "seq_wake.spice"
-    path.write_text(text)
+    path = folder / "seq_vectors.txt"
+    path.write_text("".join(rows))
     return path
 
 

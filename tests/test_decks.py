@@ -21,6 +21,8 @@ EXPECTED = {
     "benches/cases/wake_keeper_high.sp": {"wake.txt": (post_wake.VECTORS, True)},
     "benches/cases/wake_keeper_low.sp": {"wake.txt": (post_wake.VECTORS, True)},
     "benches/cases/wake_clock_stop.sp": {"idle.txt": (post_idle.NAMES, False)},
+    "benches/wake_sleep.sp": {"wake.txt": (post_wake.VECTORS, True)},
+    "benches/pga/wake_sleep.sp": {"wake.txt": (post_wake.VECTORS, True)},
 }
 
 
