@@ -7,7 +7,8 @@ CONFIG := signoff/tavbuf.toml
 BENCHES := sp noise wake idle startup
 export TMPDIR ?= /tmp
 
-.PHONY: all test seq-test typical headroom sizing wake-cases crossings crossings-tavbuf mismatch-ss-hot \
+.PHONY: all test seq-test typical headroom sizing wake-cases crossings crossings-tavbuf sleep-crossings \
+  sleep-crossings-tavbuf mismatch-ss-hot \
   mismatch-ss-hot-tavbuf signoff clean
 WAKE_CASES := wake_keeper_high wake_keeper_low wake_clock_stop
 WAKE_ROWS := wake_empty wake_reenable
@@ -83,6 +84,25 @@ crossings-tavbuf: all
 	  --samples 0 --out build/crossings | tee build/crossings.txt
 	$(PYTHON) mk/values_table.py build/crossings/spec/values.csv doc/crossings.rst \
 	  "Crossings" "$(CROSSINGS_NOTE)" build/crossings.txt
+
+# wake after a long power-down at the crossings, outside CI
+# The corners lend their devices and passives, and --at sets every supply and temperature, so
+# the runs cover tt, ss and ff devices at 1.62, 1.8 and 1.98 V and -40, 27 and 85 C.
+SLEEP_CROSSINGS := --corner tt,ss_hot,ff_hot --at vdd=1.62,1.8,1.98 --at temp=-40,27,85
+SLEEP_JOBS ?= 6
+SLEEP_NOTE := These figures come from make sleep-crossings, one run of the wake_sleep bench at \
+  each crossing, started from the power-down operating point. A column named ss_hot holds slow \
+  devices with high resistors and capacitors, one named ff_hot fast devices with low ones, and \
+  tt typical ones, each at the supply and temperature that the column gives. $(NETLIST_NOTE)
+# Both IPs, the variant's in mk/pga.mk
+sleep-crossings: sleep-crossings-tavbuf pga-sleep-crossings
+
+sleep-crossings-tavbuf: all
+	@echo "running wake_sleep at the 27 crossings"
+	signoff sim $(CONFIG) wake_sleep $(SLEEP_CROSSINGS) --samples 0 -j $(SLEEP_JOBS) \
+	  --out build/sleep_crossings | tee build/sleep_crossings.txt
+	$(PYTHON) mk/values_table.py build/sleep_crossings/spec/values.csv doc/crossings_sleep.rst \
+	  "Wake after a long power-down" "$(SLEEP_NOTE)" build/sleep_crossings.txt
 
 # mismatch at ss_hot, outside CI
 # Each mismatch row keeps its own sample count (20 for sp, 10 for wake) and fixed seeds.

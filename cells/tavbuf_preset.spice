@@ -3,13 +3,70 @@
 .subckt tavbuf_preset rf_in tapx out_preset amp_on amp_on_b charge charge_b vdd vss
 
 * Input level
-* Feed a long lvt diode from the supply through a divider whose midpoint is the input level.
-* The diode stands for the core's tap and runs a little above its zero-temperature-coefficient
-* current. That current follows the supply and the poly corner, and at the locked corners
-* (ss at 1.62 V, ff at 1.98 V) this cancels the diode's process spread, as the core's tap
-* shows little of either. The resistor ratios are fitted over the five locked corners.
-xr_pullup vdd input_level vss sky130_fd_pr__res_high_po w=0.35 l=3698 $ 3.70 Mohm, 0.3 uA at ff_hot
-xr_feedback input_level reference vss sky130_fd_pr__res_high_po w=0.35 l=417 $ 417 kohm, sets the input level a tenth of the way from the diode to the supply
+* The running input sits a fixed share of the way from tapx to the supply, set by the
+* pull-up and RF1, and tapx moves under 30 mV over supply, process and temperature. The keeper
+* level is built the same way, as a weighted sum of the supply and a band-gap voltage. A PTAT
+* current from the difference of two pnp emitters and a CTAT current from a third emitter meet
+* at the level node, where three resistors of one kind weigh them against the supply. The
+* resistors are fitted over the 27 crossings of tt, ss and ff devices with 1.62, 1.8 and 1.98 V
+* and -40, 27 and 85 C.
+
+* PTAT core
+* The amplifier holds both pnp emitters at one level, so RCORE carries the emitters'
+* difference at 1:8 and sets 50 nA in each branch.
+xm_core_a core_a core_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source, long for matching and within the kit's L limit
+xm_core_b core_b core_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ unit source
+xq_core_a vss vss core_a sky130_fd_pr__pnp_05v5_W0p68L0p68 $ one unit
+xc_core_a core_a vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, keeps the emitter node slower than core_b so the loop stays negative at high frequency
+xr_core core_b core_c vss sky130_fd_pr__res_high_po w=0.35 l=1076 $ 1.08 Mohm, 54 mV at 50 nA
+xq_core_b1 vss vss core_c sky130_fd_pr__pnp_05v5_W0p68L0p68 $ eight units, repeated so that each draws its own mismatch
+xq_core_b2 vss vss core_c sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_core_b3 vss vss core_c sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_core_b4 vss vss core_c sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_core_b5 vss vss core_c sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_core_b6 vss vss core_c sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_core_b7 vss vss core_c sky130_fd_pr__pnp_05v5_W0p68L0p68
+xq_core_b8 vss vss core_c sky130_fd_pr__pnp_05v5_W0p68L0p68
+
+* Core amplifier
+* The load mirror runs at the source units' current density, so its diode sits at core_gate's
+* level and the amplifier has no systematic offset. Its offset reaches the level about five
+* times over, hence the large pair.
+xm_amp_plus amp_mirror core_b amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ lvt keeps the tail in saturation at an emitter of 0.55 V when hot
+xm_amp_minus core_gate core_a amp_tail vss sky130_fd_pr__nfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to the plus side
+xm_amp_mirror amp_mirror amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit, 50 nA
+xm_amp_load core_gate amp_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+xm_amp_tail_1 amp_tail bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ two bias units, 100 nA
+xm_amp_tail_2 amp_tail bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xc_comp_1 core_gate vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40 $ three of 3.2 pF, the dominant pole, 60 degrees of margin at 14 to 25 kHz
+xc_comp_2 core_gate vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+xc_comp_3 core_gate vdd sky130_fd_pr__cap_mim_m3_1 w=40 l=40
+
+* Tail bias
+xm_bias_feed bias_gate core_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ source unit
+xm_bias_diode bias_gate bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ bias unit
+
+* Start-up
+* A few nA from the output buffer's mirror pull start high while the core carries no current,
+* and the kick then pulls core_gate down. Once the core runs, START_DOWN holds start low.
+xm_start_up start output_mirror vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1/20 of the buffer's mirror current
+xm_start_down start bias_gate vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice a bias unit, beats the pull-up at every corner
+xm_start_kick core_gate start vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long, so that it leaks little into core_gate when off
+
+* Level node
+xm_out_1 input_level core_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ four source units, 200 nA PTAT
+xm_out_2 input_level core_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_out_3 input_level core_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm_out_4 input_level core_gate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xr_ctat input_level ctat vss sky130_fd_pr__res_high_po w=0.35 l=2480 $ 2.48 Mohm to the CTAT emitter, cancels the PTAT current's slope
+xq_ctat vss vss ctat sky130_fd_pr__pnp_05v5_W0p68L0p68 $ one unit
+xr_supply vdd input_level vss sky130_fd_pr__res_high_po w=0.35 l=6395 $ 6.40 Mohm, gives the level 0.2 of the supply, as RF1 over the pull-up and RF1
+xr_ground input_level vss vss sky130_fd_pr__res_high_po w=0.35 l=3575 $ 3.58 Mohm, sets the level's share of the band-gap
+
+* Diode reference
+* A long lvt diode fed from the supply biases both buffer tails and gives the output copy its
+* gate level.
+xr_reference_feed vdd reference vss sky130_fd_pr__res_high_po w=0.35 l=4115 $ 4.12 Mohm, 0.25 uA at tt
 xm_reference_top reference reference reference_mid vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ two in series make L 32, longer than one device may be
 xm_reference_bottom reference_mid reference vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=16 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ lvt, the same type as M3
 

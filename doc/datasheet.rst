@@ -37,7 +37,8 @@ Block diagram
    * - tavbuf_bias
      - constant-gm reference with start-up and a filtered gate bias for MP1 (drawn)
    * - tavbuf_preset
-     - power-down keepers, input fast-charge buffer and the output preset level
+     - power-down keepers with a band-gap input level, input fast-charge buffer and the output
+       preset level
    * - tavbuf_ctrl
      - standard cells that buffer the sequencer's outputs into gate drives
    * - tavbuf_seq
@@ -151,12 +152,30 @@ Power-down
 ----------
 
 With en low the headers and footers cut every DC path from both ports, and micro-power
-keepers hold each port near its running level through 100 kohm, from a buffered copy of the
-input tap and of stage 2. The keepers hold the input within 10 mV and the output within
-23 mV of the running levels at the five corners. At fast devices with a 1.62 V supply and
-85 C (a crossing outside the five corners) the output keeper holds 193 mV high, which still
-leaves every locked row met there (doc/crossings.rst). The supply current with en low is at
-most 5 uA at every corner, with the clock running into the sequencer's clock gate.
+keepers hold each port near its running level through 100 kohm. The running input sits a fixed
+share of the way from tapx to the supply, as the pull-up and RF1 divide it, and tapx moves under
+30 mV over supply, process and temperature. The input keeper builds its level the same way, from
+a band-gap voltage weighted against the supply, and holds the input within 7.3 mV of its running
+level at every crossing of tt, ss and ff devices with 1.62, 1.8 and 1.98 V and -40, 27 and 85 C
+(operating points of the extracted core with the bias and the preset). The output keeper follows
+a buffered copy of stage 2 and holds the output within 23 mV at the five corners. Away from them
+it follows the supply less well than the output does, and holds the output up to 194 mV high at
+fast devices with 1.62 V and 85 C and 203 mV low at slow devices with 1.98 V and 85 C.
+
+The keepers move the blocking capacitors with a time constant of about half a millisecond, so
+after a sleep of a few milliseconds both capacitors sit at the keepers' levels. The wake then
+still settles within 120 ns at all 27 crossings (doc/crossings_sleep.rst and
+doc/crossings_sleep_pga.rst). Where the output keeper stands far off, the load's DC level steps
+by up to 104 mV after such a sleep and relaxes through 1 nF and about 100 ohms, while the gain
+settles as fast as after a short power-down.
+
+The input keeper's band-gap starts with the supply. After a 10 us supply ramp its level
+overshoots toward the supply and comes within 1 % of its operating point 20 to 62 us after the
+ramp starts, the latest at ss_cold (startup_keeper bench). Release rst_n at least 100 us after
+the supply has come up, so that the power-on charge finds the keepers at their levels.
+
+The supply current with en low is at most 5 uA at every corner, with the clock running into
+the sequencer's clock gate.
 
 Using the model
 ---------------

@@ -388,3 +388,9 @@ with wire estimates and the extracted bias.
      - No switch sits on d1. Code 0 keeps a match of -12.27 dB and 1020 MHz at ss_hot, and its worst sp mismatch
        sample there is -11.81 dB.
      - ``match`` and ``bandwidth`` rows at ss_hot; ``make pga-mismatch-ss-hot``
+   * - 35
+     - After a sleep of milliseconds the input capacitor sits at the keeper's level, 44 mV high
+       at ss, 1.98 V and 85 C, and the wake takes 199.8 ns.
+     - high
+     - A band-gap input level weighted against the supply, fitted over 27 crossings.
+     - ``wake_after_sleep`` rows; ``make sleep-crossings``

@@ -261,6 +261,25 @@ Keepers from a supply-independent current (attempt)
    are recorded, and the best figure at ff_hot_lowv stays 193 mV at the output and 30 mV at
    the input with the five locked corners held.
 
+Input keeper off the running input after a long power-down
+   The input keeper's level came from a long lvt diode fed from the supply, with a divider ratio
+   fitted over the five locked corners, which pair slow devices with 1.62 V only. At ss, 1.98 V
+   and 85 C it held rf_in 44 mV above the running input. A sleep of a few milliseconds, long
+   against the keepers' time constant of about half a millisecond, leaves the input capacitor
+   there. The 60 ns charge window removes only about 60 % of such an offset through the 50-ohm
+   source, and the gain there falls about 0.1 dB for each millivolt left, so the wake took
+   199.8 ns (wake_sleep bench, started from the power-down operating point). The running input
+   is tapx plus a fixed share of the supply less tapx, and tapx moves under 30 mV over supply,
+   process and temperature. The keeper's level is now that weighted sum of the supply and a
+   band-gap voltage, from a PTAT and a CTAT pnp current on three resistors fitted over the 27
+   crossings of tt, ss and ff devices with the supply and temperature ranges. It holds the input
+   within 7.3 mV of its running level at all of them (operating points, extracted core) and
+   adds about 0.6 uA in power-down. The first fit used a PTAT output of one W 4 um source
+   against W 1 um core sources, which fall into different kit model bins, so the output carried
+   78 nA instead of 200 nA. The sources are now one repeated unit. The first compensation, 0.2 pF
+   of MIM, left the loop with a negative phase margin and a ringing start-up, and three 3.2 pF
+   MIM capacitors on core_gate to the supply now give 60 to 70 degrees.
+
 Layout
 ------
 

@@ -8,7 +8,7 @@ PGA_JOBS ?= 3
 CODE ?= 3
 
 .PHONY: pga-sizing pga-sizing-corners pga-typical pga-corners pga-mismatch-ss-hot pga-crossings pga-results \
-  pga-wake-cases
+  pga-wake-cases pga-sleep-crossings
 
 # Sizing report of one code at typical, equations and nodal solution against the sizing deck
 # Give COMPARE as the post.log of an sp run at the same code to add the bench's column.
@@ -71,3 +71,16 @@ pga-wake-cases: all
 	@echo "running the variant's wake cases at $(PGA_CORNERS)"
 	signoff sim benches/pga/cases/cases.toml wake_code_in_window --corner $(PGA_CORNERS) \
 	  --samples 0 --at code=3 -j 2 --out build/pga_cases | tee build/pga_cases.txt
+
+# Wake after a long power-down at the 27 crossings, at code 0, as make sleep-crossings-tavbuf
+PGA_SLEEP_NOTE := These figures come from make pga-sleep-crossings, one run of the variant's wake_sleep \
+  bench at code 0 at each crossing, started from the power-down operating point. A column named \
+  ss_hot holds slow devices with high resistors and capacitors, one named ff_hot fast devices with \
+  low ones, and tt typical ones, each at the supply and temperature that the column gives. \
+  $(PGA_NETLIST_NOTE)
+pga-sleep-crossings: all
+	@echo "running the wake_sleep of Tavbuf-PGA at the 27 crossings"
+	signoff sim $(PGA_CONFIG) wake_sleep $(SLEEP_CROSSINGS) --samples 0 -j $(SLEEP_JOBS) \
+	  --out build/pga_sleep_crossings | tee build/pga_sleep_crossings.txt
+	$(PYTHON) mk/values_table.py build/pga_sleep_crossings/spec/values.csv doc/crossings_sleep_pga.rst \
+	  "Wake of Tavbuf-PGA after a long power-down" "$(PGA_SLEEP_NOTE)" build/pga_sleep_crossings.txt

@@ -22,6 +22,8 @@ EXPECTED = {
     "benches/cases/wake_keeper_low.sp": {"wake.txt": (post_wake.VECTORS, True)},
     "benches/cases/wake_clock_stop.sp": {"idle.txt": (post_idle.NAMES, False)},
     "benches/wake_sleep.sp": {"wake.txt": (post_wake.VECTORS, True)},
+    "benches/startup_keeper.sp": {"keeper_op.txt": (("v(xpreset.input_level)",), False),
+                                  "keeper.txt": (("v(xpreset.input_level)",), False)},
     "benches/pga/wake_sleep.sp": {"wake.txt": (post_wake.VECTORS, True)},
 }
 

@@ -17,10 +17,16 @@ EXPECTED = {
                                "startup.txt": (post_startup.NAMES, False)},
 }
 
+# Decks at code 0 alone, with their files
+CODE_ZERO = {
+    "benches/pga/startup_keeper.sp": {"keeper_op.txt": (("v(xpreset.input_level)",), False),
+                                      "keeper.txt": (("v(xpreset.input_level)",), False)},
+}
 
-@pytest.mark.parametrize("deck", sorted(EXPECTED))
+
+@pytest.mark.parametrize("deck", sorted({**EXPECTED, **CODE_ZERO}))
 def test_deck_writes_what_its_post_step_reads(deck):
-    check_written(deck, EXPECTED[deck])
+    check_written(deck, {**EXPECTED, **CODE_ZERO}[deck])
 
 
 @pytest.mark.parametrize("deck", sorted(EXPECTED))

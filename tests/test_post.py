@@ -95,6 +95,18 @@ def test_post_startup_takes_the_worst_window(tmp_path):
     assert result.stdout == "current_error_pct = 10\n"
 
 
+def test_post_startup_judges_a_level(tmp_path):
+    # 0.9 V at the operating point, 0.918 V in the first window and 0.891 V in the second
+    level = "v(xpreset.input_level)"
+    (tmp_path / "keeper_op.txt").write_text(rows([1.0], [0.9], ("v(vdd)", level)))
+    time = [t * 0.1e-6 for t in range(51)]
+    values = [0.918 if t < 2.5e-6 else 0.891 for t in time]
+    (tmp_path / "keeper.txt").write_text(rows(time, values, ("time", level)))
+    result = run_post("post_startup", tmp_path, WINDOWS, "--files=keeper", f"--vector={level}")
+    assert result.returncode == 0, result.stderr
+    assert result.stdout == "level_error_pct = 2\n"
+
+
 @pytest.mark.parametrize("case", ["repeated_point", "no_header", "operating_point_without_header"])
 def test_post_startup_fails(tmp_path, case):
     text = startup_text()

@@ -178,7 +178,7 @@ its last 200 ns, because the sequencer's 500 ns power-on charge runs first after
 |---|---|---|
 | tavbuf_core | cells/tavbuf_core.spice | amplifier, input pull-up, headers, footers and mute switch |
 | tavbuf_bias | cells/tavbuf_bias.spice | constant-gm reference with start-up, gate bias for MP1 |
-| tavbuf_preset | cells/tavbuf_preset.spice | power-down keepers, input fast-charge buffer, output level for the mute switch |
+| tavbuf_preset | cells/tavbuf_preset.spice | power-down keepers with a band-gap input level, input fast-charge buffer, output level for the mute switch |
 | tavbuf_ctrl | cells/tavbuf_ctrl.spice | kit cells that buffer the sequencer outputs into gate drives |
 | tavbuf | cells/tavbuf.spice | top level |
 | tavbuf_pga_core | cells/tavbuf_pga_core.spice | the variant's core, with the switched RF2 branch and the parts of M3 |
@@ -404,6 +404,7 @@ To run the tests, including the model's known-answer check in both simulators:
 | `make node-caps` | extracted node capacitance against the estimates |
 | `make wake-cases` | the wake cases below at typical |
 | `make crossings` | sp, startup and wake at the crossings of the specification's ranges, written to doc/crossings.rst, then `make pga-crossings` |
+| `make sleep-crossings` | the wake after a long power-down at the 27 crossings of tt, ss and ff devices with the supply and temperature ranges, written to doc/crossings_sleep.rst, then `make pga-sleep-crossings` |
 | `make mismatch-ss-hot` | the sp and wake mismatch rows at ss_hot, written to doc/mismatch_ss_hot.rst, then `make pga-mismatch-ss-hot` |
 | `make model-test` | tones through the model at each gain code and across a running change, in Verilator and Icarus, against its own equations |
 | `make compression` | the model bench at tt, then the source power swept through the model (build/model/compression.csv) |
@@ -433,5 +434,6 @@ To run the tests, including the model's known-answer check in both simulators:
 | doc/mismatch_ss_hot.rst | the mismatch samples at ss_hot |
 | doc/pga_results.rst | each code's figures of Tavbuf-PGA at the five corners, written by `make pga-results` |
 | doc/crossings_pga.rst, doc/mismatch_ss_hot_pga.rst | the same records of Tavbuf-PGA at codes 0 and 3 |
+| doc/crossings_sleep.rst, doc/crossings_sleep_pga.rst | the wake after a long power-down at the 27 crossings of both IPs |
 | doc/layout.png, doc/plots | the drawn core and the datasheet's curves |
 | signoff/pending | every figure not yet met and every part not yet built |
