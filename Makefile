@@ -13,9 +13,10 @@ export TMPDIR ?= /tmp
 WAKE_CASES := wake_keeper_high wake_keeper_low wake_clock_stop
 WAKE_ROWS := wake_empty wake_reenable
 
-all: seq-cosim seq-netlist seq-edges layout extracted
+all: seq-cosim seq-netlist seq-edges layout extracted kit-cells
 
 include mk/logic.mk
+include mk/kit_cells.mk
 include mk/layout.mk
 include mk/model.mk
 include mk/flow.mk

@@ -1,16 +1,31 @@
 Tavbuf-PGA idle bench
 
-* Whole variant on transistors, with the sequencer as its synthesised netlist on the
-* kit's cells, so that the power-down current includes the logic.
-.include $ROOT/cells/tavbuf_pga.spice
-.include $ROOT/build/seq/tavbuf_seq.spice
+* Whole variant on transistors, with the sequencer as its synthesised netlist, so that the
+* power-down current includes the logic. The kit cells of the sequencer, the gate drives and the
+* step decoder are the kit's layouts as Magic extracts them, with junction areas and
+* capacitance, and the sequencer's nets carry a wire estimate (make kit-cells).
+.include $ROOT/build/kit_cells/kit_cells.spice
+.include $ROOT/build/kit_cells/tavbuf_seq.spice
+.include $ROOT/build/kit_cells/tavbuf_ctrl.spice
+.include $ROOT/build/kit_cells/tavbuf_pga_ctrl.spice
+.include $ROOT/build/kit_cells/tavbuf_pga.spice
 .param code=3
+
+* power-down timing
+* The clock stops after the power-on charge and starts again 250 ns before the end, and the
+* last 200 ns are read. With en low the gated clock is off, so the stop leaves the analog state
+* alone, and ngspice takes long steps while the stage-1 rail and the ports' keepers settle
+* over hundreds of microseconds.
+.param t_end = 500u
+.param t_restart = {t_end - 250n}
+.csparam t_end = {t_end}
 
 * supply
 vdd vdd 0 {vdd}
 
-* clock, 100 MHz through 50 ohms with 100 ps edges
-vclock clock_source 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n)
+* clock, 100 MHz through 50 ohms with 100 ps edges, for 600 ns and again from t_restart
+vclock_start clock_start 0 pulse(0 {vdd} 0 100p 100p 4.9n 10n 60)
+vclock_end clock_source clock_start pulse(0 {vdd} {t_restart} 100p 100p 4.9n 10n)
 rclock clock_source clk 50
 
 * reset released at 25 ns, between clock edges, enable held low
@@ -28,14 +43,14 @@ rgain1 gain1_source gain1 1k
 rsource source_side 0 50
 cblock_in source_side rf_in 1n
 cpad_in rf_in 0 1p
-xdut rf_in rf_out en clk rst_n gain0 gain1 ready vdd 0 tavbuf_pga
+xdut rf_in rf_out en clk rst_n gain0 gain1 ready vdd 0 tavbuf_pga_extracted_cells
 cpad_out rf_out 0 1p
 cblock_out rf_out load_side 1n
 rload load_side 0 50
 
 .control
 set num_threads=1
-tran 1n 1000n
+tran 1n $&t_end 0 1u
 set wr_vecnames
 wrdata idle.txt i(vdd)
 .endc
