@@ -12,9 +12,11 @@ Tavbuf idle bench
 * power-down timing
 * The clock stops after the power-on charge and starts again 250 ns before the end, and the
 * last 200 ns are read. With en low the gated clock is off, so the stop leaves the analog state
-* alone, and ngspice takes long steps while the stage-1 rail and the ports' keepers settle
-* over hundreds of microseconds.
-.param t_end = 500u
+* alone, and ngspice takes steps of up to 10 us while the stage-1 rail and the ports settle.
+* The output keeper's level moves with the current that it takes from the port, so the port
+* and the keeper settle together with a time constant of about 370 us at slow devices,
+* 1.98 V and 85 C. The post step fails a run whose current still moves over the stop's end.
+.param t_end = 5m
 .param t_restart = {t_end - 250n}
 .csparam t_end = {t_end}
 
@@ -42,9 +44,9 @@ rload load_side 0 50
 
 .control
 set num_threads=1
-tran 1n $&t_end 0 1u
+tran 1n $&t_end 0 10u
 set wr_vecnames
-wrdata idle.txt i(vdd)
+wrdata idle.txt i(vdd) v(clk)
 .endc
 
 .end

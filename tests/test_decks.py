@@ -12,7 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 EXPECTED = {
     "benches/sp.sp": {"sp_fwd.txt": (post_sp.FORWARD, False), "sp_rev.txt": (post_sp.REVERSE, False)},
     "benches/noise.sp": {"noise.txt": (post_noise.NAMES, False), post_noise.DEVICES_FILE: (("all",), True)},
-    "benches/idle.sp": {"idle.txt": (post_idle.NAMES, False)},
+    "benches/idle.sp": {"idle.txt": (post_idle.SETTLE_NAMES, False)},
     "benches/startup.sp": {"startup_op.txt": (post_startup.NAMES, False),
                            "startup.txt": (post_startup.NAMES, False)},
     "benches/wake.sp": {"wake.txt": (post_wake.VECTORS, True)},

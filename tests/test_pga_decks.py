@@ -4,7 +4,7 @@ import re
 
 import pytest
 
-from tavbuf import post_noise, post_sp, post_startup
+from tavbuf import post_idle, post_noise, post_sp, post_startup
 from test_decks import ROOT, check_written
 
 EXPECTED = {
@@ -42,3 +42,7 @@ def test_code_levels_set_each_bit():
     text = (ROOT / "benches" / "pga" / "controls.spice").read_text()
     assert "vgain0 gain0_src 0 {vdd*(code-2*floor(code/2))}" in text
     assert "vgain1 gain1_src 0 {vdd*floor(code/2)}" in text
+
+
+def test_idle_deck_writes_what_its_post_step_reads():
+    check_written("benches/pga/idle.sp", {"idle.txt": (post_idle.SETTLE_NAMES, False)})

@@ -5,6 +5,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -69,6 +70,58 @@ def test_post_idle_fails(tmp_path, case):
 def test_post_idle_fails_without_log(tmp_path):
     (tmp_path / "idle.txt").write_text(idle_text(-1e-6))
     assert failed(run_post("post_idle", tmp_path))
+
+
+# Power-down current after a clock stop
+
+def stop_record(stopped, running, drift=0.0, stop=(600e-9, 4.75e-6), end=5e-6):
+    """Clock edges every 10 ns except during the stop, a current of running amps with the clock
+    on and of stopped amps, moving by drift amps a microsecond, while it is off."""
+    times = []
+    t = 0.0
+    while t < end - 1e-12:
+        if stop[0] <= t < stop[1]:
+            times += list(np.arange(t, stop[1] - 1e-9, 50e-9)) + [stop[1] - 0.1e-9]
+            t = stop[1]
+            continue
+        times += [t, t + 0.1e-9, t + 4.9e-9, t + 5.0e-9]
+        t += 10e-9
+    times.append(end)
+    clock = [1.8 if (s % 10e-9) >= 0.05e-9 and (s % 10e-9) < 4.95e-9 and not stop[0] <= s < stop[1] else 0.0
+             for s in times]
+    current = [-(stopped + drift * (s - stop[0]) * 1e6) if stop[0] <= s < stop[1] else -running for s in times]
+    lines = [f" {'time':<17} {'i(vdd)':<17} {'time':<17} {'v(clk)':<17}\n"]
+    lines += [f" {s:.10e}  {i:.10e}  {s:.10e}  {v:.10e} \n" for s, i, v in zip(times, current, clock)]
+    return "".join(lines)
+
+
+def test_post_idle_reads_a_settled_current_after_the_stop(tmp_path):
+    write_idle(tmp_path, stop_record(1.5e-6, 2.5e-6))
+    result = run_post("post_idle", tmp_path, "--settle")
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["i_pd_ua"]) == pytest.approx(2.5, rel=1e-9)
+    assert float(values["i_pd_drift_ua"]) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_post_idle_gives_the_drift_sign(tmp_path):
+    write_idle(tmp_path, stop_record(1.5e-6, 2.5e-6, drift=-1e-9))
+    result = run_post("post_idle", tmp_path, "--settle")
+    assert result.returncode == 0, result.stderr
+    drift = float(result.stdout.split("i_pd_drift_ua = ")[1])
+    assert drift == pytest.approx(-1.035e-3, rel=2e-3)
+
+
+@pytest.mark.parametrize("case", ["drifting", "no_stop", "late_restart", "no_clock"])
+def test_post_idle_settle_fails(tmp_path, case):
+    text = {
+        "drifting": stop_record(1.5e-6, 2.5e-6, drift=0.1e-6),
+        "no_stop": stop_record(1.5e-6, 2.5e-6, stop=(600e-9, 600e-9)),
+        "late_restart": stop_record(1.5e-6, 2.5e-6, stop=(600e-9, 4.9e-6)),
+        "no_clock": idle_text(-1e-6),
+    }[case]
+    write_idle(tmp_path, text)
+    assert failed(run_post("post_idle", tmp_path, "--settle"))
 
 
 # Start-up current
