@@ -44,6 +44,11 @@ export POST_PDN_TCL = $(SEQUENCER_FLOW)/keep.tcl
 # chain's bound and left the routed repair short of it.
 export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_4
 
+# Keep hold repair off dlygate4sd3_1
+# The kit's slow models let its W 0.42 um, L 0.5 um pfets leak 1.7 uA each at
+# 1.98 V and 85 C, in power-down as well.
+export DONT_USE_CELLS += sky130_fd_sc_hd__dlygate4sd3_1
+
 # Repair timing once the tree is built
 export SKIP_CTS_REPAIR_TIMING = 1
 export POST_CTS_TCL = $(SEQUENCER_FLOW)/post_cts.tcl

@@ -1,16 +1,16 @@
 # Hand-placed kit cells
 
 # Name the delay chain and the clock gate
-# Hold repair adds dlygate4sd3_1 cells of its own, so the chain is found by
+# Hold repair can add delay cells of the chain's type, so the chain is found by
 # instance name and not by cell type.
 set ::kept_masters {
-    delay_fast sky130_fd_sc_hd__dlygate4sd3_1
-    delay_0 sky130_fd_sc_hd__dlygate4sd3_1
-    delay_1 sky130_fd_sc_hd__dlygate4sd3_1
-    delay_2 sky130_fd_sc_hd__dlygate4sd3_1
-    delay_3 sky130_fd_sc_hd__dlygate4sd3_1
-    delay_4 sky130_fd_sc_hd__dlygate4sd3_1
-    delay_5 sky130_fd_sc_hd__dlygate4sd3_1
+    delay_fast sky130_fd_sc_hd__clkdlybuf4s50_1
+    delay_0 sky130_fd_sc_hd__clkdlybuf4s50_1
+    delay_1 sky130_fd_sc_hd__clkdlybuf4s50_1
+    delay_2 sky130_fd_sc_hd__clkdlybuf4s50_1
+    delay_3 sky130_fd_sc_hd__clkdlybuf4s50_1
+    delay_4 sky130_fd_sc_hd__clkdlybuf4s50_1
+    delay_5 sky130_fd_sc_hd__clkdlybuf4s50_1
     clock_gate sky130_fd_sc_hd__dlclkp_1
 }
 

@@ -48,9 +48,9 @@ echo "flow: whole flow done in $((SECONDS - start)) s"
 netlist=$results/6_final.v
 [ -f "$netlist" ] || { echo "flow: no final netlist $netlist" >&2; exit 1; }
 missing=0
-for cell in delay_fast:dlygate4sd3_1 delay_0:dlygate4sd3_1 delay_1:dlygate4sd3_1 \
-    delay_2:dlygate4sd3_1 delay_3:dlygate4sd3_1 delay_4:dlygate4sd3_1 \
-    delay_5:dlygate4sd3_1 clock_gate:dlclkp_1; do
+for cell in delay_fast:clkdlybuf4s50_1 delay_0:clkdlybuf4s50_1 delay_1:clkdlybuf4s50_1 \
+    delay_2:clkdlybuf4s50_1 delay_3:clkdlybuf4s50_1 delay_4:clkdlybuf4s50_1 \
+    delay_5:clkdlybuf4s50_1 clock_gate:dlclkp_1; do
     name=${cell%%:*}
     type=${cell##*:}
     if ! grep -Eq "^ *sky130_fd_sc_hd__$type +$name +\\(" "$netlist"; then
@@ -60,6 +60,14 @@ for cell in delay_fast:dlygate4sd3_1 delay_0:dlygate4sd3_1 delay_1:dlygate4sd3_1
 done
 [ "$missing" = 0 ] || exit 1
 echo "flow: final netlist holds the delay chain and the clock gate"
+
+# Check that no dlygate4sd3_1 came back
+# Its pfets leak 1.7 uA each in power-down at slow devices, 1.98 V and 85 C.
+if grep -Eq "^ *sky130_fd_sc_hd__dlygate4sd3_1 " "$netlist"; then
+    echo "flow: the final netlist holds dlygate4sd3_1, which leaks at slow corners" >&2
+    exit 1
+fi
+echo "flow: final netlist holds no dlygate4sd3_1"
 
 # Read the figures
 # The metrics are in the flow's time unit, which the floorplan's metrics name.
