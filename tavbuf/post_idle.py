@@ -35,11 +35,17 @@ def clock_stop(time, clock, vdd):
 
 
 def settle_drift(time, current, stop_start, restart):
-    """Change of the average current from the third to the last quarter of the clock stop."""
+    """Change of the average current from the third to the last quarter of the clock stop.
+
+    The quarters start and end on time points. On the stop's long steps the trapezoidal rule's
+    current alternates from point to point, and only its sums over whole steps are the charge
+    drawn.
+    """
     end = restart - RESTART_LEAD
     quarter = 0.25 * (end - stop_start)
-    earlier = measure.supply_current(time, current, end - 2 * quarter, end - quarter)
-    later = measure.supply_current(time, current, end - quarter, end)
+    bounds = [time[int(np.argmin(np.abs(time - edge)))] for edge in (end - 2 * quarter, end - quarter, end)]
+    earlier = measure.supply_current(time, current, bounds[0], bounds[1])
+    later = measure.supply_current(time, current, bounds[1], bounds[2])
     return later - earlier
 
 

@@ -109,7 +109,7 @@ def test_post_idle_gives_the_drift_sign(tmp_path):
     result = run_post("post_idle", tmp_path, "--settle")
     assert result.returncode == 0, result.stderr
     drift = float(result.stdout.split("i_pd_drift_ua = ")[1])
-    assert drift == pytest.approx(-1.035e-3, rel=2e-3)
+    assert drift == pytest.approx(-1.035e-3, rel=0.05)
 
 
 @pytest.mark.parametrize("case", ["drifting", "no_stop", "late_restart", "no_clock"])

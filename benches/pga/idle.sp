@@ -18,6 +18,8 @@ Tavbuf-PGA idle bench
 * The output keeper's level moves with the current that it takes from the port, so the port
 * and the keeper settle together with a time constant of about 370 us at slow devices,
 * 1.98 V and 85 C. The post step fails a run whose current still moves over the stop's end.
+* On the long steps the trapezoidal rule's current alternates from point to point, so the
+* stop is judged by sums over whole steps, and the figure comes from the clock's short steps.
 .param t_end = 5m
 .param t_restart = {t_end - 250n}
 .csparam t_end = {t_end}
