@@ -8,8 +8,7 @@ BENCHES := sp noise wake idle startup
 export TMPDIR ?= /tmp
 
 .PHONY: all test seq-test typical headroom sizing wake-cases crossings crossings-tavbuf sleep-crossings \
-  sleep-crossings-tavbuf mismatch-ss-hot \
-  mismatch-ss-hot-tavbuf signoff clean
+  sleep-crossings-tavbuf mismatch-ss-hot mismatch-ss-hot-tavbuf power-down-crossings signoff clean
 WAKE_CASES := wake_keeper_high wake_keeper_low wake_clock_stop
 WAKE_ROWS := wake_empty wake_reenable
 
@@ -104,6 +103,21 @@ sleep-crossings-tavbuf: all
 	  --out build/sleep_crossings | tee build/sleep_crossings.txt
 	$(PYTHON) mk/values_table.py build/sleep_crossings/spec/values.csv doc/crossings_sleep.rst \
 	  "Wake after a long power-down" "$(SLEEP_NOTE)" build/sleep_crossings.txt
+
+# power-down at every crossing, outside CI
+# 27 idle runs of about 8 minutes each, three at a time.
+POWER_DOWN_CORNERS := ss_1v98_85c ss_1v98_27c ss_1v98_m40c ss_1v8_85c ss_1v8_27c ss_1v8_m40c ss_hot \
+  ss_1v62_27c ss_cold tt_1v98_85c tt_1v98_27c tt_1v98_m40c tt_1v8_85c tt tt_1v8_m40c tt_1v62_85c \
+  tt_1v62_27c tt_1v62_m40c ff_hot ff_1v98_27c ff_cold ff_1v8_85c ff_1v8_27c ff_1v8_m40c ff_1v62_85c \
+  ff_1v62_27c ff_1v62_m40c
+empty :=
+space := $(empty) $(empty)
+comma := ,
+
+power-down-crossings: all
+	@echo "running idle at the 27 crossings of supply, temperature and process"
+	signoff sim benches/crossings/power_down.toml idle --corner $(subst $(space),$(comma),$(strip $(POWER_DOWN_CORNERS))) \
+	  --samples 0 -j 3 --out build/power_down | tee build/power_down.txt
 
 # mismatch at ss_hot, outside CI
 # Each mismatch row keeps its own sample count (20 for sp, 10 for wake) and fixed seeds.

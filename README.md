@@ -157,8 +157,11 @@ while the wake time holds.
 | both capacitors empty at power-on | 109.75 ns | 14.97 dB | 36.2 mV | 80.0 mV | 0.04 dB | |
 | running, 10 us of power-down, then re-enabled | 119.75 ns | 14.92 dB | 22.0 mV | 84.7 mV | 0.04 dB | |
 
-The idle bench runs for 1000 ns, with steps of up to 1 ns, and averages the supply current over
-its last 200 ns, because the sequencer's 500 ns power-on charge runs first after reset.
+The idle bench runs the sequencer's and the gate drives' kit cells as extracted from the kit's
+layouts (see Layout). After the sequencer's 500 ns power-on charge it holds en low and stops
+the clock for 5 ms, which lets the stage-1 rail and the ports with their keepers settle, then
+runs the clock again and averages the supply current over the last 200 ns. Its post step
+fails a run whose current still moves by more than 1 % over the last quarter of the stop.
 
 ## Ports
 
@@ -328,6 +331,15 @@ extraction, Magic's netlist with the stripes of each transistor merged and all o
 capacitors kept, and every bench of `signoff/tavbuf.toml` runs on it. On sp the merged
 netlist gives 30 to 50 MHz less bandwidth than Magic's own, and the same gain.
 
+The idle benches run the kit cells of the sequencer and of the gate drives as Magic extracts
+them from the kit's layouts, with junction areas and perimeters and every capacitance, and no
+resistance. `make kit-cells`, part of `make all`, extracts each kit cell that they use into
+build/kit_cells/kit_cells.spice under a name of its own (extracted_hd_ and the kit's suffix),
+because signoff replaces a subcircuit named as a kit cell by the kit's plain netlist, which has
+neither. It checks each cell's devices against the kit netlist and writes copies of the
+sequencer, the gate drives and both top levels that use them, with 2 fF of wire on each net of
+the sequencer and on the gate drives' inner nets.
+
 `make node-caps` prints the extracted capacitance of the sensitive nodes against the wire
 estimates that the sizing used. The resistor bodies, which Magic does not extract, are listed
 beside them.
@@ -405,6 +417,7 @@ To run the tests, including the model's known-answer check in both simulators:
 | `make wake-cases` | the wake cases below at typical |
 | `make crossings` | sp, startup and wake at the crossings of the specification's ranges, written to doc/crossings.rst, then `make pga-crossings` |
 | `make sleep-crossings` | the wake after a long power-down at the 27 crossings of tt, ss and ff devices with the supply and temperature ranges, written to doc/crossings_sleep.rst, then `make pga-sleep-crossings` |
+| `make power-down-crossings` | the idle bench at the 27 crossings of supply, temperature and process (benches/crossings/power_down.toml) |
 | `make mismatch-ss-hot` | the sp and wake mismatch rows at ss_hot, written to doc/mismatch_ss_hot.rst, then `make pga-mismatch-ss-hot` |
 | `make model-test` | tones through the model at each gain code and across a running change, in Verilator and Icarus, against its own equations |
 | `make compression` | the model bench at tt, then the source power swept through the model (build/model/compression.csv) |
