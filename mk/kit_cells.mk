@@ -19,8 +19,10 @@ KIT_CELLS_RENAMES := tavbuf=tavbuf_extracted_cells tavbuf_pga=tavbuf_pga_extract
 # Wire estimate between cells
 # A minimum-width metal1 line over the wells has 0.13 fF/um in the kit's Magic tech file (area,
 # both fringes and one neighbour at minimum space). The sequencer's 122 cells fill half of a
-# 50 by 49 um core, so a net is taken as 15 um long, or 2 fF. The gate drivers' inner nets get
-# the same, and their outputs keep the top level's own estimates.
+# 50 by 49 um core, so a net is taken as 15 um long, or 2 fF. The routed sequencer of the flow
+# bench agrees, with a median of 1.2 fF and a mean of 2.8 fF over its 162 nets in the flow's
+# SPEF, the clock tree included. The gate drivers' inner nets get the same 2 fF, and their
+# outputs keep the top level's own estimates.
 KIT_CELLS_WIRE := 2f
 KIT_CELLS_WIRE_NOTE := --wire-comment "Each net between cells gets 15 um of metal1 at 0.13 fF/um (mk/kit_cells.mk)."
 
