@@ -104,7 +104,10 @@ def kit_order(cell, extracted, listed, prefix):
     if sorted(found["pins"]) != sorted(pins):
         raise ValueError(f"{cell} pins {found['pins']} differ from the kit's {pins}")
 
-    # Check the devices against the kit netlist
+    # Check the devices against the kit netlist, each with its junctions
+    for line in found["body"]:
+        if line and line[0] in "xX" and not {"ad", "as", "pd", "ps"} <= {field.split("=")[0] for field in line.split()}:
+            raise ValueError(f"{cell} device without junction areas and perimeters: {line}")
     drawn = devices(found["body"])
     expected = devices(listed["body"])
     if drawn != expected:
@@ -143,6 +146,8 @@ def main():
     # Junction areas and perimeters and every parasitic capacitance, no resistance.
     work = Path(arguments.work)
     work.mkdir(parents=True, exist_ok=True)
+    for cell in cells:
+        (work / f"{cell}.spice").unlink(missing_ok=True)
     (work / "extract.tcl").write_text(magic_script(cells, arguments.mag_dir))
     print(f"kit_cells: extracting {len(cells)} kit cells in {work}")
     with open(work / "extract.log", "w") as log:

@@ -57,6 +57,13 @@ def test_extracted_cell_with_another_device_fails():
         kit_cells.kit_order(CELL, extracted, listed[CELL], "extracted_hd_")
 
 
+def test_extracted_cell_without_junctions_fails():
+    listed, extracted = listed_and_extracted()
+    extracted[CELL]["body"][0] = extracted[CELL]["body"][0].replace("ad=0.1092 ", "")
+    with pytest.raises(ValueError, match="junction"):
+        kit_cells.kit_order(CELL, extracted, listed[CELL], "extracted_hd_")
+
+
 def test_extracted_cell_with_a_missing_pin_fails():
     listed, extracted = listed_and_extracted()
     extracted[CELL]["pins"].remove("VNB")
