@@ -83,6 +83,7 @@ def main():
         # Keep the ports and the inner nets in netlist order
         if line.lower().startswith(".subckt"):
             pins = line.split()[2:]
+            nets = []
         if line.lower().startswith(".ends") and arguments.wire:
             loaded = [net for net in nets
                       if net not in SUPPLIES and (arguments.wire_ports or net not in pins)]
