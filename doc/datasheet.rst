@@ -174,8 +174,63 @@ overshoots toward the supply and comes within 1 % of its operating point 20 to 6
 ramp starts, the latest at ss_cold (startup_keeper bench). Release rst_n at least 100 us after
 the supply has come up, so that the power-on charge finds the keepers at their levels.
 
-The supply current with en low is at most 5 uA at every corner, with the clock running into
-the sequencer's clock gate.
+The supply current with en low is at most 5 uA at every crossing of supply, temperature and
+process, with the clock running into the sequencer's clock gate. The table gives it from one
+run of the idle bench at each crossing, with the corners of benches/crossings/power_down.toml
+as `make power-down-crossings` runs them, on commit 09b80b1. The core and the bias are
+their extracted netlists, the sequencer and the gate drives are schematic on the kit cells as
+Magic extracts them from the kit's layouts, and the preset is schematic, which is why signoff
+labels the runs schematic. Slow devices come with high resistors and capacitors, fast ones
+with low. The bench reads the current after 5 ms of power-down, over 200 ns with the clock
+running again. The running clock accounts for 1.3 to 1.7 uA of each figure, in the clock
+gate's own inverters.
+
+.. list-table:: Supply current with en low, clock running (uA)
+   :header-rows: 1
+
+   * - Devices, supply
+     - -40 C
+     - 27 C
+     - 85 C
+   * - tt, 1.62 V
+     - 2.46
+     - 2.58
+     - 2.63
+   * - tt, 1.8 V
+     - 2.90
+     - 2.93
+     - 2.92
+   * - tt, 1.98 V
+     - 3.20
+     - 3.28
+     - 3.32
+   * - ss, 1.62 V
+     - 2.33
+     - 2.43
+     - 2.45
+   * - ss, 1.8 V
+     - 2.71
+     - 2.82
+     - 2.85
+   * - ss, 1.98 V
+     - 3.14
+     - 3.20
+     - 3.21
+   * - ff, 1.62 V
+     - 2.63
+     - 2.68
+     - 2.81
+   * - ff, 1.8 V
+     - 3.02
+     - 3.11
+     - 3.23
+   * - ff, 1.98 V
+     - 3.43
+     - 3.56
+     - 3.71
+
+Tavbuf-PGA at code 3 draws 2.45 uA at ss_hot and 3.21 uA at slow devices, 1.98 V and
+85 C on the same bench and commit.
 
 Using the model
 ---------------

@@ -394,3 +394,9 @@ with wire estimates and the extracted bias.
      - high
      - A band-gap input level weighted against the supply, fitted over 27 crossings.
      - ``wake_after_sleep`` rows; ``make sleep-crossings``
+   * - 36
+     - At slow devices, 1.98 V and 85 C the en delay chain's dlygate4sd3_1 pfets leak 1.7 uA
+       each, 14.6 uA in power-down.
+     - high
+     - A chain of clkdlybuf4s50_1, and hold repair kept off dlygate4sd3_1.
+     - ``power_down_high_supply`` row; flow bench

@@ -279,6 +279,22 @@ Input keeper off the running input after a long power-down
    78 nA instead of 200 nA. The sources are now one repeated unit. The first compensation, 0.2 pF
    of MIM, left the loop with a negative phase margin and a ringing start-up, and three 3.2 pF
    MIM capacitors on core_gate to the supply now give 60 to 70 degrees.
+Delay chain leaking at slow devices and a high supply
+   The idle bench took the kit cells of the sequencer and the gate drives from the kit's plain
+   netlist, which has no junction areas and no wiring, read the current 800 to 1000 ns after
+   reset while the stage-1 rail and the ports still moved, and met slow devices only at
+   1.62 V. It read 4.659 uA at ss_hot. With the kit cells extracted from their layouts, 2 fF
+   of wire on each sequencer net, and the clock stopped for 5 ms and running again for the
+   read, it read 5.17 uA at ss_hot and 14.64 uA at slow devices, 1.98 V and 85 C
+   (``signoff sim`` idle, extracted core and bias). The seven dlygate4sd3_1 of the en delay
+   chain drew most of it. Each holds a W 0.42 um, L 0.5 um pfet_01v8_hvt that is off in
+   either state, and the kit's slow models let that size leak 0.40 uA at 1.62 V and 1.69 uA
+   at 1.98 V and 85 C, against a few pA for every other device size of the library. The chain
+   is now clkdlybuf4s50_1, whose L 0.5 um pfets are 0.82 um wide and leak 0.4 fA there, and
+   the flow keeps hold repair off dlygate4sd3_1. The bench then reads 2.45 uA at ss_hot and
+   3.21 uA at 1.98 V and 85 C, and the routed sequencer's disable margin is 1.54 ns (2.01 ns
+   before). The running clock still costs 1.3 to 1.7 uA in the clock gate's own inverters,
+   which a latch-based gate needs to stay glitch-free, so the gate is unchanged.
 
 Layout
 ------
