@@ -59,7 +59,8 @@ writes the same table into doc/results.rst, and `make typical` prints its tt col
 | function_tt | at least 12 dB | 14.97 | - | - | - | - | extracted |
 | function | at least 12 dB | 14.97 | 12.67 | 13.56 | 15.55 | 15.15 | extracted |
 | power | at most 45 mW | 27.83 | - | - | - | - | extracted |
-| power_down | at most 5 uA | 2.229 | 1.969 | 4.659 | 2.584 | 3.022 | extracted |
+| power_down | at most 5 uA | 2.926 | 2.335 | 2.448 | 3.435 | 3.713 | extracted |
+| power_down_high_supply | at most 5 uA | - | - | 3.213 | - | - | extracted |
 | startup | at most 2 % | 0.007148 | 0.003765 | 0.009938 | 0.004214 | 0.008098 | extracted |
 | s21_mismatch | at least 12 dB | 14.68 | - | - | - | - | extracted |
 | match_mismatch | at most -10 dB | -19.31 | - | - | - | - | extracted |
@@ -67,7 +68,7 @@ writes the same table into doc/results.rst, and `make typical` prints its tt col
 | model_agreement | at most 0.5 dB | 0.0006103 | 0.001289 | 0.004789 | 0.0007737 | 0.0006674 | model against extracted |
 | logic_bench | at most 0 | 0 | - | - | - | - | RTL |
 | logic_reset | at most 0 | 0 | - | - | - | - | RTL |
-| flow_setup | at least 0 ns | 0.299 | - | - | - | - | routed sequencer |
+| flow_setup | at least 0 ns | 1.618 | - | - | - | - | routed sequencer |
 | flow_hold | at least 0 ns | 0.16 | - | - | - | - | routed sequencer |
 | flow_route | at most 0 | 0 | - | - | - | - | routed sequencer |
 | wake_power_on | at most 150 ns | 109.8 | 109.8 | 109.8 | 109.8 | 109.8 | extracted |
@@ -79,8 +80,15 @@ writes the same table into doc/results.rst, and `make typical` prints its tt col
 | model_gain | at least 12 dB | 15.07 | 12.87 | 13.68 | 15.65 | 15.22 | model |
 | model_bandwidth | at least 800 MHz | 1586 | 1453 | 1199 | 2057 | 1578 | model |
 | model_wake | at most 150 ns | 49.81 | 109.8 | 49.81 | 49.81 | 49.81 | model |
-| flow_disable | at least 0 ns | 2.011 | - | - | - | - | routed sequencer |
+| flow_disable | at least 0 ns | 1.541 | - | - | - | - | routed sequencer |
 
+The power_down rows and the flow rows do not come from that CI run. The power_down rows come
+from the idle bench at commit 09b80b1, one `signoff sim` run at each corner, the ss_hot
+column of power_down_high_supply with a 1.98 V supply (see the datasheet's Power-down section
+for all 27 crossings). The idle bench now runs the kit cells as extracted from their layouts
+and reads the current after 5 ms of power-down. The flow rows come from `signoff sim
+signoff/tavbuf.toml flow --corner tt` on the sequencer with the delay chain of
+clkdlybuf4s50_1, and apply to Tavbuf-PGA too, which has the same sequencer.
 The flow rows are the worst of the slow and fast corners. Three planted faults were caught:
 the synchroniser's asynchronous clear dropped (logic_bench), RS1 drawn at half its length
 (s21_100m) and MNC drawn with four fingers in place of seven (model_gain). In
@@ -132,6 +140,11 @@ Each bench took the time below a run in the CI run, read from the run folders' f
 | model | 5 | 178 to 209 |
 | logic | 1 | 15 |
 | flow | 1 | 200 |
+
+The idle bench has changed since that run. With its 5 ms clock stop an idle run took 318 to
+648 s with three runs side by side (the power-down runs of the datasheet), and each
+configuration now runs it six times, at the five corners and once more for
+power_down_high_supply, so CI will take longer than the figures here.
 
 The times are read from the run folders' file times. The spec check took 2029 s and the
 three faults 332 s, most of it the model bench at five corners on the drawn bias with MNC's
@@ -263,7 +276,8 @@ The variant's rows from the same CI run follow. Its core is not drawn yet, so it
 benches run the core's schematic with wire estimates beside the drawn bias, marked schematic.
 A row run at codes 1 to 3 has a line for each code, and a dash marks a corner that the row
 does not run. `python3 mk/results_table.py VALUES --config signoff/tavbuf_pga.toml --markdown`
-writes this table from a run's values.csv.
+writes this table from a run's values.csv. The power_down rows and the flow rows come from the runs named above
+for Tavbuf, the power_down rows on the variant's own idle bench at code 3.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|
@@ -278,7 +292,8 @@ writes this table from a run's values.csv.
 | function_tt | at least 12 dB | 15 | - | - | - | - | schematic |
 | function | at least 12 dB | 15 | 12.67 | 13.58 | 15.58 | 15.21 | schematic |
 | power | at most 45 mW | 27.83 | - | - | - | - | schematic |
-| power_down | at most 5 uA | 2.213 | 1.934 | 4.635 | 2.568 | 3.006 | schematic |
+| power_down | at most 5 uA | 2.926 | 2.335 | 2.447 | 3.435 | 3.712 | schematic |
+| power_down_high_supply | at most 5 uA | - | - | 3.213 | - | - | schematic |
 | startup | at most 2 % | 0.01726 | 0.04356 | 0.01951 | 0.01359 | 0.00898 | schematic |
 | s21_mismatch | at least 12 dB | 14.67 | - | - | - | - | schematic |
 | match_mismatch | at most -10 dB | -16.8 | - | - | - | - | schematic |
@@ -286,7 +301,7 @@ writes this table from a run's values.csv.
 | model_agreement | at most 0.5 dB | 0.0006791 | 0.001732 | 0.006782 | 0.0007609 | 0.0007125 | model against schematic |
 | logic_bench | at most 0 | 0 | - | - | - | - | RTL |
 | logic_reset | at most 0 | 0 | - | - | - | - | RTL |
-| flow_setup | at least 0 ns | 0.299 | - | - | - | - | routed sequencer |
+| flow_setup | at least 0 ns | 1.618 | - | - | - | - | routed sequencer |
 | flow_hold | at least 0 ns | 0.16 | - | - | - | - | routed sequencer |
 | flow_route | at most 0 | 0 | - | - | - | - | routed sequencer |
 | glitch | at most 100 mV | 65.96 | 148.9 | 50.46 | 187.2 | 77.78 | schematic |
