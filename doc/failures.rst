@@ -279,6 +279,7 @@ Input keeper off the running input after a long power-down
    78 nA instead of 200 nA. The sources are now one repeated unit. The first compensation, 0.2 pF
    of MIM, left the loop with a negative phase margin and a ringing start-up, and three 3.2 pF
    MIM capacitors on core_gate to the supply now give 60 to 70 degrees.
+
 Delay chain leaking at slow devices and a high supply
    The idle bench took the kit cells of the sequencer and the gate drives from the kit's plain
    netlist, which has no junction areas and no wiring, read the current 800 to 1000 ns after
