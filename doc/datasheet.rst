@@ -143,10 +143,9 @@ off state.
 
 Note that the load sees a short glitch when amp_on and charge rise together. The wake bench
 prints it as glitch_mv, the largest excursion of the load from its settled DC level between
-en and the charge release with the muted tone taken away. It is under 100 mV at tt, ss_hot and
-ff_hot, and reaches about 210 mV at ff_cold and 170 mV at ss_cold in the first nanosecond after
-amp_on (wake bench, extracted core and bias). A following stage that cannot take that at its
-input must ignore its input until the charge release.
+en and the charge release with the muted tone taken away. It exceeds 100 mV at every corner in
+the first nanosecond after amp_on. A following stage that cannot take that at its input must
+ignore its input until the charge release.
 
 Power-down
 ----------

@@ -400,3 +400,9 @@ with wire estimates and the extracted bias.
      - high
      - A chain of clkdlybuf4s50_1, and hold repair kept off dlygate4sd3_1.
      - ``power_down_high_supply`` row; flow bench
+   * - 37
+     - With the gate drives' kit cells extracted, the glitch at amp_on exceeds 100 mV at every
+       corner (228 mV at tt, wake bench).
+     - medium
+     - None. The datasheet states it.
+     - ``tavbuf:spec:glitch`` in ``signoff/pending``

@@ -82,6 +82,8 @@ writes the same table into doc/results.rst, and `make typical` prints its tt col
 | model_wake | at most 150 ns | 49.81 | 109.8 | 49.81 | 49.81 | 49.81 | model |
 | flow_disable | at least 0 ns | 1.541 | - | - | - | - | routed sequencer |
 
+The glitch figures in this table, and those of Tavbuf-PGA below, come from the kit's plain
+cell netlists for the gate drives, which carry no junction areas and no wire loads.
 The power_down rows and the flow rows do not come from that CI run. The power_down rows come
 from the idle bench at commit 09b80b1, one `signoff sim` run at each corner, the ss_hot
 column of power_down_high_supply with a 1.98 V supply (see the datasheet's Power-down section
@@ -121,7 +123,8 @@ compression point is the model's, from its tanh fitted to the transistors' tones
 | ff_hot | 51.2 / 40.8 | 1442 | 0.78 | -18.0 | -3.95 dB over 2.4 ns |
 
 signoff/pending lists every figure not met. The glitch rows miss at ss_cold and ff_cold in
-both IPs after three recorded attempts (doc/failures.rst). The keepers at the crossing
+both IPs after three recorded attempts (doc/failures.rst), and at every corner once the kit
+cells carry their junction areas and wire loads. The keepers at the crossing
 ff_hot_lowv and the stage-1 open-loop gain at ss_cold keep their three recorded attempts and
 best figures from earlier. The keeper cases' load step and the model's single charge-window
 gain follow from the buffer's soft start and are open. The variant's logic bench cases, logic
