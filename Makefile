@@ -105,7 +105,8 @@ sleep-crossings-tavbuf: all
 	  "Wake after a long power-down" "$(SLEEP_NOTE)" build/sleep_crossings.txt
 
 # power-down at every crossing, outside CI
-# 27 idle runs of about 8 minutes each, three at a time.
+# 27 idle runs of about 8 minutes each, three at a time unless POWER_DOWN_JOBS says otherwise.
+POWER_DOWN_JOBS ?= 3
 POWER_DOWN_CORNERS := ss_1v98_85c ss_1v98_27c ss_1v98_m40c ss_1v8_85c ss_1v8_27c ss_1v8_m40c ss_hot \
   ss_1v62_27c ss_cold tt_1v98_85c tt_1v98_27c tt_1v98_m40c tt_1v8_85c tt tt_1v8_m40c tt_1v62_85c \
   tt_1v62_27c tt_1v62_m40c ff_hot ff_1v98_27c ff_cold ff_1v8_85c ff_1v8_27c ff_1v8_m40c ff_1v62_85c \
@@ -117,7 +118,7 @@ comma := ,
 power-down-crossings: all
 	@echo "running idle at the 27 crossings of supply, temperature and process"
 	signoff sim benches/crossings/power_down.toml idle --corner $(subst $(space),$(comma),$(strip $(POWER_DOWN_CORNERS))) \
-	  --samples 0 -j 3 --out build/power_down | tee build/power_down.txt
+	  --samples 0 -j $(POWER_DOWN_JOBS) --out build/power_down | tee build/power_down.txt
 
 # mismatch at ss_hot, outside CI
 # Each mismatch row keeps its own sample count (20 for sp, 10 for wake) and fixed seeds.
