@@ -176,13 +176,13 @@ the supply has come up, so that the power-on charge finds the keepers at their l
 The supply current with en low is at most 5 uA at every crossing of supply, temperature and
 process, with the clock running into the sequencer's clock gate. The table gives it from one
 run of the idle bench at each crossing, with the corners of benches/crossings/power_down.toml
-as `make power-down-crossings` runs them, on commit 09b80b1. The core and the bias are
+as `make power-down-crossings` runs them, on commit ac0cc64. The core and the bias are
 their extracted netlists, the sequencer and the gate drives are schematic on the kit cells as
 Magic extracts them from the kit's layouts, and the preset is schematic, which is why signoff
 labels the runs schematic. Slow devices come with high resistors and capacitors, fast ones
 with low. The bench reads the current after 5 ms of power-down, over 200 ns with the clock
 running again. The running clock accounts for 1.3 to 1.7 uA of each figure, in the clock
-gate's own inverters.
+gate's own inverters, and the input keeper's band-gap for about 0.5 to 0.8 uA.
 
 .. list-table:: Supply current with en low, clock running (uA)
    :header-rows: 1
@@ -192,44 +192,45 @@ gate's own inverters.
      - 27 C
      - 85 C
    * - tt, 1.62 V
-     - 2.46
-     - 2.58
-     - 2.63
+     - 2.97
+     - 3.17
+     - 3.29
    * - tt, 1.8 V
-     - 2.90
-     - 2.93
-     - 2.92
-   * - tt, 1.98 V
-     - 3.20
-     - 3.28
-     - 3.32
-   * - ss, 1.62 V
-     - 2.33
-     - 2.43
-     - 2.45
-   * - ss, 1.8 V
-     - 2.71
-     - 2.82
-     - 2.85
-   * - ss, 1.98 V
-     - 3.14
-     - 3.20
-     - 3.21
-   * - ff, 1.62 V
-     - 2.63
-     - 2.68
-     - 2.81
-   * - ff, 1.8 V
-     - 3.02
-     - 3.11
-     - 3.23
-   * - ff, 1.98 V
      - 3.43
+     - 3.55
+     - 3.60
+   * - tt, 1.98 V
+     - 3.76
+     - 3.92
+     - 4.03
+   * - ss, 1.62 V
+     - 2.79
+     - 2.97
+     - 3.05
+   * - ss, 1.8 V
+     - 3.19
+     - 3.38
+     - 3.47
+   * - ss, 1.98 V
+     - 3.64
+     - 3.78
+     - 3.86
+   * - ff, 1.62 V
+     - 3.21
+     - 3.36
      - 3.56
-     - 3.71
+   * - ff, 1.8 V
+     - 3.62
+     - 3.82
+     - 4.01
+   * - ff, 1.98 V
+     - 4.07
+     - 4.29
+     - 4.52
 
-Tavbuf-PGA at code 3 draws 2.45 uA at ss_hot and 3.21 uA at slow devices, 1.98 V and
-85 C on the same bench and commit.
+Tavbuf-PGA at code 3 draws the same to within 0.01 uA on its own idle bench, 3.05 uA at ss_hot
+and 3.86 uA at slow devices, 1.98 V and 85 C (`signoff sim signoff/tavbuf_pga.toml idle`
+at the five corners on commit 10c10a5, whose circuit is that of ac0cc64).
 
 Using the model
 ---------------

@@ -292,9 +292,9 @@ Delay chain leaking at slow devices and a high supply
    either state, and the kit's slow models let that size leak 0.40 uA at 1.62 V and 1.69 uA
    at 1.98 V and 85 C, against a few pA for every other device size of the library. The chain
    is now clkdlybuf4s50_1, whose L 0.5 um pfets are 0.82 um wide and leak 0.4 fA there, and
-   the flow keeps hold repair off dlygate4sd3_1. The bench then reads 2.45 uA at ss_hot and
-   3.21 uA at 1.98 V and 85 C, and the routed sequencer's disable margin is 1.54 ns (2.01 ns
-   before). The running clock still costs 1.3 to 1.7 uA in the clock gate's own inverters,
+   the flow keeps hold repair off dlygate4sd3_1. Before the input keeper's band-gap the bench
+   then read 2.45 uA at ss_hot and 3.21 uA at 1.98 V and 85 C, and the routed sequencer's
+   disable margin is 1.54 ns (2.01 ns before). The running clock still costs 1.3 to 1.7 uA in the clock gate's own inverters,
    which a latch-based gate needs to stay glitch-free, so the gate is unchanged.
 
 Layout

@@ -59,8 +59,8 @@ writes the same table into doc/results.rst, and `make typical` prints its tt col
 | function_tt | at least 12 dB | 14.97 | - | - | - | - | extracted |
 | function | at least 12 dB | 14.97 | 12.67 | 13.56 | 15.55 | 15.15 | extracted |
 | power | at most 45 mW | 27.83 | - | - | - | - | extracted |
-| power_down | at most 5 uA | 2.926 | 2.335 | 2.448 | 3.435 | 3.713 | extracted |
-| power_down_high_supply | at most 5 uA | - | - | 3.213 | - | - | extracted |
+| power_down | at most 5 uA | 3.55 | 2.79 | 3.05 | 4.07 | 4.52 | extracted |
+| power_down_high_supply | at most 5 uA | - | - | 3.86 | - | - | extracted |
 | startup | at most 2 % | 0.007148 | 0.003765 | 0.009938 | 0.004214 | 0.008098 | extracted |
 | s21_mismatch | at least 12 dB | 14.68 | - | - | - | - | extracted |
 | match_mismatch | at most -10 dB | -19.31 | - | - | - | - | extracted |
@@ -85,10 +85,11 @@ writes the same table into doc/results.rst, and `make typical` prints its tt col
 The glitch figures in this table, and those of Tavbuf-PGA below, come from the kit's plain
 cell netlists for the gate drives, which carry no junction areas and no wire loads.
 The power_down rows and the flow rows do not come from that CI run. The power_down rows come
-from the idle bench at commit 09b80b1, one `signoff sim` run at each corner, the ss_hot
-column of power_down_high_supply with a 1.98 V supply (see the datasheet's Power-down section
-for all 27 crossings). The idle bench now runs the kit cells as extracted from their layouts
-and reads the current after 5 ms of power-down. The flow rows come from `signoff sim
+from the idle bench at commit ac0cc64, as `make power-down-crossings` ran it at the 27
+crossings of supply, temperature and process, the ss_hot column of power_down_high_supply
+being the crossing of slow devices, 1.98 V and 85 C (see the datasheet's Power-down section
+for all 27). That run has the input keeper's band-gap, runs the kit cells as extracted from
+their layouts and reads the current after 5 ms of power-down. The flow rows come from `signoff sim
 signoff/tavbuf.toml flow --corner tt` on the sequencer with the delay chain of
 clkdlybuf4s50_1, and apply to Tavbuf-PGA too, which has the same sequencer.
 The flow rows are the worst of the slow and fast corners. Three planted faults were caught:
@@ -279,8 +280,10 @@ The variant's rows from the same CI run follow. Its core is not drawn yet, so it
 benches run the core's schematic with wire estimates beside the drawn bias, marked schematic.
 A row run at codes 1 to 3 has a line for each code, and a dash marks a corner that the row
 does not run. `python3 mk/results_table.py VALUES --config signoff/tavbuf_pga.toml --markdown`
-writes this table from a run's values.csv. The power_down rows and the flow rows come from the runs named above
-for Tavbuf, the power_down rows on the variant's own idle bench at code 3.
+writes this table from a run's values.csv. The flow rows come from the run named above
+for Tavbuf. The power_down rows come from the variant's own idle bench at code 3, `signoff sim
+signoff/tavbuf_pga.toml idle` at the five corners on commit 10c10a5, whose circuit is that of
+ac0cc64.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|
@@ -295,8 +298,8 @@ for Tavbuf, the power_down rows on the variant's own idle bench at code 3.
 | function_tt | at least 12 dB | 15 | - | - | - | - | schematic |
 | function | at least 12 dB | 15 | 12.67 | 13.58 | 15.58 | 15.21 | schematic |
 | power | at most 45 mW | 27.83 | - | - | - | - | schematic |
-| power_down | at most 5 uA | 2.926 | 2.335 | 2.447 | 3.435 | 3.712 | schematic |
-| power_down_high_supply | at most 5 uA | - | - | 3.213 | - | - | schematic |
+| power_down | at most 5 uA | 3.547 | 2.793 | 3.047 | 4.068 | 4.518 | schematic |
+| power_down_high_supply | at most 5 uA | - | - | 3.855 | - | - | schematic |
 | startup | at most 2 % | 0.01726 | 0.04356 | 0.01951 | 0.01359 | 0.00898 | schematic |
 | s21_mismatch | at least 12 dB | 14.67 | - | - | - | - | schematic |
 | match_mismatch | at most -10 dB | -16.8 | - | - | - | - | schematic |
