@@ -26,7 +26,8 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SOURCES = {
     "sp": "extracted", "noise": "extracted", "wake": "extracted", "idle": "extracted",
     "startup": "extracted", "wake_empty": "extracted", "wake_reenable": "extracted",
-    "gain_change": "extracted", "model": "model", "logic": "RTL", "flow": "routed sequencer",
+    "gain_change": "extracted", "wake_sleep": "extracted", "startup_keeper": "extracted",
+    "model": "model", "logic": "RTL", "flow": "routed sequencer",
 }
 
 # The variant's core is not drawn, so its transistor benches run its schematic with wire
@@ -92,10 +93,14 @@ def main():
         if row["figure"] in ("model.s21_error_db", "model.s21_error_code_db"):
             source = f"model against {'schematic' if schematic else 'extracted'}"
 
+        # Name a row run at one supply or temperature as signoff does
+        fixed = "".join(f" {name}={value:g}" for name, value in row.get("at", {}).items()
+                        if not isinstance(value, list))
+
         # Split a row run at several codes
         codes = row.get("at", {}).get("code")
         for code in codes or [None]:
-            suffix = "" if code is None else f" code={code}"
+            suffix = fixed + ("" if code is None else f" code={code}")
             cells = []
             for corner in corners:
                 samples = figures.get(corner + suffix)
