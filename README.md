@@ -32,19 +32,23 @@ switch preset the ports while the amplifier wakes. A SystemVerilog sequencer, cl
 
 ## Results
 
-The figures below come from `.ci/run` on a clean clone of commit 2b7829f in an empty HOME,
-on the 8-core machine with no other simulation running. It ended with status 0 in 1925 s
-(32.1 minutes, against an aim of 30), of which the variant's configuration took 1011 s with
-37 s of faults and the fixed Tavbuf's 619 s with 153 s of faults.
+The figures below come from `.ci/run` on a clean clone of commit f3f8f6f in an empty HOME,
+on the 8-core machine with no other simulation running. It ended with status 0 in 3348 s
+(55.8 minutes, against an aim of 30). The variant's configuration took 1801 s of spec and 57 s
+of faults, the fixed Tavbuf's 1070 s of spec and 235 s of faults, and the drawn core's 38 s.
 `signoff run signoff/tavbuf.toml` ended SIGNOFF OPEN with the glitch row alone open, `signoff
 run signoff/tavbuf_core.toml` ended SIGNOFF PASS with DRC clean in KLayout and Magic, LVS
 matched, and the core alone at 12.88 dB worst on core_sp, and `signoff run
-signoff/tavbuf_pga.toml` ended SIGNOFF OPEN with its glitch rows at codes 0 and 3 open. In the column "from", extracted
+signoff/tavbuf_pga.toml` ended SIGNOFF OPEN with its glitch rows at codes 0 and 3 open. The
+clone had no lock folder beside it, so its lock checks read not applicable. `signoff run
+--only lock` on each configuration in the working tree passed. In the column "from", extracted
 means that the core and the bias are the drawn cells' extracted netlists (`make extracted`)
 while the preset, the gate drives and the sequencer are schematic or RTL, which is why signoff
-labels those runs schematic. Model rows come from the real-number model at parameters that the
-model bench fitted at that corner. A mismatch row gives its worst sample at tt. `make results`
-writes the same table into doc/results.rst, and `make typical` prints its tt column.
+labels those runs schematic. The idle benches alone run the gate drives and the sequencer on
+the kit cells as Magic extracts them from the kit's layouts. Model rows come from the
+real-number model at parameters that the model bench fitted at that corner. A mismatch row
+gives its worst sample at tt. `make results` writes the same table into doc/results.rst, and
+`make typical` prints its tt column.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|
@@ -52,52 +56,50 @@ writes the same table into doc/results.rst, and `make typical` prints its tt col
 | bandwidth | at least 800 MHz | 1596 | 1460 | 1203 | 2075 | 1586 | extracted |
 | bandwidth_stretch | at least 1500 MHz (stretch) | 1596 | - | - | - | - | extracted |
 | match | at most -10 dB | -19.52 | -17.39 | -12.46 | -15.91 | -17.36 | extracted |
-| peaking | at most 1 dB | 0.01898 | 0.0005314 | 0.001373 | 0.1206 | 0.01287 | extracted |
+| peaking | at most 1 dB | 0.019 | 0.0005288 | 0.00137 | 0.1206 | 0.01289 | extracted |
 | stability | at least 1 | 1.293 | 1.263 | 1.272 | 1.304 | 1.323 | extracted |
 | noise_stretch | at most 5 dB (stretch) | 6.763 | - | - | - | - | extracted |
 | wake | at most 150 ns | 109.8 | 109.8 | 109.8 | 109.8 | 109.8 | extracted |
 | function_tt | at least 12 dB | 14.97 | - | - | - | - | extracted |
 | function | at least 12 dB | 14.97 | 12.67 | 13.56 | 15.55 | 15.15 | extracted |
 | power | at most 45 mW | 27.83 | - | - | - | - | extracted |
-| power_down | at most 5 uA | 3.55 | 2.79 | 3.05 | 4.07 | 4.52 | extracted |
-| power_down_high_supply | at most 5 uA | - | - | 3.86 | - | - | extracted |
-| startup | at most 2 % | 0.007148 | 0.003765 | 0.009938 | 0.004214 | 0.008098 | extracted |
-| s21_mismatch | at least 12 dB | 14.68 | - | - | - | - | extracted |
-| match_mismatch | at most -10 dB | -19.31 | - | - | - | - | extracted |
+| power_down | at most 5 uA | 3.546 | 2.793 | 3.047 | 4.068 | 4.519 | extracted |
+| startup | at most 2 % | 0.04471 | 0.05093 | 0.03125 | 0.01036 | 0.01225 | extracted |
+| s21_mismatch | at least 12 dB | 14.61 | - | - | - | - | extracted |
+| match_mismatch | at most -10 dB | -19.32 | - | - | - | - | extracted |
 | wake_mismatch | at most 150 ns | 109.8 | - | - | - | - | extracted |
-| model_agreement | at most 0.5 dB | 0.0006103 | 0.001289 | 0.004789 | 0.0007737 | 0.0006674 | model against extracted |
+| model_agreement | at most 0.5 dB | 0.0006116 | 0.001035 | 0.0009661 | 0.0008007 | 0.000709 | model against extracted |
 | logic_bench | at most 0 | 0 | - | - | - | - | RTL |
 | logic_reset | at most 0 | 0 | - | - | - | - | RTL |
 | flow_setup | at least 0 ns | 1.618 | - | - | - | - | routed sequencer |
 | flow_hold | at least 0 ns | 0.16 | - | - | - | - | routed sequencer |
 | flow_route | at most 0 | 0 | - | - | - | - | routed sequencer |
+| power_down_high_supply | at most 5 uA | - | - | 3.855 | - | - | extracted |
 | wake_power_on | at most 150 ns | 109.8 | 109.8 | 109.8 | 109.8 | 109.8 | extracted |
 | wake_power_on_gain | at least 12 dB | 14.97 | 12.67 | 13.56 | 15.55 | 15.15 | extracted |
 | wake_after_disable | at most 150 ns | 119.8 | 119.8 | 119.8 | 119.8 | 119.8 | extracted |
 | wake_after_disable_gain | at least 12 dB | 14.92 | 12.6 | 13.52 | 15.49 | 15.11 | extracted |
-| load_step | at most 60 mV | 27.65 | 8.234 | 35.32 | 18.99 | 34.76 | extracted |
-| glitch | at most 100 mV | 81.19 | 165.7 | 69 | 212.5 | 76.71 | extracted |
+| load_step | at most 60 mV | 27.66 | 8.33 | 35.41 | 18.95 | 34.8 | extracted |
+| glitch | at most 100 mV | 81.19 | 165.6 | 69 | 212.6 | 76.71 | extracted |
 | model_gain | at least 12 dB | 15.07 | 12.87 | 13.68 | 15.65 | 15.22 | model |
 | model_bandwidth | at least 800 MHz | 1586 | 1453 | 1199 | 2057 | 1578 | model |
 | model_wake | at most 150 ns | 49.81 | 109.8 | 49.81 | 49.81 | 49.81 | model |
 | flow_disable | at least 0 ns | 1.541 | - | - | - | - | routed sequencer |
+| wake_after_sleep | at most 150 ns | 109.8 | 109.8 | 109.8 | 109.8 | 119.8 | extracted |
+| wake_after_sleep_gain | at least 12 dB | 14.98 | 12.68 | 13.57 | 15.56 | 15.17 | extracted |
+| wake_after_sleep_supply | at most 150 ns | - | - | 109.8 | - | - | extracted |
+| startup_keeper | at most 2 % | 6.599e-05 | 0.02239 | 3.183e-06 | 3.056e-05 | 4.161e-05 | extracted |
 
 The glitch figures in this table, and those of Tavbuf-PGA below, come from the kit's plain
-cell netlists for the gate drives, which carry no junction areas and no wire loads.
-The power_down rows and the flow rows do not come from that CI run. The power_down rows come
-from the idle bench at commit ac0cc64, as `make power-down-crossings` ran it at the 27
-crossings of supply, temperature and process, the ss_hot column of power_down_high_supply
-being the crossing of slow devices, 1.98 V and 85 C (see the datasheet's Power-down section
-for all 27). That run has the input keeper's band-gap, runs the kit cells as extracted from
-their layouts and reads the current after 5 ms of power-down. The flow rows come from `signoff sim
-signoff/tavbuf.toml flow --corner tt` on the sequencer with the delay chain of
-clkdlybuf4s50_1, and apply to Tavbuf-PGA too, which has the same sequencer.
-The flow rows are the worst of the slow and fast corners. Three planted faults were caught:
+cell netlists for the gate drives, which carry no junction areas and no wire loads. The ss_hot
+column of power_down_high_supply and of wake_after_sleep_supply is at slow devices, 1.98 V
+and 85 C. The flow rows are the worst of the slow and fast corners, and apply to Tavbuf-PGA
+too, which has the same sequencer. Three planted faults were caught:
 the synchroniser's asynchronous clear dropped (logic_bench), RS1 drawn at half its length
 (s21_100m) and MNC drawn with four fingers in place of seven (model_gain). In
 signoff/tavbuf_core.toml an RF2 unit shorted in the layout was caught by LVS, and in
 signoff/tavbuf_pga.toml the step decoder taking step 1 from bit 0 alone was caught by the step
-row.
+row and a gain code applied after one sample of the synchroniser by logic_bench.
 
 The wake bench also prints mute_db, the tone while amp_on and mute are both high against the
 settled gain, and window_db, the largest distance of the period gain from its settled value
@@ -105,11 +107,15 @@ from 150 ns after en.
 
 | Corner | t_settle (ns) | gain (dB) | load_step (mV) | mute_db (dB) | window_db (dB) | power (mW) |
 |---|---|---|---|---|---|---|
-| tt | 109.75 | 14.97 | 7.8 | -16.3 | 0.053 | 27.8 |
-| ss_cold | 109.75 | 12.67 | 5.7 | -13.9 | 0.086 | 16.2 |
-| ss_hot | 109.75 | 13.56 | 10.6 | -13.3 | 0.039 | 19.2 |
-| ff_cold | 109.75 | 15.55 | 10.1 | -18.4 | 0.076 | 38.2 |
-| ff_hot | 109.75 | 15.15 | 6.4 | -15.9 | 0.071 | 44.4 |
+| tt | 109.75 | 14.97 | 27.7 | 2.85 | 0.045 | 27.8 |
+| ss_cold | 109.75 | 12.67 | 8.3 | -0.28 | 0.073 | 16.2 |
+| ss_hot | 109.75 | 13.56 | 35.4 | -0.20 | 0.030 | 19.3 |
+| ff_cold | 109.75 | 15.55 | 18.9 | -0.35 | 0.069 | 38.2 |
+| ff_hot | 109.75 | 15.15 | 34.8 | -0.32 | 0.062 | 44.4 |
+
+The softly started fast-charge buffer lets the tone through for the first 20 to 30 ns of the
+charge window (signoff/pending, model_charge_window). mute_db reads the loudest period, the one
+that begins at amp_on, and at tt that period also holds the load's glitch.
 
 The model bench printed these fitted parameters and figures in the same run. The input 1 dB
 compression point is the model's, from its tanh fitted to the transistors' tones at -30 and
@@ -117,47 +123,47 @@ compression point is the model's, from its tanh fitted to the transistors' tones
 
 | Corner | input / output ohm | natural frequency (MHz) | Q | input P1dB (dBm) | error after the charge release |
 |---|---|---|---|---|---|
-| tt | 51.9 / 46.1 | 1434 | 0.79 | -17.5 | -1.79 dB over 4.2 ns |
-| ss_cold | 57.6 / 55.6 | 1395 | 0.74 | -19.7 | -0.30 dB over 34 ns |
-| ss_hot | 68.8 / 57.5 | 1160 | 0.73 | -19.4 | -0.09 dB over 89 ns |
-| ff_cold | 41.0 / 38.1 | 1756 | 0.86 | -18.3 | -19.2 dB over 0.84 ns |
-| ff_hot | 51.2 / 40.8 | 1442 | 0.78 | -18.0 | -3.95 dB over 2.4 ns |
+| tt | 51.9 / 46.1 | 1434 | 0.79 | -17.5 | -2.69 dB over 2.7 ns |
+| ss_cold | 57.6 / 55.6 | 1395 | 0.74 | -19.7 | -4.27 dB over 0.77 ns |
+| ss_hot | 68.8 / 57.5 | 1160 | 0.73 | -19.4 | -0.30 dB over 9.7 ns |
+| ff_cold | 41.0 / 38.1 | 1756 | 0.86 | -18.3 | -2.79 dB over 3.3 ns |
+| ff_hot | 51.2 / 40.8 | 1442 | 0.78 | -18.0 | -15.7 dB over 0.92 ns |
 
 signoff/pending lists every figure not met. The glitch rows miss at ss_cold and ff_cold in
 both IPs after three recorded attempts (doc/failures.rst), and at every corner once the kit
 cells carry their junction areas and wire loads. The keepers at the crossing
 ff_hot_lowv and the stage-1 open-loop gain at ss_cold keep their three recorded attempts and
 best figures from earlier. The keeper cases' load step and the model's single charge-window
-gain follow from the buffer's soft start and are open. The variant's logic bench cases, logic
-fault, datasheet section, Touchstone files and drawn core are not built yet.
-Each bench took the time below a run in the CI run, read from the run folders' file times.
+gain follow from the buffer's soft start and are open. The variant's core is not drawn yet,
+ngspice gives its noise at ff_cold as not a number, and at the crossing ss_rc_low its code 3
+lies under the wake bench's live-amplifier floor.
 
-| Bench | Runs | Time a run under load (s) |
-|---|---|---|
-| sp | 25 with the mismatch samples | 3 to 5 |
-| noise | 1 | 1 |
-| wake | 15 with the mismatch samples | 393 to 463 |
-| idle | 5 | 274 to 564 |
-| startup | 5 | 83 to 107 |
-| wake_empty | 5 | 385 to 461 |
-| wake_reenable | 5 | 442 to 552 |
-| model | 5 | 178 to 209 |
-| logic | 1 | 15 |
-| flow | 1 | 200 |
+Each bench took the time below a run in the CI run, read from the run folders' file times
+(the last file written less the first, links left out). Runs share the 8 cores.
 
-The idle bench has changed since that run. With its 5 ms clock stop an idle run took 318 to
-648 s with three runs side by side (the power-down runs of the datasheet), and each
-configuration now runs it six times, at the five corners and once more for
-power_down_high_supply, so CI will take longer than the figures here.
+| Bench | Tavbuf runs | Tavbuf time a run (s) | Tavbuf-PGA runs | Tavbuf-PGA time a run (s) |
+|---|---|---|---|---|
+| sp | 25 with the mismatch samples | 2 to 3 | 40 with the codes and samples | 2 to 6 |
+| noise | 1 | 2 | 4 | 2 to 3 |
+| wake | 15 with the mismatch samples | 149 to 203 | 20 | 213 to 301 |
+| idle | 6 | 252 to 509 | 6 | 315 to 556 |
+| startup | 5 | 38 to 52 | 5 | 51 to 76 |
+| startup_keeper | 5 | 6 to 8 | 5 | 5 to 8 |
+| wake_empty | 5 | 175 to 203 | | |
+| wake_reenable | 5 | 212 to 238 | | |
+| wake_sleep | 6 | 62 to 87 | 6 | 88 to 110 |
+| gain_change | | | 5 | 484 to 663 |
+| model | 5 | 75 to 89 | 5 | 166 to 211 |
+| logic | 1 | 12 | 1 | 50 |
+| flow | 1 | 108 | 1 | 118 |
 
-The times are read from the run folders' file times. The spec check took 2029 s and the
-three faults 332 s, most of it the model bench at five corners on the drawn bias with MNC's
-slip. The 30-minute aim would need the wake benches shorter, and their records are what the
-wake rows judge, so they were left as they are.
+The variant's gain-change and wake benches take most of its spec check. The 30-minute aim
+would need the wake and gain-change benches shorter, and their records are what the wake and
+gain-change rows judge, so they were left as they are.
 
 The three wake cases below ran at typical through `signoff sim benches/cases/cases.toml`, as
-`make wake-cases` runs them, on the cells of this commit. The last two rows come from the CI
-run. In the two keeper cases both external capacitors start charged off their level, the input
+`make wake-cases` runs them, on commit 16549a8, whose circuit is that of the CI run. The last
+two rows come from the CI run, and the same runs of `make wake-cases` read the same figures. In the two keeper cases both external capacitors start charged off their level, the input
 by 30 mV and the output by 60 mV, beyond the keepers' tolerances of 30 and 45 mV. The input
 capacitor charges through the 50-ohm source with a time constant of about 50 ns, and the softly
 started buffer takes the input only in the second half of the 60 ns charge window, so the
@@ -170,9 +176,13 @@ while the wake time holds.
 |---|---|---|---|---|---|---|
 | external capacitors started at the high keeper tolerance | 109.75 ns | 14.98 dB | 96.0 mV | 104.3 mV | 0.40 dB | |
 | external capacitors started at the low keeper tolerance | 109.75 ns | 14.96 dB | 97.2 mV | 133.3 mV | 0.60 dB | |
-| clock stopped after en falls | | | | | | 1.79 uA |
+| clock stopped after en falls | | | | | | 2.40 uA |
 | both capacitors empty at power-on | 109.75 ns | 14.97 dB | 36.2 mV | 80.0 mV | 0.04 dB | |
 | running, 10 us of power-down, then re-enabled | 119.75 ns | 14.92 dB | 22.0 mV | 84.7 mV | 0.04 dB | |
+
+The clock-stop case runs the sequencer's RTL in Icarus through ngspice's co-simulation and the
+gate drives on the kit's plain netlists, so its current leaves out the leakage of the
+sequencer's cells and is not the idle bench's figure less the clock.
 
 The idle bench runs the sequencer's and the gate drives' kit cells as extracted from the kit's
 layouts (see Layout). After the sequencer's 500 ns power-on charge it holds en low and stops
@@ -280,10 +290,8 @@ The variant's rows from the same CI run follow. Its core is not drawn yet, so it
 benches run the core's schematic with wire estimates beside the drawn bias, marked schematic.
 A row run at codes 1 to 3 has a line for each code, and a dash marks a corner that the row
 does not run. `python3 mk/results_table.py VALUES --config signoff/tavbuf_pga.toml --markdown`
-writes this table from a run's values.csv. The flow rows come from the run named above
-for Tavbuf. The power_down rows come from the variant's own idle bench at code 3, `signoff sim
-signoff/tavbuf_pga.toml idle` at the five corners on commit 10c10a5, whose circuit is that of
-ac0cc64.
+writes this table from a run's values.csv. Its power_down rows come from the variant's own
+idle bench at code 3.
 
 | row | limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | from |
 |---|---|---|---|---|---|---|---|
@@ -291,26 +299,26 @@ ac0cc64.
 | bandwidth | at least 800 MHz | 1381 | 1236 | 1020 | 1827 | 1382 | schematic |
 | bandwidth_stretch | at least 1500 MHz (stretch) | 1381 | - | - | - | - | schematic |
 | match | at most -10 dB | -16.95 | -16 | -12.27 | -14.5 | -15.57 | schematic |
-| peaking | at most 1 dB | 0.005074 | 0.01285 | 0.01866 | 0.001284 | 0.00369 | schematic |
+| peaking | at most 1 dB | 0.005072 | 0.01284 | 0.01865 | 0.001286 | 0.003687 | schematic |
 | stability | at least 1 | 1.275 | 1.245 | 1.24 | 1.301 | 1.304 | schematic |
 | noise_stretch | at most 5 dB (stretch) | 6.771 | - | - | - | - | schematic |
 | wake | at most 150 ns | 109.8 | 109.8 | 109.8 | 109.8 | 109.8 | schematic |
 | function_tt | at least 12 dB | 15 | - | - | - | - | schematic |
 | function | at least 12 dB | 15 | 12.67 | 13.58 | 15.58 | 15.21 | schematic |
 | power | at most 45 mW | 27.83 | - | - | - | - | schematic |
-| power_down | at most 5 uA | 3.547 | 2.793 | 3.047 | 4.068 | 4.518 | schematic |
-| power_down_high_supply | at most 5 uA | - | - | 3.855 | - | - | schematic |
-| startup | at most 2 % | 0.01726 | 0.04356 | 0.01951 | 0.01359 | 0.00898 | schematic |
-| s21_mismatch | at least 12 dB | 14.67 | - | - | - | - | schematic |
-| match_mismatch | at most -10 dB | -16.8 | - | - | - | - | schematic |
+| power_down | at most 5 uA | 3.546 | 2.793 | 3.047 | 4.068 | 4.518 | schematic |
+| startup | at most 2 % | 0.06195 | 0.09439 | 0.0413 | 0.02401 | 0.01774 | schematic |
+| s21_mismatch | at least 12 dB | 14.7 | - | - | - | - | schematic |
+| match_mismatch | at most -10 dB | -16.82 | - | - | - | - | schematic |
 | wake_mismatch | at most 150 ns | 109.8 | - | - | - | - | schematic |
-| model_agreement | at most 0.5 dB | 0.0006791 | 0.001732 | 0.006782 | 0.0007609 | 0.0007125 | model against schematic |
+| model_agreement | at most 0.5 dB | 0.0006806 | 0.001049 | 0.0009897 | 0.0007668 | 0.0006609 | model against schematic |
 | logic_bench | at most 0 | 0 | - | - | - | - | RTL |
 | logic_reset | at most 0 | 0 | - | - | - | - | RTL |
 | flow_setup | at least 0 ns | 1.618 | - | - | - | - | routed sequencer |
 | flow_hold | at least 0 ns | 0.16 | - | - | - | - | routed sequencer |
 | flow_route | at most 0 | 0 | - | - | - | - | routed sequencer |
-| glitch | at most 100 mV | 65.96 | 148.9 | 50.46 | 187.2 | 77.78 | schematic |
+| power_down_high_supply | at most 5 uA | - | - | 3.855 | - | - | schematic |
+| glitch | at most 100 mV | 65.96 | 148.7 | 50.4 | 187.2 | 77.8 | schematic |
 | step (code 1) | at least -1 dB and at most 1 dB | 0.1636 | 0.01183 | -0.02219 | 0.3151 | 0.1989 | schematic |
 | step (code 2) | at least -1 dB and at most 1 dB | 0.132 | 0.1295 | 0.02465 | 0.2596 | 0.1259 | schematic |
 | step (code 3) | at least -1 dB and at most 1 dB | 0.213 | 0.3056 | 0.1452 | 0.3386 | 0.1829 | schematic |
@@ -320,22 +328,26 @@ ac0cc64.
 | bandwidth_code (code 1) | at least 800 MHz | 1687 | 1504 | 1249 | 2226 | 1702 | schematic |
 | bandwidth_code (code 2) | at least 800 MHz | 1685 | 1516 | 1284 | 2208 | 1709 | schematic |
 | bandwidth_code (code 3) | at least 800 MHz | 1692 | 1547 | 1337 | 2189 | 1723 | schematic |
-| peaking_code (code 1) | at most 1 dB | 0.01936 | 0.00527 | 0.006013 | 0.2172 | 0.1191 | schematic |
-| peaking_code (code 2) | at most 1 dB | 0.005372 | 0.00527 | 0.006389 | 0.1373 | 0.06191 | schematic |
-| peaking_code (code 3) | at most 1 dB | 0.003945 | 0.004923 | 0.006059 | 0.08081 | 0.02813 | schematic |
+| peaking_code (code 1) | at most 1 dB | 0.01936 | 0.005263 | 0.00601 | 0.2171 | 0.1192 | schematic |
+| peaking_code (code 2) | at most 1 dB | 0.005375 | 0.005264 | 0.006385 | 0.1372 | 0.06192 | schematic |
+| peaking_code (code 3) | at most 1 dB | 0.003945 | 0.004917 | 0.006055 | 0.08081 | 0.02814 | schematic |
 | stability_code (code 1) | at least 1 | 1.262 | 1.239 | 1.235 | 1.288 | 1.288 | schematic |
 | stability_code (code 2) | at least 1 | 1.26 | 1.242 | 1.236 | 1.285 | 1.282 | schematic |
 | stability_code (code 3) | at least 1 | 1.26 | 1.244 | 1.236 | 1.288 | 1.279 | schematic |
 | noise_code (code 1) | at most 5 dB (stretch) | 6.813 | - | - | - | - | schematic |
 | noise_code (code 2) | at most 5 dB (stretch) | 7.176 | - | - | - | - | schematic |
 | noise_code (code 3) | at most 5 dB (stretch) | 7.866 | - | - | - | - | schematic |
-| model_code | at most 0.5 dB | 0.00026 | 0.001088 | 0.006186 | 0.000308 | 0.0002831 | model against schematic |
+| model_code | at most 0.5 dB | 0.0002596 | 0.0004101 | 0.0003819 | 0.0003001 | 0.0002754 | model against schematic |
 | wake_code3 (code 3) | at most 150 ns | 109.8 | 109.8 | 109.8 | 109.8 | 109.8 | schematic |
-| wake_code3_load_step (code 3) | at most 60 mV | 11.83 | 6.152 | 16.6 | 4.68 | 14.07 | schematic |
-| wake_code3_glitch (code 3) | at most 100 mV | 53.19 | 127.6 | 49.4 | 141.1 | 107.6 | schematic |
+| wake_code3_load_step (code 3) | at most 60 mV | 11.83 | 6.28 | 16.71 | 4.625 | 14.02 | schematic |
+| wake_code3_glitch (code 3) | at most 100 mV | 53.19 | 127.7 | 49.52 | 141.1 | 107.6 | schematic |
 | gain_change | at most 150 ns | 79.75 | 79.75 | 79.75 | 79.75 | 79.75 | schematic |
-| gain_change_load | at most 60 mV | 6.289 | 22.38 | 8.918 | 14.72 | 52.52 | schematic |
-| gain_change_glitch | at most 100 mV | 60.66 | 46.18 | 37.37 | 65.07 | 76.65 | schematic |
+| gain_change_load | at most 60 mV | 6.289 | 22.83 | 8.578 | 14.43 | 52.5 | schematic |
+| gain_change_glitch | at most 100 mV | 60.66 | 46.16 | 37.34 | 65.07 | 76.63 | schematic |
+| wake_after_sleep | at most 150 ns | 109.8 | 109.8 | 109.8 | 109.8 | 119.8 | schematic |
+| wake_after_sleep_gain | at least 12 dB | 15.01 | 12.68 | 13.59 | 15.6 | 15.22 | schematic |
+| wake_after_sleep_supply | at most 150 ns | - | - | 109.8 | - | - | schematic |
+| startup_keeper | at most 2 % | 6.598e-05 | 0.02239 | 3.211e-06 | 3.05e-05 | 4.17e-05 | schematic |
 
 ## Layout
 
