@@ -294,8 +294,9 @@ Delay chain leaking at slow devices and a high supply
    is now clkdlybuf4s50_1, whose L 0.5 um pfets are 0.82 um wide and leak 0.4 fA there, and
    the flow keeps hold repair off dlygate4sd3_1. Before the input keeper's band-gap the bench
    then read 2.45 uA at ss_hot and 3.21 uA at 1.98 V and 85 C, and the routed sequencer's
-   disable margin is 1.54 ns (2.01 ns before). The running clock still costs 1.3 to 1.7 uA in the clock gate's own inverters,
-   which a latch-based gate needs to stay glitch-free, so the gate is unchanged.
+   disable margin is 1.54 ns (2.01 ns before). The running clock still costs 1.3 to 1.7 uA in
+   the clock gate's own inverters, which a latch-based gate needs to stay glitch-free, so the
+   gate is unchanged.
 
 Layout
 ------

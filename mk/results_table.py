@@ -94,11 +94,11 @@ def main():
             source = f"model against {'schematic' if schematic else 'extracted'}"
 
         # Name a row run at one supply or temperature as signoff does
-        fixed = "".join(f" {name}={value:g}" for name, value in row.get("at", {}).items()
-                        if not isinstance(value, list))
+        at = row.get("at", {})
+        fixed = "".join(f" {name}={value:g}" for name, value in at.items() if not isinstance(value, list))
 
         # Split a row run at several codes
-        codes = row.get("at", {}).get("code")
+        codes = at.get("code")
         for code in codes or [None]:
             suffix = fixed + ("" if code is None else f" code={code}")
             cells = []

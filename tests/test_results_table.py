@@ -1,5 +1,6 @@
 """Results table"""
 
+import functools
 import subprocess
 import sys
 from pathlib import Path
@@ -8,6 +9,7 @@ ROOT = Path(__file__).resolve().parent.parent
 VALUES = ROOT / "tests" / "cases" / "results_values.csv"
 
 
+@functools.cache
 def table(config):
     """Print the case's values as a Markdown table and return its lines by row name."""
     print(f"results_table: reading {VALUES.name} with {config}")
