@@ -163,14 +163,15 @@ gain-change rows judge, so they were left as they are.
 
 The three wake cases below ran at typical through `signoff sim benches/cases/cases.toml`, as
 `make wake-cases` runs them, on commit 16549a8, whose circuit is that of the CI run. The last
-two rows come from the CI run, and the same runs of `make wake-cases` read the same figures. In the two keeper cases both external capacitors start charged off their level, the input
-by 30 mV and the output by 60 mV, beyond the keepers' tolerances of 30 and 45 mV. The input
-capacitor charges through the 50-ohm source with a time constant of about 50 ns, and the softly
-started buffer takes the input only in the second half of the 60 ns charge window, so the
-load's level moves by up to 97 mV in the first periods. That is over the 60 mV that the
-architecture budgets from en, and signoff/pending lists it. The rest relaxes through 1 nF and
-about 100 ohms after the release, and moves the gain by up to 0.6 dB after 150 ns (window_db)
-while the wake time holds.
+two rows come from the CI run, and the same runs of `make wake-cases` read the same figures. In
+the two keeper cases both external capacitors start charged off their level, the input by 30 mV
+and the output by 60 mV, beyond the keepers' tolerances of 30 and 45 mV. The input capacitor
+charges through the 50-ohm source with a time constant of about 50 ns, and the softly started
+buffer takes the input only in the second half of the 60 ns charge window, so the load's level
+moves by up to 97 mV in the first periods. That is over the 60 mV that the architecture budgets
+from en, and signoff/pending lists it. The rest relaxes through 1 nF and about 100 ohms after
+the release, and moves the gain by up to 0.6 dB after 150 ns (window_db) while the wake time
+holds.
 
 | Case | Wake time | Settled gain | load_step | glitch_mv | window_db | Current with en low |
 |---|---|---|---|---|---|---|
